@@ -1,0 +1,14 @@
+//! Typed layout primitives for the SKY130 thick-oxide devices. Each primitive is one
+//! description from which its SPICE subcircuit, GDS cell and LEF macro are written.
+
+pub mod cell;
+pub mod error;
+pub mod geom;
+pub mod layout;
+pub mod list;
+pub mod netlist;
+pub mod primitives;
+pub mod tech;
+
+pub use cell::Cell;
+pub use error::{Error, Result};

@@ -1,0 +1,145 @@
+//! The cell list: which primitives, at which sizes, the `cotile` command draws.
+
+use std::collections::HashSet;
+use std::path::Path;
+
+use serde::Deserialize;
+
+use crate::error::{Error, Result};
+use crate::netlist::MosKind;
+use crate::primitives::{GuardRing, Mirror, Mos, RingKind};
+use crate::Cell;
+
+pub const KIT: &str = "sky130";
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ListFile {
+    kit: String,
+    #[serde(default)]
+    mos: Vec<MosEntry>,
+    #[serde(default)]
+    mirror: Vec<MirrorEntry>,
+    #[serde(default)]
+    ring: Vec<RingEntry>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MosEntry {
+    name: String,
+    #[serde(rename = "type")]
+    kind: String,
+    w: f64,
+    l: f64,
+    fingers: u32,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MirrorEntry {
+    name: String,
+    #[serde(rename = "type")]
+    kind: String,
+    w: f64,
+    l: f64,
+    fingers: u32,
+    ratio: String,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RingEntry {
+    name: String,
+    #[serde(rename = "type")]
+    kind: String,
+    width: f64,
+    height: f64,
+}
+
+fn mos_kind(text: &str) -> Result<MosKind> {
+    match text {
+        "nfet" => Ok(MosKind::N),
+        "pfet" => Ok(MosKind::P),
+        other => Err(Error::Input(format!("device type '{other}' is neither nfet nor pfet"))),
+    }
+}
+
+fn ring_kind(text: &str) -> Result<RingKind> {
+    match text {
+        "ptap" => Ok(RingKind::PTap),
+        "nwell" => Ok(RingKind::NWell),
+        other => Err(Error::Input(format!("ring type '{other}' is neither ptap nor nwell"))),
+    }
+}
+
+fn ratio(text: &str) -> Result<(u32, u32)> {
+    let bad = || Error::Input(format!("ratio '{text}' is not of the form A:B"));
+    let (a, b) = text.split_once(':').ok_or_else(bad)?;
+    Ok((a.trim().parse().map_err(|_| bad())?, b.trim().parse().map_err(|_| bad())?))
+}
+
+fn check_name(name: &str) -> Result<()> {
+    let mut chars = name.chars();
+    let first_ok = chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_');
+    if !first_ok || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return Err(Error::Input(format!("cell name '{name}' is not a plain identifier")));
+    }
+    Ok(())
+}
+
+fn in_cell(name: &str) -> impl Fn(Error) -> Error + '_ {
+    move |e| match e {
+        Error::Illegal(m) => Error::Illegal(format!("{name}: {m}")),
+        Error::Input(m) => Error::Input(format!("{name}: {m}")),
+        other => other,
+    }
+}
+
+/// Reads a cell list and draws every cell in it. Nothing is returned unless every cell is legal.
+pub fn parse(text: &str) -> Result<Vec<Cell>> {
+    let file: ListFile = toml::from_str(text).map_err(|e| Error::Input(e.to_string()))?;
+    if file.kit != KIT {
+        return Err(Error::Input(format!(
+            "kit '{}' is not supported: cotile draws for {KIT} (sky130A under $PDK_ROOT) only",
+            file.kit
+        )));
+    }
+    let mut cells = Vec::new();
+    for e in &file.mos {
+        check_name(&e.name)?;
+        let mos = Mos::new(mos_kind(&e.kind).map_err(in_cell(&e.name))?, e.w, e.l, e.fingers).map_err(in_cell(&e.name))?;
+        cells.push(mos.cell(&e.name));
+    }
+    for e in &file.mirror {
+        check_name(&e.name)?;
+        let kind = mos_kind(&e.kind).map_err(in_cell(&e.name))?;
+        let (a, b) = ratio(&e.ratio).map_err(in_cell(&e.name))?;
+        let unit = Mos::new(kind, e.w, e.l, e.fingers).map_err(in_cell(&e.name))?;
+        cells.push(Mirror::new(unit, a, b).map_err(in_cell(&e.name))?.cell(&e.name));
+    }
+    for e in &file.ring {
+        check_name(&e.name)?;
+        let ring = GuardRing::new(ring_kind(&e.kind).map_err(in_cell(&e.name))?, e.width, e.height).map_err(in_cell(&e.name))?;
+        cells.push(ring.cell(&e.name));
+    }
+    let mut seen = HashSet::new();
+    for c in &cells {
+        if !seen.insert(c.name().to_string()) {
+            return Err(Error::Input(format!("cell '{}' is listed twice", c.name())));
+        }
+    }
+    if cells.is_empty() {
+        return Err(Error::Input("the list holds no cell".into()));
+    }
+    Ok(cells)
+}
+
+pub fn read(path: &Path) -> Result<Vec<Cell>> {
+    let text = std::fs::read_to_string(path).map_err(|e| Error::Input(format!("{}: {e}", path.display())))?;
+    parse(&text).map_err(|e| match e {
+        Error::Input(m) => Error::Input(format!("{}: {m}", path.display())),
+        Error::Illegal(m) => Error::Illegal(format!("{}: {m}", path.display())),
+        other => other,
+    })
+}

@@ -1,0 +1,106 @@
+use std::fmt::Write;
+
+use crate::geom::{um_text, Nm};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct NetId(pub usize);
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum MosKind {
+    N,
+    P,
+}
+
+impl MosKind {
+    pub fn model(self) -> &'static str {
+        match self {
+            MosKind::N => "sky130_fd_pr__nfet_g5v0d10v5",
+            MosKind::P => "sky130_fd_pr__pfet_g5v0d10v5",
+        }
+    }
+}
+
+/// One gate finger of a thick-oxide MOS.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Mosfet {
+    pub name: String,
+    pub kind: MosKind,
+    pub drain: NetId,
+    pub gate: NetId,
+    pub source: NetId,
+    pub bulk: NetId,
+    pub w: Nm,
+    pub l: Nm,
+}
+
+/// A subcircuit: its nets, the ports among them in order, and its devices.
+#[derive(Clone, Debug, Default)]
+pub struct Circuit {
+    pub name: String,
+    pub nets: Vec<String>,
+    pub ports: Vec<NetId>,
+    pub devices: Vec<Mosfet>,
+}
+
+impl Circuit {
+    pub fn new(name: impl Into<String>) -> Circuit {
+        Circuit { name: name.into(), ..Default::default() }
+    }
+
+    /// Returns the net of this name, adding it if it is new.
+    pub fn net(&mut self, name: &str) -> NetId {
+        match self.nets.iter().position(|n| n == name) {
+            Some(i) => NetId(i),
+            None => {
+                self.nets.push(name.to_string());
+                NetId(self.nets.len() - 1)
+            }
+        }
+    }
+
+    pub fn port(&mut self, name: &str) -> NetId {
+        let id = self.net(name);
+        if !self.ports.contains(&id) {
+            self.ports.push(id);
+        }
+        id
+    }
+
+    pub fn net_name(&self, id: NetId) -> &str {
+        &self.nets[id.0]
+    }
+
+    pub fn is_port(&self, id: NetId) -> bool {
+        self.ports.contains(&id)
+    }
+
+    pub fn add_mos(&mut self, kind: MosKind, d: NetId, g: NetId, s: NetId, b: NetId, w: Nm, l: Nm) {
+        let name = format!("M{}", self.devices.len());
+        self.devices.push(Mosfet { name, kind, drain: d, gate: g, source: s, bulk: b, w, l });
+    }
+
+    /// The SPICE subcircuit, one X line per finger with W and L in micrometres.
+    pub fn spice(&self) -> String {
+        let mut out = String::new();
+        let ports: Vec<&str> = self.ports.iter().map(|p| self.net_name(*p)).collect();
+        writeln!(out, "* {} (written by cotile)", self.name).unwrap();
+        writeln!(out, ".subckt {} {}", self.name, ports.join(" ")).unwrap();
+        for m in &self.devices {
+            writeln!(
+                out,
+                "X{} {} {} {} {} {} W={} L={} nf=1",
+                m.name,
+                self.net_name(m.drain),
+                self.net_name(m.gate),
+                self.net_name(m.source),
+                self.net_name(m.bulk),
+                m.kind.model(),
+                um_text(m.w),
+                um_text(m.l)
+            )
+            .unwrap();
+        }
+        writeln!(out, ".ends {}", self.name).unwrap();
+        out
+    }
+}

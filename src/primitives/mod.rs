@@ -1,0 +1,8 @@
+pub mod mirror;
+pub mod mos;
+pub mod ring;
+pub mod row;
+
+pub use mirror::Mirror;
+pub use mos::Mos;
+pub use ring::{GuardRing, RingKind};

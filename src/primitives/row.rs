@@ -1,0 +1,202 @@
+//! A row of gate fingers on one diffusion, the common body of the MOS and mirror primitives.
+//!
+//! Columns of source/drain contacts alternate with gates. Active gates are contacted above the
+//! diffusion and joined by an li and met1 bar; dummy gates run down to the source bar and are
+//! tied there. Columns on the source net run down to that bar, columns on the gate net (diodes)
+//! run up into the gate bar, and every other net with more than one column gets a met2 track
+//! between the diffusion and the source bar.
+
+use crate::geom::{cut_positions, snap_down, Nm, Rect};
+use crate::layout::Layout;
+use crate::netlist::{Circuit, MosKind, NetId};
+use crate::tech::rules::*;
+use crate::tech::Layer;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Gate {
+    Active,
+    Dummy,
+}
+
+#[derive(Clone, Debug)]
+pub struct RowSpec {
+    pub kind: MosKind,
+    pub w: Nm,
+    pub l: Nm,
+    pub gates: Vec<Gate>,
+    /// One more column than gates, left to right
+    pub columns: Vec<NetId>,
+    pub gate_net: NetId,
+    pub source_net: NetId,
+    pub bulk_net: NetId,
+}
+
+/// What the enclosing cell needs to know of a drawn row.
+#[derive(Clone, Debug)]
+pub struct Row {
+    pub layout: Layout,
+    pub diff: Rect,
+    pub source_bar: Rect,
+    pub gate_bar: Option<Rect>,
+    pub columns: Vec<Rect>,
+    pub tracks: Vec<(NetId, Rect)>,
+}
+
+/// Length of every source/drain region along the channel
+pub const SD: Nm = 290;
+const COLUMN_M1: Nm = VIA_1A.value + 2 * VIA_4A.value;
+const TRACK: Nm = VIA_1A.value + 2 * M2_4.value;
+const BAR: Nm = CT_1.value + 2 * M1_5.value;
+
+pub fn gate_contact_gap(kind: MosKind) -> Nm {
+    match kind {
+        MosKind::N => LICON_14.value,
+        MosKind::P => LICON_9_PSDM.value,
+    }
+}
+
+pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
+    let (w, l) = (spec.w, spec.l);
+    let n_gates = spec.gates.len();
+    assert_eq!(spec.columns.len(), n_gates + 1, "a row has one more column than gates");
+    let pitch = l + SD;
+    let gap = gate_contact_gap(spec.kind);
+    let mut lay = Layout::default();
+
+    // diffusion, implant and devices
+    let diff = Rect::new(0, 0, n_gates as Nm * l + (n_gates as Nm + 1) * SD, w);
+    lay.add(Layer::Diff, diff, None);
+    let implant = match spec.kind {
+        MosKind::N => Layer::Nsdm,
+        MosKind::P => Layer::Psdm,
+    };
+    lay.add(implant, diff.grow(NSDM_5A.value), None);
+    if spec.kind == MosKind::N {
+        lay.add(Layer::Hvntm, diff.grow(HVNTM_ENC.value), None);
+    }
+    for (i, gate) in spec.gates.iter().enumerate() {
+        let (left, right) = (spec.columns[i], spec.columns[i + 1]);
+        let (source, drain) = if right == spec.source_net && left != spec.source_net {
+            (right, left)
+        } else {
+            (left, right)
+        };
+        let g = match gate {
+            Gate::Active => spec.gate_net,
+            Gate::Dummy => spec.source_net,
+        };
+        circuit.add_mos(spec.kind, drain, g, source, spec.bulk_net, w, l);
+    }
+
+    // source/drain contacts and li columns
+    let cuts = cut_positions(LICON_5C.value, w - LICON_5C.value, LICON_1.value, LICON_1.value + LICON_2.value);
+    let c0 = cuts[0];
+    let c1 = *cuts.last().unwrap() + LICON_1.value;
+    let li_top = c1 + LI_5.value;
+    let min_li = LI_6.value / LI_1.value + 5;
+    let li_bottom = (c0 - LI_5.value).min(li_top - min_li);
+    let column_x = |j: usize| SD / 2 + j as Nm * pitch;
+    for (j, net) in spec.columns.iter().enumerate() {
+        let x = column_x(j);
+        for y in &cuts {
+            lay.add(Layer::Licon, Rect::new(x - 85, *y, x + 85, y + LICON_1.value), None);
+        }
+        lay.wire(Layer::Li, Rect::new(x - 85, li_bottom, x + 85, li_top), *net);
+        for y in cut_positions(li_bottom + M1_5.value, li_top - M1_5.value, CT_1.value, CT_1.value + CT_2.value) {
+            lay.add(Layer::Mcon, Rect::new(x - 85, y, x + 85, y + CT_1.value), None);
+        }
+    }
+
+    // gate contacts, li and met1 bar
+    let gy0 = w + gap;
+    let gy1 = gy0 + LICON_1.value;
+    let gate_x = |i: usize| SD + i as Nm * pitch;
+    let active: Vec<usize> = (0..n_gates).filter(|i| spec.gates[*i] == Gate::Active).collect();
+    let mut gate_bar = None;
+    for i in &active {
+        let x0 = gate_x(*i);
+        let lx0 = x0 + snap_down((l - LICON_1.value) / 2);
+        let contact = Rect::new(lx0, gy0, lx0 + LICON_1.value, gy1);
+        lay.add(Layer::Poly, Rect::new(x0, -POLY_8.value, x0 + l, gy1 + LICON_8A.value), None);
+        lay.add(Layer::Licon, contact, None);
+        lay.add(Layer::Mcon, contact, None);
+    }
+    if let (Some(first), Some(last)) = (active.first(), active.last()) {
+        let (x0, x1) = (gate_x(*first), gate_x(*last) + l);
+        let pad = snap_down((l - LICON_1.value) / 2);
+        lay.add(Layer::Npc, Rect::new(x0 + pad - LICON_15.value, gy0 - LICON_15.value, x1 - pad + LICON_15.value, gy1 + LICON_15.value), None);
+        lay.wire(Layer::Li, Rect::new(x0, gy0, x1, gy1), spec.gate_net);
+        let bar = Rect::new(x0, gy0 - M1_4.value, x1, gy1 + M1_4.value);
+        lay.wire(Layer::Met1, bar, spec.gate_net);
+        gate_bar = Some(bar);
+    }
+
+    // met2 tracks for the nets that are neither source nor gate
+    let mut track_nets: Vec<NetId> = Vec::new();
+    for net in &spec.columns {
+        let count = spec.columns.iter().filter(|n| *n == net).count();
+        if *net != spec.source_net && *net != spec.gate_net && count > 1 && !track_nets.contains(net) {
+            track_nets.push(*net);
+        }
+    }
+    let track_y = |k: usize| li_bottom - TRACK - k as Nm * (TRACK + M2_2.value);
+    let mut tracks = Vec::new();
+    for (k, net) in track_nets.iter().enumerate() {
+        let t = track_y(k);
+        let xs: Vec<Nm> = (0..spec.columns.len()).filter(|j| spec.columns[*j] == *net).map(column_x).collect();
+        for x in &xs {
+            lay.add(Layer::Via, Rect::new(x - 75, t + VIA_4A.value, x + 75, t + VIA_4A.value + VIA_1A.value), None);
+        }
+        let x0 = xs[0] - 75 - M2_5.value;
+        let x1 = xs[xs.len() - 1] + 75 + M2_5.value;
+        let rect = Rect::new(x0, t, x1, t + TRACK);
+        lay.wire(Layer::Met2, rect, *net);
+        tracks.push((*net, rect));
+    }
+
+    // met1 columns and the source bar
+    let column_bottom = |net: NetId| -> Nm {
+        match track_nets.iter().position(|n| *n == net) {
+            Some(k) => track_y(k) + VIA_4A.value - VIA_5A.value,
+            None => li_bottom,
+        }
+    };
+    let lowest = spec
+        .columns
+        .iter()
+        .filter(|n| **n != spec.source_net)
+        .map(|n| column_bottom(*n))
+        .min()
+        .unwrap_or(li_bottom);
+    let sb1 = (lowest - M1_2.value).min(M1_5.value - gap);
+    let sb0 = sb1 - BAR;
+    let mut columns = Vec::new();
+    for (j, net) in spec.columns.iter().enumerate() {
+        let x = column_x(j);
+        let top = if *net == spec.gate_net && gate_bar.is_some() { gy1 + M1_4.value } else { li_top };
+        let bottom = if *net == spec.source_net { sb0 } else { column_bottom(*net) };
+        let rect = Rect::new(x - COLUMN_M1 / 2, bottom, x + COLUMN_M1 / 2, top);
+        lay.wire(Layer::Met1, rect, *net);
+        columns.push(rect);
+    }
+    let source_bar = Rect::new(columns[0].x0, sb0, columns[columns.len() - 1].x1, sb1);
+    lay.wire(Layer::Met1, source_bar, spec.source_net);
+
+    // dummy gates, tied down to the source bar
+    for (i, gate) in spec.gates.iter().enumerate() {
+        if *gate != Gate::Dummy {
+            continue;
+        }
+        let x0 = gate_x(i);
+        let lx0 = x0 + snap_down((l - LICON_1.value) / 2);
+        let dy0 = sb0 + M1_5.value;
+        let contact = Rect::new(lx0, dy0, lx0 + LICON_1.value, dy0 + LICON_1.value);
+        lay.add(Layer::Poly, Rect::new(x0, dy0 - LICON_8A.value, x0 + l, w + POLY_8.value), None);
+        lay.add(Layer::Licon, contact, None);
+        lay.add(Layer::Mcon, contact, None);
+        lay.add(Layer::Npc, contact.grow(LICON_15.value), None);
+        lay.wire(Layer::Li, Rect::new(x0, dy0, x0 + l, dy0 + LICON_1.value), spec.source_net);
+    }
+
+    Row { layout: lay, diff, source_bar, gate_bar, columns, tracks }
+}

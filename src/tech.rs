@@ -1,0 +1,195 @@
+//! SKY130 layers and the design rules that the primitives draw to. Rule names follow the
+//! kit's KLayout deck; rules that only Magic's deck checks carry the name Magic reports.
+
+use crate::geom::Nm;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Nwell,
+    Diff,
+    Tap,
+    Poly,
+    Licon,
+    Li,
+    Mcon,
+    Met1,
+    Via,
+    Met2,
+    Nsdm,
+    Psdm,
+    Npc,
+    Hvi,
+    Hvntm,
+}
+
+impl Layer {
+    pub const ALL: [Layer; 15] = [
+        Layer::Nwell,
+        Layer::Diff,
+        Layer::Tap,
+        Layer::Poly,
+        Layer::Licon,
+        Layer::Li,
+        Layer::Mcon,
+        Layer::Met1,
+        Layer::Via,
+        Layer::Met2,
+        Layer::Nsdm,
+        Layer::Psdm,
+        Layer::Npc,
+        Layer::Hvi,
+        Layer::Hvntm,
+    ];
+
+    /// GDS layer and datatype of the drawing purpose
+    pub fn gds(self) -> (i16, i16) {
+        match self {
+            Layer::Nwell => (64, 20),
+            Layer::Diff => (65, 20),
+            Layer::Tap => (65, 44),
+            Layer::Poly => (66, 20),
+            Layer::Licon => (66, 44),
+            Layer::Li => (67, 20),
+            Layer::Mcon => (67, 44),
+            Layer::Met1 => (68, 20),
+            Layer::Via => (68, 44),
+            Layer::Met2 => (69, 20),
+            Layer::Nsdm => (93, 44),
+            Layer::Psdm => (94, 20),
+            Layer::Npc => (95, 20),
+            Layer::Hvi => (75, 20),
+            Layer::Hvntm => (125, 20),
+        }
+    }
+
+    /// Name in the kit's KLayout deck
+    pub fn deck_name(self) -> &'static str {
+        match self {
+            Layer::Nwell => "nwell",
+            Layer::Diff => "diff",
+            Layer::Tap => "tap",
+            Layer::Poly => "poly",
+            Layer::Licon => "licon",
+            Layer::Li => "li",
+            Layer::Mcon => "mcon",
+            Layer::Met1 => "m1",
+            Layer::Via => "via",
+            Layer::Met2 => "m2",
+            Layer::Nsdm => "nsdm",
+            Layer::Psdm => "psdm",
+            Layer::Npc => "npc",
+            Layer::Hvi => "hvi",
+            Layer::Hvntm => "hvntm",
+        }
+    }
+
+    /// Routing layer name in LEF, for the layers that carry nets
+    pub fn lef_name(self) -> Option<&'static str> {
+        match self {
+            Layer::Li => Some("li1"),
+            Layer::Met1 => Some("met1"),
+            Layer::Met2 => Some("met2"),
+            _ => None,
+        }
+    }
+
+    /// GDS layer and datatype of a text label on this layer
+    pub fn label_gds(self) -> Option<(i16, i16)> {
+        match self {
+            Layer::Li => Some((67, 5)),
+            Layer::Met1 => Some((68, 5)),
+            Layer::Met2 => Some((69, 5)),
+            _ => None,
+        }
+    }
+
+    pub fn from_gds(layer: i16, datatype: i16) -> Option<Layer> {
+        Layer::ALL.iter().copied().find(|l| l.gds() == (layer, datatype))
+    }
+}
+
+/// A named design rule value in nanometres (or square nanometres for an area).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Rule {
+    pub name: &'static str,
+    pub value: Nm,
+}
+
+const fn rule(name: &'static str, value: Nm) -> Rule {
+    Rule { name, value }
+}
+
+pub mod rules {
+    use super::{rule, Rule};
+
+    // diffusion and tap
+    pub const DIFFTAP_2: Rule = rule("difftap.2", 420); // transistor width
+    pub const DIFFTAP_14: Rule = rule("difftap.14", 290); // MV diffusion width
+    pub const DIFFTAP_15B: Rule = rule("difftap.15b", 370); // MV n-diffusion to MV p-tap
+    pub const DIFFTAP_17: Rule = rule("difftap.17", 330); // nwell around MV p-diffusion
+    pub const DIFFTAP_19: Rule = rule("difftap.19", 330); // nwell around MV n-tap
+
+    // poly
+    pub const POLY_5: Rule = rule("poly.5", 55); // poly to tap
+    pub const POLY_7: Rule = rule("poly.7", 250); // diffusion beyond the gate
+    pub const POLY_8: Rule = rule("poly.8", 130); // poly beyond the diffusion
+    pub const POLY_13: Rule = rule("poly.13", 500); // MV gate length
+
+    // licon
+    pub const LICON_1: Rule = rule("licon.1", 170);
+    pub const LICON_2: Rule = rule("licon.2", 170);
+    pub const LICON_5C: Rule = rule("licon.5c", 60); // diffusion around a contact, one direction
+    pub const LICON_7: Rule = rule("licon.7", 120); // tap around a contact, one direction
+    pub const LICON_8A: Rule = rule("licon.8a", 80); // poly around a contact, one direction
+    pub const LICON_11: Rule = rule("licon.11", 55); // diffusion contact to gate
+    pub const LICON_14: Rule = rule("licon.14", 190); // poly contact to diffusion
+    pub const LICON_9_PSDM: Rule = rule("licon.9+psdm.5a", 235); // poly contact to p-diffusion
+    pub const LICON_15: Rule = rule("licon.15", 100); // npc around a poly contact
+    pub const NPC_1: Rule = rule("npc.1", 270);
+
+    // li and mcon
+    pub const LI_1: Rule = rule("li.1", 170);
+    pub const LI_3: Rule = rule("li.3", 170);
+    pub const LI_5: Rule = rule("li.5", 80);
+    pub const LI_6: Rule = rule("li.6", 56_100); // nm2
+    pub const CT_1: Rule = rule("ct.1", 170);
+    pub const CT_2: Rule = rule("ct.2", 190);
+
+    // met1 and via
+    pub const M1_2: Rule = rule("m1.2", 140);
+    pub const M1_4: Rule = rule("791_m1.4", 30);
+    pub const M1_5: Rule = rule("m1.5", 60);
+    pub const M1_6: Rule = rule("m1.6", 83_000); // nm2
+    pub const VIA_1A: Rule = rule("via.1a", 150);
+    pub const VIA_2: Rule = rule("via.2", 170);
+    pub const VIA_4A: Rule = rule("via.4a", 55);
+    pub const VIA_5A: Rule = rule("via.5a", 85);
+    pub const M2_2: Rule = rule("m2.2", 140);
+    pub const M2_4: Rule = rule("m2.4", 55);
+    pub const M2_5: Rule = rule("m2.5", 85);
+    pub const M2_6: Rule = rule("m2.6", 67_600); // nm2
+
+    // implants and thick oxide
+    pub const NSDM_5A: Rule = rule("nsdm.5a", 125); // implant around diffusion or tap
+    pub const HVI_1: Rule = rule("hvi.1", 600);
+    pub const HVNTM_1: Rule = rule("hvntm.1", 700);
+    /// hvntm around MV n-diffusion, and its clearance to p-tap (Magic's hvntm generation)
+    pub const HVNTM_ENC: Rule = rule("hvntm.3", 185);
+    /// hvi around MV diffusion and tap (Magic's thkox_area)
+    pub const HVI_ENC: Rule = rule("hvi.enc", 185);
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn layers_are_distinct() {
+        for (i, a) in Layer::ALL.iter().enumerate() {
+            for b in &Layer::ALL[i + 1..] {
+                assert_ne!(a.gds(), b.gds(), "{a:?} and {b:?}");
+            }
+            assert_eq!(Layer::from_gds(a.gds().0, a.gds().1), Some(*a));
+        }
+    }
+}

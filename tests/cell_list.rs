@@ -1,0 +1,79 @@
+use std::path::PathBuf;
+use std::process::Command;
+
+use cotile::list::parse;
+use cotile::Error;
+
+fn input_error(text: &str) -> String {
+    match parse(text) {
+        Err(Error::Input(m)) | Err(Error::Illegal(m)) => m,
+        Ok(cells) => panic!("accepted {} cells", cells.len()),
+        Err(other) => panic!("{other:?}"),
+    }
+}
+
+const ONE_MOS: &str = "kit = \"sky130\"\n[[mos]]\nname = \"n1\"\ntype = \"nfet\"\nw = 1.0\nl = 0.5\nfingers = 1\n";
+
+#[test]
+fn a_plain_list_is_read() {
+    let cells = parse(ONE_MOS).unwrap();
+    assert_eq!(cells.len(), 1);
+    assert_eq!(cells[0].name(), "n1");
+}
+
+#[test]
+fn unknown_kit_is_refused() {
+    let m = input_error(&ONE_MOS.replace("sky130", "nokit"));
+    assert!(m.contains("nokit"), "{m}");
+}
+
+#[test]
+fn garbled_lists_are_refused() {
+    assert!(input_error("kit = \"sky130\"\n[[mos]\n").len() > 0);
+    assert!(input_error(&ONE_MOS.replace("fingers = 1", "fingers = 1\ncolour = 3")).contains("colour"));
+    assert!(input_error(&ONE_MOS.replace("nfet", "zfet")).contains("zfet"));
+    assert!(input_error(&format!("{ONE_MOS}{}", &ONE_MOS[15..])).contains("twice"));
+    assert!(input_error("kit = \"sky130\"\n").contains("no cell"));
+    assert!(input_error(&ONE_MOS.replace("\"n1\"", "\"n 1\"")).contains("identifier"));
+    let ratio = "kit = \"sky130\"\n[[mirror]]\nname = \"m\"\ntype = \"nfet\"\nw = 2.0\nl = 4.0\nfingers = 2\nratio = \"1-2\"\n";
+    assert!(input_error(ratio).contains("A:B"));
+    assert!(input_error(&ratio.replace("1-2", "0:2")).contains("zero"));
+}
+
+#[test]
+fn an_illegal_cell_names_itself() {
+    let m = input_error(&ONE_MOS.replace("w = 1.0", "w = 0.4"));
+    assert!(m.starts_with("n1:"), "{m}");
+}
+
+#[test]
+fn the_command_writes_nothing_for_a_bad_list() {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("bad_list");
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    let list = dir.join("list.toml");
+    let good = format!("{ONE_MOS}[[mos]]\nname = \"n2\"\ntype = \"nfet\"\nw = 0.3\nl = 0.5\nfingers = 1\n");
+    std::fs::write(&list, good).unwrap();
+    let out = dir.join("out");
+    let run = Command::new(env!("CARGO_BIN_EXE_cotile")).arg(&list).arg("--out").arg(&out).output().unwrap();
+    assert!(!run.status.success());
+    assert!(String::from_utf8_lossy(&run.stderr).contains("n2: illegal size"));
+    assert!(!out.exists(), "no view of n1 is written when n2 is illegal");
+
+    let missing = Command::new(env!("CARGO_BIN_EXE_cotile")).arg(dir.join("none.toml")).output().unwrap();
+    assert!(!missing.status.success());
+}
+
+#[test]
+fn the_command_writes_three_views() {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("good_list");
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    let list = dir.join("list.toml");
+    std::fs::write(&list, ONE_MOS).unwrap();
+    let run = Command::new(env!("CARGO_BIN_EXE_cotile")).arg(&list).arg("--out").arg(&dir).output().unwrap();
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    for view in ["gds/n1.gds", "lef/n1.lef", "spice/n1.spice"] {
+        assert!(dir.join(view).metadata().unwrap().len() > 0, "{view}");
+    }
+}

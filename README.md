@@ -1,0 +1,64 @@
+# cotile
+
+cotile is a Rust library of typed layout primitives for the SKY130 thick-oxide devices
+(nfet_g5v0d10v5, pfet_g5v0d10v5 and later cap_mim_m3_1). Each primitive is one description
+from which its SPICE subcircuit, GDS cell and LEF macro are written, on the 5 nm grid and to
+the rules of the kit's decks. The first block built from it is the trimmable sawtooth quench
+oscillator of a super-regenerative implant receiver (`quench_osc`, described in
+doc/quench_osc.rst).
+
+## Building and testing
+
+On a fresh machine these two commands do all the set-up:
+
+    make          # builds every view from source into build/
+    make test     # cargo test, pytest, both sign-off runs, then prints signoff/pending
+
+`make test` creates a Python venv in .venv from requirements.txt. CI runs `.ci/run`, which
+installs what the Makefile needs and then calls `make test`.
+
+## Tools
+
+The project needs these tools on PATH: Rust (cargo), Python 3.11, ngspice 45, Magic, Netgen,
+KLayout, xschem and `signoff`, with the sky130A PDK under `$PDK_ROOT`.
+
+`signoff` is the project's sign-off command. `make test` runs it on both configurations:
+
+| Configuration | What it judges |
+|---|---|
+| signoff/primitives.toml | every primitive of design/primitives.toml: DRC (KLayout and Magic), LVS against its own SPICE, extraction, LEF, and the mirror ratio after extraction (benches/mirror.sp) |
+| signoff/quench_osc.toml | the oscillator against its specification; most rows are still open |
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list, signoff/pending, which `make test` prints at the end. No
+release is cut while that list holds a row.
+
+## Primitives
+
+| Primitive | Parameters | Ports |
+|---|---|---|
+| thick-oxide MOS, in its own guard ring | nfet or pfet, W per finger, L, fingers | D G S B |
+| ratioed current mirror, dummies at both row ends | unit device (even fingers), ratio a:b | IN OUT VSS (or VDD) |
+| guard ring: p-tap at VSS, or n-well with n-tap at VDD | inner box | D G S VSS (or VDD) |
+
+A guard ring on its own holds a minimum device at its centre, whose body the ring contacts,
+so that LVS has something to judge. Illegal sizes (W under 0.42 um, L under 0.5 um, zero
+fingers, a zero side of a ratio, anything off the grid) and any kit but sky130 are refused
+with a message, and nothing is written.
+
+    build/bin/cotile design/primitives.toml --out build
+
+writes build/gds/CELL.gds, build/lef/CELL.lef and build/spice/CELL.spice for every cell.
+
+## Repository
+
+| Path | Contains |
+|---|---|
+| Cargo.toml, src/ | the generator: technology, geometry, netlist, primitives, the command line |
+| design/ | cell lists and sizes that the generator reads |
+| benches/ | ngspice decks |
+| quench/ | Python: bench runner and, later, hand analysis and calibration |
+| signoff/ | the two sign-off configurations, their locked limits and the pending list |
+| doc/ | block description, design review and studies |
+| studies/ | decks and scripts of the studies in doc/studies |
+| tests/ | cargo and pytest tests; tests/cases/ holds our own inputs |

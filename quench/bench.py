@@ -20,7 +20,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 ERROR = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small"
     r"|no such command|unknown subckt|unable to find definition|could not find|cannot open|can't open"
-    r"|^\s*undefined parameter|is not a valid .* line",
+    r"|^\s*undefined parameter|is not a valid .* line|singular matrix|no such vector",
     re.I,
 )
 

@@ -1,5 +1,6 @@
 //! SKY130 layers and the design rules that the primitives draw to. Rule names follow the
-//! kit's KLayout deck; rules that only Magic's deck checks carry the name Magic reports.
+//! kit's KLayout deck; rules that only Magic's deck checks carry the name Magic reports, and the
+//! hvi and hvntm margins, which Magic derives when it writes those layers, are named after them.
 
 use crate::geom::Nm;
 
@@ -176,7 +177,7 @@ pub mod rules {
     /// hvntm around MV n-diffusion, and its clearance to p-tap (Magic's hvntm generation)
     pub const HVNTM_ENC: Rule = rule("hvntm.3", 185);
     /// hvi around MV diffusion and tap (Magic's thkox_area)
-    pub const HVI_ENC: Rule = rule("hvi.enc", 185);
+    pub const HVI_ENC: Rule = rule("hvi.thkox_area", 185);
 }
 
 #[cfg(test)]

@@ -8,7 +8,13 @@ and the row of signoff/pending that keeps it open, and it is updated when that t
 A row is never dropped, and a case that turns out to be wrong stays with the reason. Rows 1 to 7
 come from the first review of the plan, made before any design work, and their figures from that
 review's own calculations and stand-in runs, which are not part of the project. Rows 8 and 9 come
-from the second review, and their figures from the study in doc/studies/review2.rst.
+from the second review, and their figures from the study in doc/studies/review2.rst. Rows 10 to 14
+come from the review of the change that rows 8 and 9 made (the replica-referenced transconductor,
+and 0 to 0.2 pF on VS with Iu at 17.5 nA). That review was made by a reviewer who had no part in
+the change and was given only the requirements and the change. Its figures come from its own
+stand-in runs (an ideal IS into 1 pF, a behavioural comparator, the transconductor and reset switch
+from the kit's devices, with 20 fF of well capacitance on each floating well), which were kept
+outside the repository. The benches named in the last column will measure them again.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +34,8 @@ from the second review, and their figures from the study in doc/studies/review2.
      - high
      - reset_floor_mv is the largest magnitude of VS from the reset edge to the start of the
        ramp, worst cycle. The switch stays between about 3 and 6 um wide, because 8 um
-       undershoots by about 20 mV at ff.
+       undershoots by about 20 mV at ff. Row 13 raises the lower end to 4 um once VS may carry
+       0.2 pF.
      - Issue 6: a calibration test with floors of -8 mV and +8 mV in both orders against a
        12 mV cycle, and the calib bench at all corners. Pending:
        ``quench_osc:spec:reset_depth``.
@@ -113,7 +120,8 @@ from the second review, and their figures from the study in doc/studies/review2.
        between their sources, so neither VDD nor the gate-source voltages enter Ibias. Its
        stand-in holds the peak within 1.1% from 2.8 to 3.6 V at every corner and leaves at most
        0.13 uA at the end of the ramp. Rows ibias_supply_peak (at least 4 uA), ibias_supply_end
-       (at most 0.5 uA) and ibias_shape hold Ibias at 2.8, 3.3 and 3.6 V.
+       (at most 0.5 uA) and ibias_shape hold Ibias at 2.8, 3.3 and 3.6 V, on the running
+       oscillator. The change was reviewed in turn (rows 10 to 14).
      - The study doc/studies/review2.rst (``python3 studies/review2/run.py``) on stand-ins.
        Issue 3 draws the transconductor, and its bench comes with issues 3 and 5. Pending:
        ``quench_osc:spec:ibias_supply_peak``, ``quench_osc:spec:ibias_supply_end``,
@@ -131,6 +139,74 @@ from the second review, and their figures from the study in doc/studies/review2.
        freq_trimmed_vs_load runs the trim search with 0.2 pF on VS.
      - The same study. The calib_vs_load bench comes with issues 3 and 5. Pending:
        ``quench_osc:spec:freq_trimmed_vs_load``.
+   * - 10
+     - The replica loop slews at every reset edge
+     - When VS drops, the replica's source node falls from about 1.95 V to 1.19 to 1.38 V,
+       because only the 0.125 uA sink can pull the loop back. Ibias then drops to 1.99 uA
+       10.9 ns after the reset at tt_25 and 3.3 V (7.57 uA at DC), is back within 5% after
+       42 ns and overshoots by 0.63 uA. It drops to 1.72 uA at ss_25 and 2.8 V and to 2.06 uA
+       at ff_45 and 3.6 V. Without any added well capacitance the dip at tt is still 2.13 uA.
+     - high
+     - Not sized yet. The loop needs a fast path at the reset edge. The best stand-in so far
+       (100 fF from the replica's drain to VSS, 25 fF from VS to that node and 10 fF from VS to
+       the follower's source) keeps Ibias at 4.77 uA or more at ss_25 and 2.8 V and 6.78 uA or
+       more at ff_45 and 3.6 V, and settles in 99 to 124 ns. Its window is narrow (7 or 13 fF in
+       place of 10 fF is worse, 20 fF rings), so the capacitors are sized on extracted node
+       capacitance, and the 30 fF that they add to VS is taken into Iu. A 4 times larger
+       replica current (3.89 uA), a 1 uA bleed (3.07 uA) and 3 or 10 pF on the source node
+       (rings) were not enough.
+     - Issue 3: the transconductor in the schematic. Issues 3 and 5: the ibias bench on the
+       running oscillator, whose peak is the smallest Ibias from the end of the reset pulse until
+       VS reaches 0.1 V. Pending: ``quench_osc:spec:ibias_supply_peak``.
+   * - 11
+     - The replica loop loses its phase margin near the end of the ramp
+     - The loop's phase margin is 40 to 52 degrees with VS at 0 V, 7.5 to 15 degrees at 0.9 V and
+       -3 to -10 degrees at 1.0 V (crossover 10.6 MHz) at tt_25, ss_25 and ff_45. With VS held
+       at 1.0 V, a 5 mV kick grows to 240 nA peak to peak on Ibias within 2 us at tt_25 and
+       ss_25. In normal running VS stays above 0.95 V for only about 120 ns of each cycle, so it
+       shows as lightly damped ringing near the DCO's quench point.
+     - medium
+     - 100 fF from the replica's drain to VSS gives 47 to 59 degrees at every VS, and the kick
+       decays. Alone it deepens the dip of row 10 (0.56 uA, 202 ns to settle), so rows 10 and 11
+       are sized together.
+     - Issues 3 and 5: the ibias bench's rise figure from VS = 0.1 V to VREF, and a loop-gain
+       run of the schematic with VS held at 0, 0.6 and 1.0 V. Pending:
+       ``quench_osc:spec:ibias_shape``, ``quench_osc:spec:ibias_supply_end``.
+   * - 12
+     - The transconductor has no defined off-state
+     - Gating only its bias leaves the follower's source and the replica's drain with no DC path.
+       With VS at ground the operating point then gives 12.5 to 26.6 uA of Ibias into the DCO.
+       Gating the bias and pulling the follower's source to VDD draws 17 to 37 uA from VDD.
+     - medium
+     - EN low gates the bias, pulls the follower's source to VDD and opens the follower's
+       drain. That leaves under 0.01 nA of Ibias and under 0.1 nA of supply current at ss_25 and
+       2.8 V and at ff_45 and 3.6 V. On EN rising, the first cycle overshoots to 14.9 uA for
+       about 150 ns at ff_45 and 3.6 V, which the startup bench prints.
+     - Issue 3: the enable network. Issue 5: the startup bench, with Ibias before EN rises (the
+       project's own row ibias_off, at most 1 nA). Pending: ``quench_osc:spec:ibias_off``,
+       ``quench_osc:spec:startup``.
+   * - 13
+     - The reset depth fails with 0.2 pF on VS at the narrow end of the switch
+     - A 3/0.5 um switch with a 5 ns pulse, discharging from 1.07 V, leaves 37.5 mV at ss_45 and
+       29.4 mV at ss_25 with 0.2 pF on VS (19.7 and 14.7 mV without it), against 20 mV.
+     - medium
+     - The switch is 4 to 6 um wide: 4 um leaves 9.8 mV at ss_45 with 0.2 pF and a 5 ns pulse,
+       and 16.1 mV at ss_25 and 2.8 V. Keeping 3 um would need a pulse of at least 7 ns
+       (6.3 mV). The upper end stays at 6 um because of the undershoot of row 1.
+     - Issue 6: the calib search with 0.2 pF on VS (the project's own row
+       reset_depth_vs_load). Pending: ``quench_osc:spec:reset_depth_vs_load``.
+   * - 14
+     - The transconductor's bias and its sizing corner were counted wrong
+     - The bias branches take 0.385 uA, not 0.25 uA, because the replica's 0.125 uA also comes
+       from VDD through the shunt device. ff_25 gives more current than ff_45 (a DC peak of
+       8.74 against 8.60 uA and a mean at code 31 of 3.47 against 3.39 uA), because the
+       gate-source difference between the transconductor at its peak and the replica (0.25 to
+       0.28 V of the 1.0 V across the resistor) shrinks when cold.
+     - low
+     - The resistor and the supply budget are taken at the larger of ff_25 and ff_45, with
+       0.385 uA for the bias. The block then comes to about 8.6 uA at code 31 (doc/quench_osc.rst).
+     - Issue 3: the hand analysis's branch lines at ff_25 and ff_45. Issue 5: the supply bench.
+       Pending: ``quench_osc:spec:supply_current``, ``unbuilt:hand_analysis``.
 
 The first review also found these parts of the plan sound, in its own stand-in runs: the
 comparator and reset loop at tt (a 9.5 ns pulse and a 1.10 us period at 1 uA), the
@@ -139,4 +215,21 @@ hold at 3.3 V only), start-up at code 0 (about 2.6 us at tt and 3.3 us at ss wit
 delay chain's current (0.27 uA), the supply and temperature spread of a healthy loop (within
 0.3%), and the monotonicity margin at the 15 to 16 transition (4.5 sigma with a 4% unit, which
 takes about 30 to 70 um2 of gate per unit at 15.6 nA). The layout, DRC and LVS faults, the
-generator's handling of illegal sizes and the CI run time were judged from the plan alone.
+generator's handling of illegal sizes and the CI run time were judged from the plan alone. The
+generator's refusal of illegal sizes is now tested by cargo (tests/primitives.rs and
+tests/cell_list.rs).
+
+The review of the change found these cases sound in its stand-in runs. Every device keeps its
+headroom with the DCO's diode as load: the transconductor has 0.020 V beyond saturation at ff_45
+with VS at -50 mV, the replica 0.053 V at ff_45 and 3.6 V with VS at 1.1 V, and the sink and shunt
+0.38 V and 0.66 V at ss_25 and 2.8 V. The follower must sit in a well of its own, because in the
+VDD well it leaves the sink only 58 mV. Ibias falls monotonically at DC from 7.03 uA at VS =
+-50 mV (ss_25, 2.8 V) to 0.016 to 0.024 uA at 1.1 V. At code 31 and 3.3 V the transconductor with
+IREF draws 4.27 uA at ff_45 and 4.36 uA at ff_25. The comparator's delay moves by at most 5 ns
+between the trim corners, well inside the 4.3% and 4.8% margins that Iu = 17.5 nA leaves, and the
+transconductor loads VS with 6.5 to 7.4 fF. Its input pair's 3-sigma offset of 16 mV adds about
+0.04 uA at the end of the ramp, and start-up at code 0 with 0.2 pF on VS comes to about 3.0 us.
+The unit of the IS array cannot be one 2/28.6 um device, because the model has no bin above
+L = 20 um, so Iu is sized on the model in issue 3 (a 1.4/20 um unit gives 19.5 nA at tt, 11% above
+its W/L ratio). Mismatch was not run, and the DCO's real mirror capacitance on IBIAS was not
+modelled.

@@ -47,19 +47,67 @@ Ports
      - the sawtooth on CS, for observation and for the next release's exponential shaper.
        Its load may be up to 0.2 pF (the shaper's input and its wiring)
 
-Requirements added by the second review
----------------------------------------
+Requirements added by the reviews
+---------------------------------
 
-Two cases of the second review of the plan (doc/design_review.rst, rows 8 and 9) add
-requirements for parts that are not drawn yet. Each is a row of signoff/quench_osc.toml and
-stays in signoff/pending until its bench exists and passes.
+The second review of the plan and the review of its fix (doc/design_review.rst, rows 8 to 14)
+add requirements for parts that are not drawn yet. Each is held by a row of
+signoff/quench_osc.toml, which stays in signoff/pending until its bench exists and passes.
 
-* Ibias must keep its shape over the whole supply range, not only at 3.3 V. With VS at 0 V it
-  must be at least 4 uA, with VS at VREF at most 0.5 uA, and it must fall all the way along the
-  ramp, at 2.8, 3.3 and 3.6 V (rows ibias_supply_peak, ibias_supply_end and ibias_shape). A
-  transconductor whose offset rides on VDD minus two gate-source voltages cannot do this, so the
-  transconductor is referenced to VREF through a replica, which removes VDD and both gate-source
-  voltages from Ibias.
-* The trim range must hold with anything from no load to 0.2 pF on VS. N0 and Iu are therefore
-  sized at ss with cap high and the full load for the top code, and at ff with cap low and no load
-  for code 0 (row freq_trimmed_vs_load, which runs the calib search with 0.2 pF on VS).
+Ibias must keep its shape over the whole supply range, on the running oscillator. From the end of
+the reset pulse until VS reaches 0.1 V it must stay at or above 4 uA, from VS = 0.9 V to the reset
+edge at or below 0.5 uA, and in between it must fall without rising again, at 2.8, 3.3 and 3.6 V
+(rows ibias_supply_peak, ibias_supply_end and ibias_shape). With EN low it must be under 1 nA (row
+ibias_off). A transconductor whose offset rides on VDD minus two gate-source voltages gives a
+third of its peak at 2.8 V, so the transconductor is referenced to VREF through a replica:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+   * - transconductor (pfet 10/1, own well)
+     - gate on VS, source on the resistor's lower end, drain to IBIAS
+   * - replica (pfet 10/1, own well)
+     - gate on VREF, source on the resistor's upper end, run at 0.125 uA by an nMOS sink
+   * - follower (pfet 2/4, own well) and shunt (pfet 10/1)
+     - a flipped follower that holds the replica's current and sources the resistor current from VDD
+   * - resistor (res_xhigh_po, 0.69 um wide)
+     - between the two sources, so Ibias is about (VREF - VS - dVSG)/R
+
+The follower needs a well of its own, or the sink is left with 58 mV of headroom at ss and 2.8 V.
+The loop is compensated and given a fast path at the reset edge, sized together on the extracted
+node capacitances, because without them Ibias drops to a quarter of its peak after every reset and
+the loop rings near VREF. EN low gates the bias, pulls the follower's source to VDD and opens the
+follower's drain. The resistor is sized at whichever of ff_25 and ff_45 gives the larger current.
+
+VS may carry anything from no load to 0.2 pF. N0 stays at 56 and Iu rises to about 17.5 nA, which
+leaves code 31 a 4.8% margin at ss with cap high and full load, and code 0 a 4.4% margin at ff with
+cap low and no load (doc/studies/review2.rst). The fast path of the transconductor adds about 30 fF
+on VS, which the hand analysis takes into Iu, and Iu is sized on the model, which has no bin above
+L = 20 um. With the load, the reset switch is 4 to 6 um wide so that VS is within 20 mV of ground
+after a 5 ns pulse at ss (rows freq_trimmed_vs_load and reset_depth_vs_load).
+
+Supply current at code 31 and 3.3 V, budgeted at the larger of ff_25 and ff_45 with res low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Budget (uA)
+   * - reference (IREF)
+     - 0.5
+   * - IS at code 31 (Iu = 17.5 nA)
+     - 1.52
+   * - IS cascode bias
+     - 0.25
+   * - comparator, two stages
+     - 2.0
+   * - delay chain and logic
+     - 0.5
+   * - transconductor bias (sink, follower and replica)
+     - 0.385
+   * - Ibias mean (review stand-in at ff_25)
+     - 3.47
+   * - total
+     - 8.63

@@ -101,9 +101,11 @@ def instantiated(text):
     return names
 
 
-def header(entry, deck_text, cells=CELLS, includes=None):
+def header(entry, deck_text, cells=CELLS, includes=None, params=None):
     lines = model_lines(entry)
     lines += [".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    if params:
+        lines.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in params.items()))
     if includes:
         files = [Path(path).resolve() for path in includes]
         for path in files:
@@ -116,7 +118,7 @@ def header(entry, deck_text, cells=CELLS, includes=None):
     return "\n".join(lines) + "\n"
 
 
-def prepare(deck, corner_name, run_dir=None, cells=CELLS, includes=None, limits=LIMITS):
+def prepare(deck, corner_name, run_dir=None, cells=CELLS, includes=None, limits=LIMITS, params=None):
     deck = Path(deck)
     if not deck.is_file():
         raise BenchError(f"no deck {deck}")
@@ -126,8 +128,8 @@ def prepare(deck, corner_name, run_dir=None, cells=CELLS, includes=None, limits=
     run_dir = Path(run_dir or RUNS / f"{deck.stem}-{corner_name}")
     run_dir.mkdir(parents=True, exist_ok=True)
     copy = run_dir / deck.name
-    copy.write_text(f"{title}\n{header(entry, text, cells, includes)}{body}")
-    (run_dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    copy.write_text(f"{title}\n{header(entry, text, cells, includes, params)}{body}")
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
     return copy
 
 

@@ -48,25 +48,6 @@ class StudyError(Exception):
     pass
 
 
-def write_deck(corner, parameters, run_dir, deck=DECK):
-    deck = Path(deck)
-    if not deck.is_file():
-        raise StudyError(f"no deck {deck}")
-    entry = bench.corner(corner, LIMITS)
-    title, _, body = deck.read_text().partition("\n")
-    header = bench.model_lines(entry) + [
-        ".option seed=1",
-        f".temp {entry['temp']}",
-        ".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()),
-    ]
-    folder = Path(run_dir, corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    copy = folder / deck.name
-    copy.write_text(title + "\n" + "\n".join(header) + "\n" + body)
-    return copy
-
-
 def require(found, names, where):
     missing = [name for name in names if name not in found]
     if missing:
@@ -75,7 +56,7 @@ def require(found, names, where):
 
 
 def run_corner(corner, parameters, run_dir):
-    copy = write_deck(corner, parameters, run_dir)
+    copy = bench.prepare(DECK, corner, Path(run_dir, corner), limits=LIMITS, params=parameters)
     found = bench.figures(bench.simulate(copy, MINUTES))
     return require(found, EXPECTED, corner)
 

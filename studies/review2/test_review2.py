@@ -18,11 +18,6 @@ def test_corners_come_from_the_limits_file():
         assert study.bench.corner(corner, study.LIMITS)["name"] == corner
 
 
-def test_missing_deck_fails(tmp_path):
-    with pytest.raises(study.StudyError, match="no deck"):
-        study.write_deck("tt_25", {}, tmp_path, deck=tmp_path / "none.sp")
-
-
 # period and trim window
 
 def test_first_order_period():

@@ -13,6 +13,15 @@ export CARGO_TARGET_DIR ?= $(HOME)/.cache/cotile/target
 COTILE := build/bin/cotile
 PRIMITIVES := design/primitives.toml
 
+XSCHEM ?= xschem
+PDK_ROOT ?= /opt/pdk
+XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_NETLIST := build/xschem/quench_osc.spice
+XSCHEM_BLOCKS := qo_bias qo_trim qo_comp qo_reset qo_enable qo_gm
+XSCHEM_PORTS := VDD VSS IREF VREF EN TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] IBIAS VS
+# xschem will not start without $HOME/.xschem, and CI may leave HOME unset
+XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/xschem/home)
+
 .PHONY: all views cotile venv test test-rust test-python signoff pending clean
 
 all: views
@@ -22,8 +31,26 @@ cotile:
 	mkdir -p build/bin
 	cp $(CARGO_TARGET_DIR)/release/cotile $(COTILE)
 
-views: cotile
+views: cotile $(XSCHEM_NETLIST)
 	$(COTILE) $(PRIMITIVES) --out build
+
+# xschem has been seen to exit with 10 after writing a good netlist, so the run is judged by
+# the netlist it leaves: the top's ports, every block and a .ends for every .subckt
+$(XSCHEM_NETLIST): $(wildcard xschem/*.sch xschem/*.sym)
+	mkdir -p build/xschem "$(XSCHEM_HOME)/.xschem"
+	rm -f $@
+	HOME="$(XSCHEM_HOME)" PDK_ROOT="$(PDK_ROOT)" $(XSCHEM) -n -s -q -x --rcfile $(XSCHEM_RC) \
+		--tcl 'set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+		-o $(CURDIR)/build/xschem -N quench_osc.spice xschem/quench_osc.sch \
+		|| echo "xschem exited with $$?, checking its netlist"
+	@test -s $@ || { echo "$@: xschem wrote no netlist"; exit 1; }
+	@grep -qxF '.subckt quench_osc $(XSCHEM_PORTS)' $@ || \
+		{ echo "$@: no line '.subckt quench_osc $(XSCHEM_PORTS)'"; rm -f $@; exit 1; }
+	@for block in $(XSCHEM_BLOCKS); do \
+		grep -q "^\.subckt $$block " $@ || { echo "$@: no subcircuit $$block, the netlist is truncated"; rm -f $@; exit 1; }; \
+	done
+	@test "$$(grep -c '^\.subckt ' $@)" = "$$(grep -c '^\.ends' $@)" && test "$$(grep -v '^ *$$' $@ | tail -n 1)" = ".ends" || \
+		{ echo "$@: a .subckt without its .ends, the netlist is truncated"; rm -f $@; exit 1; }
 
 $(VPY): requirements.txt
 	$(PYTHON) -m venv $(VENV)

@@ -92,9 +92,10 @@ outside the repository. The benches named in the last column will measure them a
      - Every branch, the IS cascode bias included, is budgeted at ff_45 with res low, and Ibias
        is sized there. The tt peak then falls to about 6 uA, and the stretch row ibias_peak is
        missed and printed.
-     - Issue 3: a hand-analysis line per branch, compared with an operating point of the
-       schematic at tt_25. Issue 5: the supply bench at all six corners. Pending:
-       ``quench_osc:spec:supply_current``, ``unbuilt:hand_analysis``.
+     - ``python3 -m quench.hand`` adds the branches at every corner (9.40 uA at ff_45, the
+       worst, doc/hand_analysis.rst), and tests/test_hand_sim.py compares the static branches
+       with an operating point of the schematic at tt_25. Issue 5: the supply bench at all six
+       corners. Pending: ``quench_osc:spec:supply_current``.
    * - 7
      - The trim range runs out at ss with cap high after extraction
      - The MiM model widens w and l by dw, so cap high is +12.4% for one 22 um plate, +13.6%
@@ -104,7 +105,8 @@ outside the repository. The benches named in the last column will measure them a
      - The hand analysis carries dw and the VS parasitic, and N0 = 56 puts the extracted tt
        corner near code 16, ss near 25 and ff near 7 with a code-0 step of 1.8%. The chosen
        code is clamped to 0 to 31. Row 9 moves Iu from 15.6 to 17.5 nA.
-     - Issue 3: N0 and Iu in the hand analysis. Issue 6: a calibration test at code 31, and the
+     - ``python3 -m quench.hand`` carries dw, the wiring and the 0.2 pF load, and chooses N0 and
+       Iu (N0 = 46, Iu = 20.0 nA after row 15). Issue 6: a calibration test at code 31, and the
        calib bench's code at all corners after extraction. Pending:
        ``quench_osc:spec:freq_trimmed``, ``unbuilt:layout:quench_osc``.
    * - 8
@@ -205,8 +207,39 @@ outside the repository. The benches named in the last column will measure them a
      - low
      - The resistor and the supply budget are taken at the larger of ff_25 and ff_45, with
        0.385 uA for the bias. The block then comes to about 8.6 uA at code 31 (doc/quench_osc.rst).
-     - Issue 3: the hand analysis's branch lines at ff_25 and ff_45. Issue 5: the supply bench.
-       Pending: ``quench_osc:spec:supply_current``, ``unbuilt:hand_analysis``.
+     - ``python3 -m quench.hand`` prints the branches at ff_25 and ff_45 (9.34 and 9.40 uA). The
+       drawn transconductor's bias comes to 0.78 uA at tt_25, because the 1/2 um bias devices
+       carry 0.23 uA each. Issue 5: the supply bench. Pending: ``quench_osc:spec:supply_current``.
+   * - 15
+     - Code 0 is too fast at ff on the schematic
+     - With N0 = 50 and Iu = 20.8 nA (the first sizes of the hand analysis, whose range target was
+       1.00 MHz with 50 fF of wiring), code 0 runs at 1.071 MHz at ff_25 and ff_45 on the bare
+       schematic, above the 1.03 MHz limit, and at 1.018 MHz with 50 fF. The search cannot go
+       below code 0. The hand analysis had put it at 0.954 MHz, because it loaded VS with 92 fF
+       of gate and coupling capacitance that rides with VS.
+     - high
+     - N0 = 46 and Iu = 20.0 nA (25 reference units). The hand analysis now holds code 0 on the
+       bare schematic at ff against the row's upper limit and code 31 at ss with the full load
+       against its lower limit, with the step under mismatch as a third margin, and counts only
+       junctions on VS. It predicts 0.963 MHz at code 0 (ff, bare) and 1.017 MHz at code 31 (ss,
+       0.25 pF). The reviewer's scratch copy with N0 = 46 gave 0.989 MHz and 1.046 MHz.
+     - ``python3 -m quench.hand`` (choose_trim). Issue 6: the calib bench at ff on the schematic
+       and after extraction. Pending: ``quench_osc:spec:freq_trimmed``.
+
+Row 15 comes from a review of the trim and reference change that the hand analysis made (N0 = 50
+and Iu = 20.8 nA in place of 56 and 17.5 nA, and the reference branch biasing the IS cascode),
+made by a reviewer who had no part in it and was given only the requirements and the change. Its
+runs (kept outside the repository, on the scratch netlist of that change, with ideal capacitors
+for the loads) found these cases sound. The IS steps under mismatch (30 samples, VS at 0.5 V) lie
+between 0.96% and 2.42%, with a unit mismatch of about 3.5%, so a reversal at 15 to 16 is about
+5 sigma away. At ss_25 and 2.8 V every unit keeps 1.10 V against a saturation voltage of 0.13 V,
+the cascode 0.27 V against 0.09 V, IS at code 31 is within 0.1% of 81/24 * 0.5 uA at VS = 0.1 and
+1.1 V, and the IREF pin sits at 0.34 V, which the bench's sink must allow. The supply current at
+code 31 came to 9.87 uA at ff_45 and 9.73 uA at ff_25 with the comparator's bias devices at 4/1 um,
+which were then cut to 3/1 um (9.40 uA by the hand analysis). Start-up at code 0 with 0.2 pF took
+2.31 us at ss_45. The reviewer did not run the trim search, mismatch of the frequency, drift,
+supply sensitivity, the Ibias and reset depth rows, 2.8 and 3.6 V for the range, or the N0 = 46
+variant at ff_45, ss_45 or under mismatch.
 
 The first review also found these parts of the plan sound, in its own stand-in runs: the
 comparator and reset loop at tt (a 9.5 ns pulse and a 1.10 us period at 1 uA), the

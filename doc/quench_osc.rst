@@ -9,8 +9,34 @@ discharges CS, and the next ramp starts. A transconductor turns VS into the quen
 the DCO, which is largest at the start of the ramp and falls to nearly zero at its end. The block
 runs straight from a 3.3 V cell (2.8 to 3.6 V) and is trimmed to 1.00 MHz by a 5-bit code.
 
-None of the block is built yet. The specification is in signoff/quench_osc.limits.toml, and every
-row still open is listed in signoff/pending.
+The schematic is drawn in xschem (xschem/quench_osc.sch and one sheet per block), with the sizes
+that the hand analysis writes to design/quench_osc.toml (doc/hand_analysis.rst). The layout and
+every bench but the hand bench are still to come. The specification is in
+signoff/quench_osc.limits.toml, and every row still open is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - qo_bias
+     - reference diode of 25 units (pfet 1.4/20 um) with its cascode diode, whose gate and drain
+       are the IREF pin
+   * - qo_trim
+     - 46 always-on units and the 1, 2, 4, 8 and 16-unit groups, each steered to the IS cascode
+       or to a dump cascode, the bit inverters and the enable switch
+   * - qo_comp
+     - pMOS pair (ABBA, 5/2 um units, a dummy at each end) with its tail and enable switch, nMOS
+       mirror load and the gain stage
+   * - qo_reset
+     - pulse inverter with its MOS capacitor, the NAND with EN and the 4/0.5 um reset switch
+   * - qo_enable
+     - the EN inverter
+   * - qo_gm
+     - the replica-referenced transconductor, its bias and enable switches and the three
+       compensation capacitors
+   * - quench_osc
+     - the blocks and CS, four 11/11 um MiM units
 
 Ports
 -----
@@ -69,7 +95,7 @@ third of its peak at 2.8 V, so the transconductor is referenced to VREF through 
    * - transconductor (pfet 10/1, own well)
      - gate on VS, source on the resistor's lower end, drain to IBIAS
    * - replica (pfet 10/1, own well)
-     - gate on VREF, source on the resistor's upper end, run at 0.125 uA by an nMOS sink
+     - gate on VREF, source on the resistor's upper end, run at about 0.23 uA by an nMOS sink
    * - follower (pfet 2/4, own well) and shunt (pfet 10/1)
      - a flipped follower that holds the replica's current and sources the resistor current from VDD
    * - resistor (res_xhigh_po, 0.69 um wide)
@@ -81,14 +107,18 @@ node capacitances, because without them Ibias drops to a quarter of its peak aft
 the loop rings near VREF. EN low gates the bias, pulls the follower's source to VDD and opens the
 follower's drain. The resistor is sized at whichever of ff_25 and ff_45 gives the larger current.
 
-VS may carry anything from no load to 0.2 pF. N0 stays at 56 and Iu rises to about 17.5 nA, which
-leaves code 31 a 4.8% margin at ss with cap high and full load, and code 0 a 4.4% margin at ff with
-cap low and no load (doc/studies/review2.rst). The fast path of the transconductor adds about 30 fF
-on VS, which the hand analysis takes into Iu, and Iu is sized on the model, which has no bin above
-L = 20 um. With the load, the reset switch is 4 to 6 um wide so that VS is within 20 mV of ground
-after a 5 ns pulse at ss (rows freq_trimmed_vs_load and reset_depth_vs_load).
+VS may carry anything from no load to 0.2 pF. The second review moved Iu to about 17.5 nA with
+N0 = 56 (doc/studies/review2.rst). The hand analysis, with this comparator's delay, then found the
+range too narrow once code 0 must also stay under 1.03 MHz on the bare schematic at ff, and chose
+N0 = 46 and Iu = 20.0 nA (doc/design_review.rst, row 15). That leaves code 31 a 4.8% margin over
+0.97 MHz at ss with cap high and 0.25 pF on VS, and code 0 a 6.5% margin under 1.03 MHz at ff with
+cap low and no wiring (``python3 -m quench.hand``). The reset switch is 4 um wide, so that VS is
+within 20 mV of ground well inside the 6 ns pulse at ss (rows freq_trimmed_vs_load and
+reset_depth_vs_load).
 
-Supply current at code 31 and 3.3 V, budgeted at the larger of ff_25 and ff_45 with res low:
+The plan's supply current budget at code 31 and 3.3 V, at the larger of ff_25 and ff_45 with res low,
+is below. The drawn schematic's branches, 9.40 uA at ff_45 by the hand analysis, are in
+doc/hand_analysis.rst.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,24 @@
+Quench oscillator at code 16, for the hand analysis's period
+
+Vsupply vdd 0 {vdd}
+Iref iref 0 0.5u
+Vref vref 0 1.0
+Ven en 0 pwl(0 0 100n 0 110n {vdd})
+Vtrim4 trim4 0 {vdd}
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+Vibias ibias dco 0
+Xdco dco dco 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1
+Xdut vdd 0 iref vref en trim4 trim3 trim2 trim1 trim0 ibias vs quench_osc
+
+.control
+tran 0.5n 11u
+* periods 6 to 11, between reset edges, after the reference gate has settled from EN rising
+meas tran first when v(vs)=0.5 fall=6
+meas tran last when v(vs)=0.5 fall=11
+let freq_mhz = 5 / (last - first) / 1e6
+echo "freq_mhz = $&freq_mhz"
+.endc
+.end

@@ -1,0 +1,119 @@
+import re
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from quench import hand
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build/xschem/quench_osc.spice"
+MODELS = {"pfet": "sky130_fd_pr__pfet_g5v0d10v5", "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
+          "capacitor": "sky130_fd_pr__cap_mim_m3_1", "resistor": "sky130_fd_pr__res_xhigh_po"}
+PORTS = ["VDD", "VSS", "IREF", "VREF", "EN", "TRIM[4]", "TRIM[3]", "TRIM[2]", "TRIM[1]", "TRIM[0]", "IBIAS", "VS"]
+
+
+class NetlistError(Exception):
+    pass
+
+
+def parameter(words, name):
+    for word in words:
+        key, _, value = word.partition("=")
+        if key.lower() == name and value:
+            return float(value.strip("'\""))
+    raise NetlistError(f"no {name}= in {' '.join(words)}")
+
+
+def subcircuits(text):
+    """Kit devices of each subcircuit, as a Counter of (block, model, w, l), and the port lists."""
+    text = re.sub(r"\n\+", " ", text)
+    blocks, ports, current = {}, {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1]
+            if current in blocks:
+                raise NetlistError(f"subcircuit {current} appears twice")
+            blocks[current], ports[current] = Counter(), words[2:]
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x"):
+            models = [word for word in words if word.lower() in MODELS.values()]
+            if not models:
+                continue
+            if any(word.lower().startswith(("m=", "mult=")) and parameter([word], word.split("=")[0].lower()) != 1
+                   for word in words):
+                raise NetlistError(f"multiplier other than 1: {line}")
+            blocks[current][(current, models[0].lower(), parameter(words, "w"), parameter(words, "l"))] += 1
+    if current:
+        raise NetlistError(f"subcircuit {current} has no .ends")
+    return blocks, ports
+
+
+def expected(design):
+    count = Counter()
+    for kind in ("device", "capacitor", "resistor"):
+        for entry in design.get(kind, []):
+            model = MODELS[entry["type"]] if kind == "device" else MODELS[kind]
+            count[(entry["block"], model, float(entry["w"]), float(entry["l"]))] += entry["count"]
+    return count
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    assert NETLIST.is_file(), "run make first; it netlists the schematic"
+    return subcircuits(NETLIST.read_text())
+
+
+def test_top_ports_follow_the_port_table(netlist):
+    _, ports = netlist
+    assert [port.upper() for port in ports["quench_osc"]] == PORTS
+
+
+def test_every_block_is_netlisted(netlist):
+    blocks, _ = netlist
+    assert set(blocks) >= {"quench_osc", "qo_bias", "qo_trim", "qo_comp", "qo_reset", "qo_enable", "qo_gm"}
+
+
+def test_schematic_holds_the_sizes_of_the_design_file(netlist):
+    blocks, _ = netlist
+    found = Counter()
+    for devices in blocks.values():
+        found.update(devices)
+    wanted = expected(hand.load_design())
+    missing = {key: count - found[key] for key, count in wanted.items() if found[key] < count}
+    extra = {key: count - wanted[key] for key, count in found.items() if wanted[key] < count}
+    assert not missing and not extra, f"missing {missing}, extra {extra}"
+
+
+def test_no_ideal_element_in_the_block():
+    text = re.sub(r"\n\+", " ", NETLIST.read_text())
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            assert keyword[0] == "x", f"ideal element in the schematic: {line}"
+
+
+def test_parser_finds_a_wrong_size_and_a_multiplier():
+    text = (".subckt qo_comp vdd vss\n"
+            "XM1 a b c d sky130_fd_pr__pfet_g5v0d10v5 L=2 W=5 nf=1 mult=1 m=1\n.ends\n")
+    blocks, _ = subcircuits(text)
+    assert blocks["qo_comp"] == Counter({("qo_comp", MODELS["pfet"], 5.0, 2.0): 1})
+    with pytest.raises(NetlistError, match="multiplier"):
+        subcircuits(text.replace("m=1\n", "m=2\n"))
+    with pytest.raises(NetlistError, match="no .ends"):
+        subcircuits(text.replace(".ends\n", ""))
+    with pytest.raises(NetlistError, match="no w="):
+        subcircuits(text.replace(" W=5", ""))

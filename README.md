@@ -11,7 +11,7 @@ doc/quench_osc.rst).
 
 On a fresh machine these two commands do all the set-up:
 
-    make          # builds every view from source into build/
+    make          # builds every view from source into build/, and netlists the xschem schematic
     make test     # cargo test, pytest, both sign-off runs, then prints signoff/pending
 
 `make test` creates a Python venv in .venv from requirements.txt. CI runs `.ci/run`, which
@@ -27,7 +27,7 @@ KLayout, xschem and `signoff`, with the sky130A PDK under `$PDK_ROOT`.
 | Configuration | What it judges |
 |---|---|
 | signoff/primitives.toml | every primitive of design/primitives.toml: DRC (KLayout and Magic), LVS against its own SPICE, extraction, LEF, and the mirror ratio after extraction (benches/mirror.sp) |
-| signoff/quench_osc.toml | the oscillator against its specification; most rows are still open |
+| signoff/quench_osc.toml | the oscillator against its specification, on its xschem schematic until the layout exists; most rows are still open |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list, signoff/pending, which `make test` prints at the end. No
@@ -57,7 +57,8 @@ writes build/gds/CELL.gds, build/lef/CELL.lef and build/spice/CELL.spice for eve
 | Cargo.toml, src/ | the generator: technology, geometry, netlist, primitives, the command line |
 | design/ | cell lists and sizes that the generator reads |
 | benches/ | ngspice decks |
-| quench/ | Python: bench runner and, later, hand analysis and calibration |
+| quench/ | Python: bench runner, hand analysis (`python3 -m quench.hand`, doc/hand_analysis.rst) and, later, calibration |
+| xschem/ | the oscillator's schematic, one sheet and symbol per block, drawn with the kit's thick-oxide symbols |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | doc/ | block description, design review and studies |
 | studies/ | decks and scripts of the studies in doc/studies |

@@ -98,7 +98,7 @@ impl Cell {
 
     fn lef_layers(&self, keep: impl Fn(Option<NetId>) -> bool) -> Vec<LefLayerGeometries> {
         let mut out = Vec::new();
-        for layer in [Layer::Li, Layer::Met1, Layer::Met2] {
+        for layer in [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4, Layer::Met5] {
             let geometries: Vec<LefGeometry> = self
                 .layout
                 .on(layer)

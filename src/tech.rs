@@ -16,15 +16,28 @@ pub enum Layer {
     Met1,
     Via,
     Met2,
+    Via2,
+    Met3,
+    Via3,
+    Met4,
+    Via4,
+    Met5,
+    Capm,
     Nsdm,
     Psdm,
     Npc,
     Hvi,
     Hvntm,
+    /// resistor marker over the body of a poly resistor
+    PolyRes,
+    /// p+ implant of the high-value poly resistors
+    Rpm,
+    /// implant of the 2 kohm/sq (xhigh) poly resistor
+    Urpm,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 15] = [
+    pub const ALL: [Layer; 25] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -35,11 +48,21 @@ impl Layer {
         Layer::Met1,
         Layer::Via,
         Layer::Met2,
+        Layer::Via2,
+        Layer::Met3,
+        Layer::Via3,
+        Layer::Met4,
+        Layer::Via4,
+        Layer::Met5,
+        Layer::Capm,
         Layer::Nsdm,
         Layer::Psdm,
         Layer::Npc,
         Layer::Hvi,
         Layer::Hvntm,
+        Layer::PolyRes,
+        Layer::Rpm,
+        Layer::Urpm,
     ];
 
     /// GDS layer and datatype of the drawing purpose
@@ -55,11 +78,21 @@ impl Layer {
             Layer::Met1 => (68, 20),
             Layer::Via => (68, 44),
             Layer::Met2 => (69, 20),
+            Layer::Via2 => (69, 44),
+            Layer::Met3 => (70, 20),
+            Layer::Via3 => (70, 44),
+            Layer::Met4 => (71, 20),
+            Layer::Via4 => (71, 44),
+            Layer::Met5 => (72, 20),
+            Layer::Capm => (89, 44),
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
             Layer::Npc => (95, 20),
             Layer::Hvi => (75, 20),
             Layer::Hvntm => (125, 20),
+            Layer::PolyRes => (66, 13),
+            Layer::Rpm => (86, 20),
+            Layer::Urpm => (79, 20),
         }
     }
 
@@ -76,11 +109,21 @@ impl Layer {
             Layer::Met1 => "m1",
             Layer::Via => "via",
             Layer::Met2 => "m2",
+            Layer::Via2 => "via2",
+            Layer::Met3 => "m3",
+            Layer::Via3 => "via3",
+            Layer::Met4 => "m4",
+            Layer::Via4 => "via4",
+            Layer::Met5 => "m5",
+            Layer::Capm => "capm",
             Layer::Nsdm => "nsdm",
             Layer::Psdm => "psdm",
             Layer::Npc => "npc",
             Layer::Hvi => "hvi",
             Layer::Hvntm => "hvntm",
+            Layer::PolyRes => "poly_rs",
+            Layer::Rpm => "rpm",
+            Layer::Urpm => "urpm",
         }
     }
 
@@ -90,6 +133,9 @@ impl Layer {
             Layer::Li => Some("li1"),
             Layer::Met1 => Some("met1"),
             Layer::Met2 => Some("met2"),
+            Layer::Met3 => Some("met3"),
+            Layer::Met4 => Some("met4"),
+            Layer::Met5 => Some("met5"),
             _ => None,
         }
     }
@@ -100,6 +146,9 @@ impl Layer {
             Layer::Li => Some((67, 5)),
             Layer::Met1 => Some((68, 5)),
             Layer::Met2 => Some((69, 5)),
+            Layer::Met3 => Some((70, 5)),
+            Layer::Met4 => Some((71, 5)),
+            Layer::Met5 => Some((72, 5)),
             _ => None,
         }
     }

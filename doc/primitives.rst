@@ -36,6 +36,56 @@ supply: their gates run down past the tracks and are contacted on the source bar
 bar runs out into the guard ring, which is on the same supply. Ports are IN, OUT and VSS (nMOS) or
 VDD (pMOS).
 
+Common-centroid differential pair
+---------------------------------
+
+A pair is two sides, A and B, of identical pMOS units in one row, in the order A B B A, so that
+both sides share one centroid and a gradient along the row cancels to first order. A shorted
+dummy gate stands at each end, with its gate, source and drain on S. The row sits in an n-well
+ring whose n-tap is on the common source S, because the comparator ties the pair's well to its
+tail. The A gates are contacted on a bar just above the diffusion, and the B gates run up past it
+to a second bar 0.37 um higher, so the two gate bars never cross. DA and DB each own a met2 track
+below the diffusion, and the source columns run down to the met1 source bar, which runs out into
+the ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+     - Labelled on
+   * - DA
+     - drain of side A
+     - met2 track
+   * - GA
+     - gate of side A
+     - met1 gate bar
+   * - DB
+     - drain of side B
+     - met2 track
+   * - GB
+     - gate of side B
+     - upper met1 gate bar
+   * - S
+     - common source, n-well and ring
+     - met1 ring
+
+With an even finger count every unit starts and ends on a source column, so neighbouring units
+share their sources and the row is one diffusion. Two fingers per unit give these columns, where
+each dummy stands between the two S columns at its end::
+
+    S S DA S DB S DB S DA S S
+
+With an odd count the drain of an A unit would meet the drain of a B unit. The diffusion is cut
+there, one gate length wide to keep the gate pitch, and each side starts again on its own drain.
+One finger per unit gives three islands (``S S DA / DB S DB / DA S S``), mirror-symmetric about
+the centre, and every active finger then has a drain column at a diffusion edge on one side and
+a source and another gate on the other.
+
+The SPICE view has one line per finger, dummies included (all four terminals on S), and LVS
+drops the shorted dummies before it compares. Only pfet is drawn, and an nfet pair is refused.
+Each side is one device of at most 100 fingers, so a unit has 1 to 50.
+
 Guard ring
 ----------
 
@@ -51,12 +101,13 @@ Illegal sizes
 
 cotile refuses, with a message that names the cell and the rule, and writes nothing: W under
 0.42 um (difftap.2), L under 0.5 um (poly.13), zero fingers, a mirror with a zero side or an odd
-finger count, a ring too small for its probe device, a value off the grid, and any kit but sky130.
+finger count, a pair unit of more than 50 fingers, a ring too small for its probe device, a value
+off the grid, and any kit but sky130. An nfet pair is refused in the same way.
 
 Sign-off of the matrix
 ----------------------
 
-``signoff run signoff/primitives.toml`` ends SIGNOFF PASS on all 15 cells: no DRC error in the
+``signoff run signoff/primitives.toml`` ends SIGNOFF PASS on all 18 cells: no DRC error in the
 KLayout deck or in Magic's full rules, LVS clean with device sizes, extraction and LEF clean. Its
 one binding row holds every mirror to its drawn ratio after extraction at all six corners
 (benches/mirror.sp): the largest error in that run is 1.1e-9 %, because the bench holds each

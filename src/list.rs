@@ -7,7 +7,7 @@ use serde::Deserialize;
 
 use crate::error::{Error, Result};
 use crate::netlist::MosKind;
-use crate::primitives::{GuardRing, Mirror, Mos, RingKind};
+use crate::primitives::{GuardRing, Mirror, Mos, Pair, RingKind};
 use crate::Cell;
 
 pub const KIT: &str = "sky130";
@@ -20,6 +20,8 @@ struct ListFile {
     mos: Vec<MosEntry>,
     #[serde(default)]
     mirror: Vec<MirrorEntry>,
+    #[serde(default)]
+    pair: Vec<PairEntry>,
     #[serde(default)]
     ring: Vec<RingEntry>,
 }
@@ -45,6 +47,17 @@ struct MirrorEntry {
     l: f64,
     fingers: u32,
     ratio: String,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PairEntry {
+    name: String,
+    #[serde(rename = "type")]
+    kind: String,
+    w: f64,
+    l: f64,
+    fingers: u32,
 }
 
 #[derive(Debug, Deserialize)]
@@ -117,6 +130,11 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
         let (a, b) = ratio(&e.ratio).map_err(in_cell(&e.name))?;
         let unit = Mos::new(kind, e.w, e.l, e.fingers).map_err(in_cell(&e.name))?;
         cells.push(Mirror::new(unit, a, b).map_err(in_cell(&e.name))?.cell(&e.name));
+    }
+    for e in &file.pair {
+        check_name(&e.name)?;
+        let kind = mos_kind(&e.kind).map_err(in_cell(&e.name))?;
+        cells.push(Pair::new(kind, e.w, e.l, e.fingers).map_err(in_cell(&e.name))?.cell(&e.name));
     }
     for e in &file.ring {
         check_name(&e.name)?;

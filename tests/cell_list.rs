@@ -40,6 +40,17 @@ fn garbled_lists_are_refused() {
     assert!(input_error(&ratio.replace("1-2", "0:2")).contains("zero"));
 }
 
+const ONE_PAIR: &str = "kit = \"sky130\"\n[[pair]]\nname = \"pair\"\ntype = \"pfet\"\nw = 5.0\nl = 2.0\nfingers = 1\n";
+
+#[test]
+fn a_pair_is_read_and_an_nfet_pair_refused() {
+    let cells = parse(ONE_PAIR).unwrap();
+    assert_eq!(cells[0].name(), "pair");
+    assert!(input_error(&ONE_PAIR.replace("pfet", "nfet")).starts_with("pair: a pair is drawn for pfet only"));
+    assert!(input_error(&ONE_PAIR.replace("fingers = 1", "fingers = 0")).contains("pair: illegal size"));
+    assert!(input_error(&ONE_PAIR.replace("fingers = 1", "fingers = 1\nratio = \"1:1\"")).contains("ratio"));
+}
+
 #[test]
 fn an_illegal_cell_names_itself() {
     let m = input_error(&ONE_MOS.replace("w = 1.0", "w = 0.4"));

@@ -2,7 +2,7 @@ use std::collections::HashMap;
 
 use cotile::geom::Rect;
 use cotile::netlist::MosKind;
-use cotile::primitives::{GuardRing, Mirror, Mos, RingKind};
+use cotile::primitives::{GuardRing, Mirror, Mos, Pair, RingKind};
 use cotile::tech::Layer;
 use cotile::{Cell, Error};
 use gds21::{GdsElement, GdsLibrary};
@@ -173,6 +173,58 @@ fn mirror_pattern_spreads_the_input() {
 }
 
 #[test]
+fn pair_spice_holds_both_sides_and_dummies() {
+    let cell = Pair::new(MosKind::P, 2.0, 1.0, 2).unwrap().cell("pair");
+    let spice = cell.spice();
+    assert!(spice.contains(".subckt pair DA GA DB GB S\n"), "{spice}");
+    assert!(!spice.to_lowercase().contains("m="));
+    let devices = spice_devices(&cell);
+    let count = |terminals: [&str; 4]| devices.iter().filter(|d| d[1..5] == terminals).count();
+    assert_eq!(count(["DA", "GA", "S", "S"]), 4);
+    assert_eq!(count(["DB", "GB", "S", "S"]), 4);
+    assert_eq!(count(["S", "S", "S", "S"]), 2);
+    assert_eq!(devices.len(), 10);
+    for d in &devices {
+        assert_eq!(d[5], "sky130_fd_pr__pfet_g5v0d10v5");
+        assert_eq!(&d[6..], ["W=2", "L=1", "nf=1"]);
+    }
+}
+
+/// Gates along the row, read from the poly: a dummy runs down to its tie, and a B gate
+/// runs up past the A gate bar to its own.
+fn gate_order(gds: &Gds) -> String {
+    let mut poly = gds.shapes[&Layer::Poly].clone();
+    poly.sort_by_key(|p| p.x0);
+    let low = poly.iter().map(|p| p.y0).min().unwrap();
+    let a_top = poly.iter().filter(|p| p.y0 > low).map(|p| p.y1).min().unwrap();
+    poly.iter().map(|p| if p.y0 == low { 'd' } else if p.y1 == a_top { 'A' } else { 'B' }).collect()
+}
+
+#[test]
+fn pair_layout_is_abba_in_a_closed_well_ring() {
+    for (fingers, order, islands) in [(1, "dABBAd", 3), (2, "dAABBBBAAd", 1)] {
+        let cell = Pair::new(MosKind::P, 5.0, 2.0, fingers).unwrap().cell("pair");
+        let gds = read_back(&cell);
+        assert_eq!(gate_order(&gds), order);
+        assert_eq!(gds.shapes[&Layer::Diff].len(), islands, "{fingers} fingers");
+
+        let taps: Vec<Rect> = gds.shapes[&Layer::Tap].iter().copied().filter(|r| r.width() > 2000 || r.height() > 2000).collect();
+        assert_eq!(ring_gap(&taps), None, "{fingers} fingers: the n-tap ring has a gap");
+        let ring = cotile::geom::bbox(taps.iter()).unwrap();
+        let well = &gds.shapes[&Layer::Nwell];
+        assert!(well.iter().any(|w| w.grow(-330).contains(&ring)), "n-well must enclose the n-tap by 0.33 um");
+        assert_eq!(gds.shapes[&Layer::Hvi], *well, "hvi covers the whole n-well");
+        assert!(!gds.shapes.contains_key(&Layer::Hvntm));
+
+        let mut names: Vec<&str> = gds.labels.iter().map(|(n, _)| n.as_str()).collect();
+        names.sort();
+        names.dedup();
+        assert_eq!(names, ["DA", "DB", "GA", "GB", "S"]);
+        assert!(gds.labels.iter().all(|(_, l)| [(67, 5), (68, 5), (69, 5)].contains(l)), "ports are labelled on metal");
+    }
+}
+
+#[test]
 fn rings_are_closed() {
     for kind in [RingKind::PTap, RingKind::NWell] {
         for (w, h) in [(5.0, 5.0), (12.0, 3.0)] {
@@ -233,7 +285,13 @@ fn illegal_sizes_are_refused() {
     let odd = Mos::new(MosKind::N, 2.0, 4.0, 1).unwrap();
     assert!(illegal_message(Mirror::new(odd, 1, 2)).contains("even"));
     assert!(illegal_message(GuardRing::new(RingKind::PTap, 1.0, 1.0)).contains("probe"));
+    assert!(illegal_message(Pair::new(MosKind::P, 0.41, 0.5, 1)).contains("W = 0.41"));
+    assert!(illegal_message(Pair::new(MosKind::P, 1.0, 0.49, 1)).contains("L = 0.49"));
+    assert!(illegal_message(Pair::new(MosKind::P, 1.0, 0.5, 0)).contains("0 fingers"));
+    assert!(illegal_message(Pair::new(MosKind::P, 1.003, 0.5, 1)).contains("grid"));
+    assert!(matches!(Pair::new(MosKind::N, 5.0, 2.0, 1), Err(Error::Input(m)) if m.contains("pfet only")));
     // just inside the limits
     assert!(Mos::new(MosKind::N, 0.42, 0.5, 1).is_ok());
     assert!(Mirror::new(unit, 1, 1).is_ok());
+    assert!(Pair::new(MosKind::P, 0.42, 0.5, 1).is_ok());
 }

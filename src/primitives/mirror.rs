@@ -80,6 +80,7 @@ impl Mirror {
             gates,
             columns,
             gate_net: input,
+            upper_gate_net: None,
             source_net: supply,
             bulk_net: supply,
         };

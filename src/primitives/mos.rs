@@ -62,6 +62,7 @@ impl Mos {
             gates: vec![Gate::Active; self.fingers as usize],
             columns,
             gate_net: g,
+            upper_gate_net: None,
             source_net: s,
             bulk_net: b,
         };

@@ -191,6 +191,7 @@ fn probe_spec(kind: MosKind, circuit: &mut Circuit, body: &str) -> RowSpec {
         gates: vec![Gate::Active],
         columns: vec![s, d],
         gate_net: g,
+        upper_gate_net: None,
         source_net: s,
         bulk_net: b,
     }

@@ -1,10 +1,11 @@
-//! A row of gate fingers on one diffusion, the common body of the MOS and mirror primitives.
+//! A row of gate fingers on one diffusion, the common body of the MOS, mirror and pair primitives.
 //!
 //! Columns of source/drain contacts alternate with gates. Active gates are contacted above the
-//! diffusion and joined by an li and met1 bar; dummy gates run down to the source bar and are
-//! tied there. Columns on the source net run down to that bar, columns on the gate net (diodes)
-//! run up into the gate bar, and every other net with more than one column gets a met2 track
-//! between the diffusion and the source bar.
+//! diffusion and joined by an li and met1 bar, and gates on a second net get a bar of their own
+//! above the first; dummy gates run down to the source bar and are tied there. Columns on the
+//! source net run down to that bar, columns on the gate net (diodes) run up into the gate bar,
+//! and every other net with more than one column gets a met2 track between the diffusion and the
+//! source bar. A break in place of a gate cuts the diffusion and keeps the column pitch.
 
 use crate::geom::{cut_positions, snap_down, Nm, Rect};
 use crate::layout::Layout;
@@ -15,7 +16,11 @@ use crate::tech::Layer;
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Gate {
     Active,
+    /// on the upper gate net
+    Upper,
     Dummy,
+    /// no gate: the diffusion is cut between the two columns
+    Break,
 }
 
 #[derive(Clone, Debug)]
@@ -27,6 +32,7 @@ pub struct RowSpec {
     /// One more column than gates, left to right
     pub columns: Vec<NetId>,
     pub gate_net: NetId,
+    pub upper_gate_net: Option<NetId>,
     pub source_net: NetId,
     pub bulk_net: NetId,
 }
@@ -38,6 +44,7 @@ pub struct Row {
     pub diff: Rect,
     pub source_bar: Rect,
     pub gate_bar: Option<Rect>,
+    pub upper_bar: Option<Rect>,
     pub columns: Vec<Rect>,
     pub tracks: Vec<(NetId, Rect)>,
 }
@@ -47,6 +54,11 @@ pub const SD: Nm = 290;
 const COLUMN_M1: Nm = VIA_1A.value + 2 * VIA_4A.value;
 const TRACK: Nm = VIA_1A.value + 2 * M2_4.value;
 const BAR: Nm = CT_1.value + 2 * M1_5.value;
+/// Rise from the gate bar to the upper gate bar: one met1 space between the two
+const UPPER_RISE: Nm = LICON_1.value + 2 * M1_4.value + M1_2.value;
+
+// a break is one gate length wide, which always clears the MV diffusion spacing
+const _: () = assert!(POLY_13.value >= DIFFTAP_15A.value);
 
 pub fn gate_contact_gap(kind: MosKind) -> Nm {
     match kind {
@@ -59,13 +71,25 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
     let (w, l) = (spec.w, spec.l);
     let n_gates = spec.gates.len();
     assert_eq!(spec.columns.len(), n_gates + 1, "a row has one more column than gates");
+    assert!(
+        spec.upper_gate_net.map_or(true, |g| !spec.columns.contains(&g)),
+        "no column is drawn up to the upper gate bar"
+    );
+    assert!(spec.upper_gate_net.is_some() || !spec.gates.contains(&Gate::Upper), "an upper gate needs its net");
     let pitch = l + SD;
     let gap = gate_contact_gap(spec.kind);
     let mut lay = Layout::default();
 
-    // diffusion, implant and devices
+    // diffusion, cut at each break, implant and devices
+    let mut start = 0;
+    for (i, gate) in spec.gates.iter().enumerate() {
+        if *gate == Gate::Break {
+            lay.add(Layer::Diff, Rect::new(start as Nm * pitch, 0, i as Nm * pitch + SD, w), None);
+            start = i + 1;
+        }
+    }
+    lay.add(Layer::Diff, Rect::new(start as Nm * pitch, 0, n_gates as Nm * pitch + SD, w), None);
     let diff = Rect::new(0, 0, n_gates as Nm * l + (n_gates as Nm + 1) * SD, w);
-    lay.add(Layer::Diff, diff, None);
     let implant = match spec.kind {
         MosKind::N => Layer::Nsdm,
         MosKind::P => Layer::Psdm,
@@ -83,7 +107,9 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
         };
         let g = match gate {
             Gate::Active => spec.gate_net,
+            Gate::Upper => spec.upper_gate_net.expect("checked above"),
             Gate::Dummy => spec.source_net,
+            Gate::Break => continue,
         };
         circuit.add_mos(spec.kind, drain, g, source, spec.bulk_net, w, l);
     }
@@ -107,28 +133,37 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
         }
     }
 
-    // gate contacts, li and met1 bar
+    // gate contacts, li and met1 bars
     let gy0 = w + gap;
     let gy1 = gy0 + LICON_1.value;
     let gate_x = |i: usize| SD + i as Nm * pitch;
-    let active: Vec<usize> = (0..n_gates).filter(|i| spec.gates[*i] == Gate::Active).collect();
     let mut gate_bar = None;
-    for i in &active {
-        let x0 = gate_x(*i);
-        let lx0 = x0 + snap_down((l - LICON_1.value) / 2);
-        let contact = Rect::new(lx0, gy0, lx0 + LICON_1.value, gy1);
-        lay.add(Layer::Poly, Rect::new(x0, -POLY_8.value, x0 + l, gy1 + LICON_8A.value), None);
-        lay.add(Layer::Licon, contact, None);
-        lay.add(Layer::Mcon, contact, None);
-    }
-    if let (Some(first), Some(last)) = (active.first(), active.last()) {
-        let (x0, x1) = (gate_x(*first), gate_x(*last) + l);
-        let pad = snap_down((l - LICON_1.value) / 2);
-        lay.add(Layer::Npc, Rect::new(x0 + pad - LICON_15.value, gy0 - LICON_15.value, x1 - pad + LICON_15.value, gy1 + LICON_15.value), None);
-        lay.wire(Layer::Li, Rect::new(x0, gy0, x1, gy1), spec.gate_net);
-        let bar = Rect::new(x0, gy0 - M1_4.value, x1, gy1 + M1_4.value);
-        lay.wire(Layer::Met1, bar, spec.gate_net);
-        gate_bar = Some(bar);
+    let mut upper_bar = None;
+    for (kind, net, rise) in [(Gate::Active, Some(spec.gate_net), 0), (Gate::Upper, spec.upper_gate_net, UPPER_RISE)] {
+        let Some(net) = net else { continue };
+        let (y0, y1) = (gy0 + rise, gy1 + rise);
+        let on_bar: Vec<usize> = (0..n_gates).filter(|i| spec.gates[*i] == kind).collect();
+        for i in &on_bar {
+            let x0 = gate_x(*i);
+            let lx0 = x0 + snap_down((l - LICON_1.value) / 2);
+            let contact = Rect::new(lx0, y0, lx0 + LICON_1.value, y1);
+            lay.add(Layer::Poly, Rect::new(x0, -POLY_8.value, x0 + l, y1 + LICON_8A.value), None);
+            lay.add(Layer::Licon, contact, None);
+            lay.add(Layer::Mcon, contact, None);
+        }
+        if let (Some(first), Some(last)) = (on_bar.first(), on_bar.last()) {
+            let (x0, x1) = (gate_x(*first), gate_x(*last) + l);
+            let pad = snap_down((l - LICON_1.value) / 2);
+            lay.add(Layer::Npc, Rect::new(x0 + pad - LICON_15.value, y0 - LICON_15.value, x1 - pad + LICON_15.value, y1 + LICON_15.value), None);
+            lay.wire(Layer::Li, Rect::new(x0, y0, x1, y1), net);
+            let bar = Rect::new(x0, y0 - M1_4.value, x1, y1 + M1_4.value);
+            lay.wire(Layer::Met1, bar, net);
+            if kind == Gate::Active {
+                gate_bar = Some(bar);
+            } else {
+                upper_bar = Some(bar);
+            }
+        }
     }
 
     // met2 tracks for the nets that are neither source nor gate
@@ -198,5 +233,5 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
         lay.wire(Layer::Li, Rect::new(x0, dy0, x0 + l, dy0 + LICON_1.value), spec.source_net);
     }
 
-    Row { layout: lay, diff, source_bar, gate_bar, columns, tracks }
+    Row { layout: lay, diff, source_bar, gate_bar, upper_bar, columns, tracks }
 }

@@ -39,6 +39,7 @@ release is cut while that list holds a row.
 |---|---|---|
 | thick-oxide MOS, in its own guard ring | nfet or pfet, W per finger, L, fingers | D G S B |
 | ratioed current mirror, dummies at both row ends | unit device (even fingers), ratio a:b | IN OUT VSS (or VDD) |
+| common-centroid pMOS pair, ABBA with a dummy at each end, in an n-well ring on S | W per finger, L, fingers per unit | DA GA DB GB S |
 | guard ring: p-tap at VSS, or n-well with n-tap at VDD | inner box | D G S VSS (or VDD) |
 
 A guard ring on its own holds a minimum device at its centre, whose body the ring contacts,

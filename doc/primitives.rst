@@ -46,18 +46,84 @@ n-well that covers the inner box and reaches 0.33 um past the tap (difftap.19), 
 on its own in the matrix holds a minimum device at its centre whose body it contacts, because LVS
 needs a device to judge. The ports are then D, G, S and VSS (or VDD).
 
+Shielded MiM capacitor
+----------------------
+
+A MiM capacitor is an array of square cap_mim_m3_1 units, 1 to 8 rows by 1 to 8 columns, with a
+unit side from 1 um (capm.1) to 30 um. The units are placed at exactly the minimum capm spacing
+(capm.2a, 0.84 um), so the pitch is the unit plus 0.84 um. One met3 plate at VSS lies under the
+whole array and is the bottom plate of every unit. Each unit's capm is contacted by an array of
+via3 cuts, 0.14 um inside its edge (capm.4), up to one met4 sheet over the whole array, which is
+the top plate net C. We draw a sheet and not one met4 plate per unit with narrow joins, because
+Magic's met4.5a treats the two ends of a join between plates wider than 3 um as separate
+features and flags them.
+
+The top plate is shielded on every side. A met4 ring at VSS, 1.42 um wide (one via4 and the met5
+enclosure on each side), runs 0.4 um (m4.5ab) outside the sheet, and a met5 plane at VSS covers
+the ring out to its outer edge, so every capm shape is covered with a margin of 1.82 um. The
+plane reaches the ring through via4 cuts along its sides, and the ring reaches the bottom plate
+through via3 cuts in its four corners, well clear of the capm (capm.5). The ring is closed but
+for one gap on its bottom side, under the middle unit of the bottom row. C leaves the array
+through that gap on a 1 um met4 exit, 0.4 um from the ring on each side, and is labelled where
+the exit crosses the ring.
+
+===== ================================= ==========================
+Port  Function                          Label
+===== ================================= ==========================
+C     top plate (capm, via3, met4)      met4, in the ring's gap
+VSS   bottom plate, ring and plane      met4, on the ring
+===== ================================= ==========================
+
+The SPICE view has one line per unit, ``sky130_fd_pr__cap_mim_m3_1`` with the top plate first
+and w and l in um, as LVS lists a MIM. The shield is not free. The 2x2 array of 11 um units
+extracts 114 fF of wiring capacitance, most of it from C to VSS through the plane, beside the
+0.97 pF of its units at 2 fF/um2.
+
+Routing strap
+-------------
+
+A strap is a straight wire on met1, met2, met3 or met4 between two points that share x or y,
+with a via stack at each end down to met1. Its width must be a multiple of 0.01 um, so that the
+wire centres on its end points, and runs from the width of the stack's widest cut with its metal
+around it (0.32 um on met1 and met2, 0.37 um on met3 and 0.38 um on met4) up to 20 um. Every cut
+level of a stack is an array of minimum cuts at minimum spacing, with 0.085 um of metal around
+each via and via2 and 0.09 um around each via3. The pads of the lower metals are as wide as the
+strap, or 0.49 um on met3 where m3.6 needs the area, and a strap must be at least twice its
+largest pad long so that its two stacks keep clear of each other.
+
+A strap on its own is no device, so LVS would have nothing to judge. Beside the start of the
+strap we place a minimum nfet_g5v0d10v5 (W = 0.42 um, L = 0.5 um) in a p-tap ring, as in a
+ring cell. Its gate is the strap's net, reached by a met2 jumper from a via1 landing on the gate
+bar over the ring to the start stack, so a met1 strap carries a via1 at its start as well. Its
+source and body are VSS. The cell is drawn with the strap along x and turned to its direction,
+and, like every cell, moved to the origin, so only the strap's length and direction are kept.
+
+===== ======================================= =========================
+Port  Function                                Label
+===== ======================================= =========================
+A     the strap and its stacks, probe gate    the strap's layer
+VSS   probe source and body, p-tap ring       met1
+D     probe drain                             met1
+===== ======================================= =========================
+
 Illegal sizes
 -------------
 
 cotile refuses, with a message that names the cell and the rule, and writes nothing: W under
 0.42 um (difftap.2), L under 0.5 um (poly.13), zero fingers, a mirror with a zero side or an odd
-finger count, a ring too small for its probe device, a value off the grid, and any kit but sky130.
+finger count, a ring too small for its probe device, a MiM unit under 1 um or over 30 um, a MiM
+array with no rows or columns or more than 8, a strap that is bent, too narrow for its stacks,
+too short or not on met1 to met4, a value off the grid, and any kit but sky130.
 
 Sign-off of the matrix
 ----------------------
 
-``signoff run signoff/primitives.toml`` ends SIGNOFF PASS on all 15 cells: no DRC error in the
-KLayout deck or in Magic's full rules, LVS clean with device sizes, extraction and LEF clean. Its
+``signoff run signoff/primitives.toml`` ends SIGNOFF PASS on all 22 cells: no DRC error in the
+KLayout deck or in Magic's full rules, LVS clean with device sizes, extraction and LEF clean.
+The MiM and strap cells keep capacitance-only extraction, because Magic's resistance
+extraction can fail on a cell with no MOS. The run also plants the fault
+tests/faults/mim_spacing_cut.patch in a copy of the project, which places the MiM units 50 nm
+closer than capm.2a, and DRC must catch it. Its
 one binding row holds every mirror to its drawn ratio after extraction at all six corners
 (benches/mirror.sp): the largest error in that run is 1.1e-9 %, because the bench holds each
 output at its own diode's voltage and the extracted wiring is capacitance only.

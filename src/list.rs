@@ -7,7 +7,9 @@ use serde::Deserialize;
 
 use crate::error::{Error, Result};
 use crate::netlist::MosKind;
-use crate::primitives::{GuardRing, Mirror, Mos, RingKind};
+use crate::primitives::strap::STRAP_LAYERS;
+use crate::primitives::{GuardRing, Mim, Mirror, Mos, RingKind, Strap};
+use crate::tech::Layer;
 use crate::Cell;
 
 pub const KIT: &str = "sky130";
@@ -22,6 +24,10 @@ struct ListFile {
     mirror: Vec<MirrorEntry>,
     #[serde(default)]
     ring: Vec<RingEntry>,
+    #[serde(default)]
+    mim: Vec<MimEntry>,
+    #[serde(default)]
+    strap: Vec<StrapEntry>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -57,6 +63,25 @@ struct RingEntry {
     height: f64,
 }
 
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MimEntry {
+    name: String,
+    unit: f64,
+    rows: u32,
+    cols: u32,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct StrapEntry {
+    name: String,
+    layer: String,
+    width: f64,
+    from: [f64; 2],
+    to: [f64; 2],
+}
+
 fn mos_kind(text: &str) -> Result<MosKind> {
     match text {
         "nfet" => Ok(MosKind::N),
@@ -71,6 +96,14 @@ fn ring_kind(text: &str) -> Result<RingKind> {
         "nwell" => Ok(RingKind::NWell),
         other => Err(Error::Input(format!("ring type '{other}' is neither ptap nor nwell"))),
     }
+}
+
+fn strap_layer(text: &str) -> Result<Layer> {
+    STRAP_LAYERS
+        .iter()
+        .copied()
+        .find(|l| l.lef_name() == Some(text))
+        .ok_or_else(|| Error::Input(format!("strap layer '{text}' is not one of met1, met2, met3 and met4")))
 }
 
 fn ratio(text: &str) -> Result<(u32, u32)> {
@@ -122,6 +155,15 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
         check_name(&e.name)?;
         let ring = GuardRing::new(ring_kind(&e.kind).map_err(in_cell(&e.name))?, e.width, e.height).map_err(in_cell(&e.name))?;
         cells.push(ring.cell(&e.name));
+    }
+    for e in &file.mim {
+        check_name(&e.name)?;
+        cells.push(Mim::new(e.unit, e.rows, e.cols).map_err(in_cell(&e.name))?.cell(&e.name));
+    }
+    for e in &file.strap {
+        check_name(&e.name)?;
+        let layer = strap_layer(&e.layer).map_err(in_cell(&e.name))?;
+        cells.push(Strap::new(layer, e.width, e.from, e.to).map_err(in_cell(&e.name))?.cell(&e.name));
     }
     let mut seen = HashSet::new();
     for c in &cells {

@@ -33,13 +33,31 @@ pub struct Mosfet {
     pub l: Nm,
 }
 
+pub const MIM_MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
+
+/// One MiM capacitor (cap_mim_m3_1): capm over met3, w by l.
+#[derive(Clone, Debug, PartialEq)]
+pub struct MimCap {
+    pub name: String,
+    pub top: NetId,
+    pub bottom: NetId,
+    pub w: Nm,
+    pub l: Nm,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Device {
+    Mos(Mosfet),
+    Mim(MimCap),
+}
+
 /// A subcircuit: its nets, the ports among them in order, and its devices.
 #[derive(Clone, Debug, Default)]
 pub struct Circuit {
     pub name: String,
     pub nets: Vec<String>,
     pub ports: Vec<NetId>,
-    pub devices: Vec<Mosfet>,
+    pub devices: Vec<Device>,
 }
 
 impl Circuit {
@@ -76,28 +94,59 @@ impl Circuit {
 
     pub fn add_mos(&mut self, kind: MosKind, d: NetId, g: NetId, s: NetId, b: NetId, w: Nm, l: Nm) {
         let name = format!("M{}", self.devices.len());
-        self.devices.push(Mosfet { name, kind, drain: d, gate: g, source: s, bulk: b, w, l });
+        self.devices.push(Device::Mos(Mosfet { name, kind, drain: d, gate: g, source: s, bulk: b, w, l }));
     }
 
-    /// The SPICE subcircuit, one X line per finger with W and L in micrometres.
+    pub fn add_mim(&mut self, top: NetId, bottom: NetId, w: Nm, l: Nm) {
+        let name = format!("C{}", self.devices.len());
+        self.devices.push(Device::Mim(MimCap { name, top, bottom, w, l }));
+    }
+
+    pub fn mosfets(&self) -> impl Iterator<Item = &Mosfet> {
+        self.devices.iter().filter_map(|d| match d {
+            Device::Mos(m) => Some(m),
+            Device::Mim(_) => None,
+        })
+    }
+
+    pub fn mim_caps(&self) -> impl Iterator<Item = &MimCap> {
+        self.devices.iter().filter_map(|d| match d {
+            Device::Mim(c) => Some(c),
+            Device::Mos(_) => None,
+        })
+    }
+
+    /// The SPICE subcircuit: one X line per MOS finger (W, L in um) and per MiM unit (w, l in um,
+    /// top plate first, as the kit's model has them).
     pub fn spice(&self) -> String {
         let mut out = String::new();
         let ports: Vec<&str> = self.ports.iter().map(|p| self.net_name(*p)).collect();
         writeln!(out, "* {} (written by cotile)", self.name).unwrap();
         writeln!(out, ".subckt {} {}", self.name, ports.join(" ")).unwrap();
-        for m in &self.devices {
-            writeln!(
-                out,
-                "X{} {} {} {} {} {} W={} L={} nf=1",
-                m.name,
-                self.net_name(m.drain),
-                self.net_name(m.gate),
-                self.net_name(m.source),
-                self.net_name(m.bulk),
-                m.kind.model(),
-                um_text(m.w),
-                um_text(m.l)
-            )
+        for device in &self.devices {
+            match device {
+                Device::Mos(m) => writeln!(
+                    out,
+                    "X{} {} {} {} {} {} W={} L={} nf=1",
+                    m.name,
+                    self.net_name(m.drain),
+                    self.net_name(m.gate),
+                    self.net_name(m.source),
+                    self.net_name(m.bulk),
+                    m.kind.model(),
+                    um_text(m.w),
+                    um_text(m.l)
+                ),
+                Device::Mim(c) => writeln!(
+                    out,
+                    "X{} {} {} {MIM_MODEL} w={} l={}",
+                    c.name,
+                    self.net_name(c.top),
+                    self.net_name(c.bottom),
+                    um_text(c.w),
+                    um_text(c.l)
+                ),
+            }
             .unwrap();
         }
         writeln!(out, ".ends {}", self.name).unwrap();

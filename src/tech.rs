@@ -218,6 +218,39 @@ pub mod rules {
     pub const M2_4: Rule = rule("m2.4", 55);
     pub const M2_5: Rule = rule("m2.5", 85);
     pub const M2_6: Rule = rule("m2.6", 67_600); // nm2
+    pub const M1_1: Rule = rule("m1.1", 140);
+    pub const M1_3AB: Rule = rule("m1.3ab", 280); // met1 wider than 3 um to other met1
+    pub const M2_1: Rule = rule("m2.1", 140);
+
+    // via2 and met3
+    pub const VIA2_1A: Rule = rule("via2.1a", 200);
+    pub const VIA2_2: Rule = rule("via2.2", 200);
+    pub const VIA2_5: Rule = rule("via2.5", 85); // met2 around via2, two adjacent edges
+    pub const M3_1: Rule = rule("m3.1", 300);
+    pub const M3_4: Rule = rule("m3.4", 65); // met3 around via2
+    pub const M3_6: Rule = rule("m3.6", 240_000); // nm2
+
+    // via3 and met4
+    pub const VIA3_1: Rule = rule("via3.1", 200);
+    pub const VIA3_2: Rule = rule("via3.2", 200);
+    pub const VIA3_5: Rule = rule("via3.5", 90); // met3 around via3, two adjacent edges
+    pub const M4_1: Rule = rule("m4.1", 300);
+    pub const M4_3: Rule = rule("m4.3", 65); // met4 around via3
+    pub const M4_4A: Rule = rule("m4.4a", 240_000); // nm2
+    pub const M4_5AB: Rule = rule("m4.5ab", 400); // met4 wider than 3 um to other met4
+
+    // via4 and met5
+    pub const VIA4_1: Rule = rule("via4.1", 800);
+    pub const VIA4_2: Rule = rule("via4.2", 800);
+    pub const VIA4_4: Rule = rule("via4.4", 190); // met4 around via4
+    pub const M5_3: Rule = rule("m5.3", 310); // met5 around via4
+
+    // MiM capacitor (cap_mim_m3_1)
+    pub const CAPM_1: Rule = rule("capm.1", 1000);
+    pub const CAPM_2A: Rule = rule("capm.2a", 840);
+    pub const CAPM_3: Rule = rule("capm.3", 140); // met3 around capm
+    pub const CAPM_4: Rule = rule("capm.4", 140); // capm around via3
+    pub const CAPM_5: Rule = rule("capm.5", 140); // capm to via3 outside it
 
     // implants and thick oxide
     pub const NSDM_5A: Rule = rule("nsdm.5a", 125); // implant around diffusion or tap

@@ -77,3 +77,31 @@ fn the_command_writes_three_views() {
         assert!(dir.join(view).metadata().unwrap().len() > 0, "{view}");
     }
 }
+
+const MIM_AND_STRAP: &str = "kit = \"sky130\"
+[[mim]]
+name = \"c4\"
+unit = 5.0
+rows = 2
+cols = 2
+[[strap]]
+name = \"s2\"
+layer = \"met2\"
+width = 0.5
+from = [0.0, 0.0]
+to = [10.0, 0.0]
+";
+
+#[test]
+fn mim_and_strap_tables_are_read() {
+    let cells = parse(MIM_AND_STRAP).unwrap();
+    let names: Vec<&str> = cells.iter().map(|c| c.name()).collect();
+    assert_eq!(names, ["c4", "s2"]);
+    assert!(input_error(&MIM_AND_STRAP.replace("cols = 2", "cols = 2\npitch = 6.0")).contains("pitch"));
+    assert!(input_error(&MIM_AND_STRAP.replace("\"met2\"", "\"met5\"")).contains("met5"));
+    assert!(input_error(&MIM_AND_STRAP.replace("to = [10.0, 0.0]", "to = [10.0]")).len() > 0);
+    let m = input_error(&MIM_AND_STRAP.replace("rows = 2", "rows = 9"));
+    assert!(m.starts_with("c4: illegal size: rows = 9"), "{m}");
+    let m = input_error(&MIM_AND_STRAP.replace("to = [10.0, 0.0]", "to = [10.0, 3.0]"));
+    assert!(m.starts_with("s2: illegal size"), "{m}");
+}

@@ -1,8 +1,10 @@
 use std::collections::HashMap;
 
-use cotile::geom::Rect;
+use cotile::geom::{bbox, Rect};
 use cotile::netlist::MosKind;
-use cotile::primitives::{GuardRing, Mirror, Mos, RingKind};
+use cotile::primitives::mim::{PLANE_MARGIN, SHIELD_GAP, SHIELD_RING};
+use cotile::primitives::{GuardRing, Mim, Mirror, Mos, RingKind, Strap};
+use cotile::tech::rules::{CAPM_2A, CAPM_3, M4_5AB};
 use cotile::tech::Layer;
 use cotile::{Cell, Error};
 use gds21::{GdsElement, GdsLibrary};
@@ -10,7 +12,7 @@ use gds21::{GdsElement, GdsLibrary};
 /// Shapes per layer and labels, read back from the GDS bytes that the cell writes.
 struct Gds {
     shapes: HashMap<Layer, Vec<Rect>>,
-    labels: Vec<(String, (i16, i16))>,
+    labels: Vec<(String, (i16, i16), (i64, i64))>,
 }
 
 fn read_back(cell: &Cell) -> Gds {
@@ -31,7 +33,7 @@ fn read_back(cell: &Cell) -> Gds {
                 assert!(r.on_grid(), "{layer:?} {r:?} off the 5 nm grid");
                 shapes.entry(layer).or_default().push(r);
             }
-            GdsElement::GdsTextElem(t) => labels.push((t.string.clone(), (t.layer, t.texttype))),
+            GdsElement::GdsTextElem(t) => labels.push((t.string.clone(), (t.layer, t.texttype), (t.xy.x as i64, t.xy.y as i64))),
             _ => panic!("unexpected element"),
         }
     }
@@ -117,10 +119,10 @@ fn nmos_layers_and_thick_oxide() {
     }
     let diff = gds.shapes[&Layer::Diff][0];
     assert_eq!((diff.width(), diff.height()), (500 + 2 * 290, 420));
-    let mut names: Vec<&str> = gds.labels.iter().map(|(n, _)| n.as_str()).collect();
+    let mut names: Vec<&str> = gds.labels.iter().map(|(n, _, _)| n.as_str()).collect();
     names.sort();
     assert_eq!(names, ["B", "D", "G", "S"]);
-    assert!(gds.labels.iter().all(|(_, l)| *l == (68, 5)), "ports are labelled on met1");
+    assert!(gds.labels.iter().all(|(_, l, _)| *l == (68, 5)), "ports are labelled on met1");
 }
 
 #[test]
@@ -233,7 +235,197 @@ fn illegal_sizes_are_refused() {
     let odd = Mos::new(MosKind::N, 2.0, 4.0, 1).unwrap();
     assert!(illegal_message(Mirror::new(odd, 1, 2)).contains("even"));
     assert!(illegal_message(GuardRing::new(RingKind::PTap, 1.0, 1.0)).contains("probe"));
+    assert!(illegal_message(Mim::new(0.995, 1, 1)).contains("capm.1"));
+    assert!(illegal_message(Mim::new(30.005, 1, 1)).contains("30 um"));
+    assert!(illegal_message(Mim::new(5.0, 0, 1)).contains("rows = 0"));
+    assert!(illegal_message(Mim::new(5.0, 1, 9)).contains("cols = 9"));
+    assert!(illegal_message(Mim::new(5.002, 1, 1)).contains("grid"));
+    let point = [0.0, 0.0];
+    assert!(illegal_message(Strap::new(Layer::Met2, 0.31, point, [5.0, 0.0])).contains("0.32 um"));
+    assert!(illegal_message(Strap::new(Layer::Met4, 0.37, point, [5.0, 0.0])).contains("via3"));
+    assert!(illegal_message(Strap::new(Layer::Met2, 0.505, point, [5.0, 0.0])).contains("0.01 um"));
+    assert!(illegal_message(Strap::new(Layer::Met2, 0.5, point, [5.0, 1.0])).contains("straight"));
+    assert!(illegal_message(Strap::new(Layer::Met2, 0.5, point, [0.95, 0.0])).contains("twice the 0.5 um side"));
+    assert!(illegal_message(Strap::new(Layer::Met4, 0.38, point, [0.0, 0.97])).contains("twice the 0.49 um side"));
+    assert!(illegal_message(Strap::new(Layer::Met5, 2.0, point, [5.0, 0.0])).contains("met1 to met4"));
+    assert!(illegal_message(Strap::new(Layer::Met2, 20.01, point, [50.0, 0.0])).contains("over 20 um"));
     // just inside the limits
     assert!(Mos::new(MosKind::N, 0.42, 0.5, 1).is_ok());
     assert!(Mirror::new(unit, 1, 1).is_ok());
+    assert!(Mim::new(1.0, 1, 1).is_ok() && Mim::new(30.0, 8, 8).is_ok());
+    assert!(Strap::new(Layer::Met1, 0.32, point, [0.0, 0.64]).is_ok());
+    assert!(Strap::new(Layer::Met4, 0.38, point, [-0.98, 0.0]).is_ok());
+}
+
+#[test]
+fn mim_spice_has_one_line_per_unit() {
+    let cell = Mim::new(11.0, 2, 2).unwrap().cell("c4");
+    let spice = cell.spice();
+    assert!(spice.contains(".subckt c4 C VSS\n"), "{spice}");
+    assert!(!spice.to_lowercase().contains(" m="), "{spice}");
+    let devices = spice_devices(&cell);
+    assert_eq!(devices.len(), 4);
+    for d in &devices {
+        assert_eq!(&d[1..], ["C", "VSS", "sky130_fd_pr__cap_mim_m3_1", "w=11", "l=11"], "top plate first");
+    }
+    assert_eq!(cell.circuit.mim_caps().count(), 4);
+    assert_eq!(cell.circuit.mosfets().count(), 0);
+    assert_eq!(spice_devices(&Mim::new(3.0, 4, 4).unwrap().cell("c16")).len(), 16);
+    assert_eq!(spice_devices(&Mim::new(2.5, 1, 3).unwrap().cell("c3"))[0][4..], ["w=2.5", "l=2.5"]);
+}
+
+/// Sorted distinct values, and the steps between them.
+fn steps(mut values: Vec<i64>) -> Vec<i64> {
+    values.sort();
+    values.dedup();
+    values.windows(2).map(|p| p[1] - p[0]).collect()
+}
+
+fn touches(a: &Rect, b: &Rect) -> bool {
+    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+}
+
+#[test]
+fn mim_units_sit_at_the_capm_spacing() {
+    for (unit, rows, cols) in [(5.0, 1, 1), (11.0, 2, 2), (3.0, 4, 4), (1.0, 2, 3)] {
+        let mim = Mim::new(unit, rows, cols).unwrap();
+        let gds = read_back(&mim.cell("c"));
+        let capm = &gds.shapes[&Layer::Capm];
+        assert_eq!(capm.len(), (rows * cols) as usize);
+        assert!(capm.iter().all(|c| c.width() == mim.unit && c.height() == mim.unit));
+        let pitch = mim.unit + CAPM_2A.value;
+        assert!(steps(capm.iter().map(|c| c.x0).collect()).iter().all(|s| *s == pitch));
+        assert!(steps(capm.iter().map(|c| c.y0).collect()).iter().all(|s| *s == pitch));
+        for (i, a) in capm.iter().enumerate() {
+            for b in &capm[i + 1..] {
+                let gap_x = (b.x0 - a.x1).max(a.x0 - b.x1);
+                let gap_y = (b.y0 - a.y1).max(a.y0 - b.y1);
+                assert!(gap_x.max(gap_y) >= CAPM_2A.value, "{unit} um {rows}x{cols}: {a:?} {b:?}");
+            }
+        }
+        let neighbours = capm.iter().filter(|a| capm.iter().any(|b| b.x0 - a.x1 == CAPM_2A.value && b.y0 == a.y0)).count();
+        assert_eq!(neighbours, ((cols - 1) * rows) as usize, "neighbours in a row are exactly capm.2a apart");
+    }
+}
+
+#[test]
+fn mim_bottom_plate_and_shield() {
+    for (unit, rows, cols) in [(5.0, 1, 1), (11.0, 2, 2), (3.0, 4, 4), (1.0, 1, 1)] {
+        let cell = Mim::new(unit, rows, cols).unwrap().cell("c");
+        let gds = read_back(&cell);
+        let capm = &gds.shapes[&Layer::Capm];
+        let array = bbox(capm.iter()).unwrap();
+
+        // one met3 plate under every unit, one met5 plane over them
+        let plate = &gds.shapes[&Layer::Met3];
+        assert_eq!(plate.len(), 1);
+        assert!(capm.iter().all(|c| plate[0].contains(&c.grow(CAPM_3.value))));
+        let plane = &gds.shapes[&Layer::Met5];
+        assert_eq!(plane.len(), 1);
+        assert!(capm.iter().all(|c| plane[0].contains(&c.grow(PLANE_MARGIN))));
+        assert!(gds.shapes[&Layer::Via4].iter().all(|v| plane[0].contains(v)));
+
+        // the top plate's met4 touches the array, the ring keeps clear of it
+        let (top, ring): (Vec<Rect>, Vec<Rect>) = gds.shapes[&Layer::Met4].iter().partition(|r| touches(r, &array));
+        assert!(ring.iter().all(|r| !r.overlaps(&array.grow(SHIELD_GAP - 5))));
+        let outer = bbox(ring.iter()).unwrap();
+        assert_eq!(outer, plane[0]);
+        let mid = outer.grow(-SHIELD_RING / 2);
+        let mut walk = Vec::new();
+        for x in (mid.x0 + 2..mid.x1).step_by(5) {
+            walk.push((x, mid.y0));
+        }
+        for y in (mid.y0 + 2..mid.y1).step_by(5) {
+            walk.push((mid.x1, y));
+        }
+        for x in (mid.x0 + 3..mid.x1 - 2).rev().step_by(5) {
+            walk.push((x, mid.y1));
+        }
+        for y in (mid.y0 + 3..mid.y1 - 2).rev().step_by(5) {
+            walk.push((mid.x0, y));
+        }
+        let open: Vec<bool> = walk.iter().map(|(x, y)| !covered(&ring, *x, *y)).collect();
+        let openings = (0..open.len()).filter(|i| open[*i] && !open[(i + open.len() - 1) % open.len()]).count();
+        assert_eq!(openings, 1, "{unit} um {rows}x{cols}: the ring has exactly one gap");
+
+        // C leaves through the gap on met4, clear of the ring
+        let exit: Vec<&Rect> = top.iter().filter(|r| r.y0 == outer.y0).collect();
+        assert_eq!(exit.len(), 1);
+        assert!(walk.iter().zip(&open).all(|((x, y), o)| *o == (exit[0].x0 - M4_5AB.value < *x && *x < exit[0].x1 + M4_5AB.value && *y == mid.y0)));
+        let labels: Vec<(&str, (i16, i16))> = gds.labels.iter().map(|(n, l, _)| (n.as_str(), *l)).collect();
+        assert_eq!(labels.len(), 2);
+        assert!(labels.contains(&("C", (71, 5))) && labels.contains(&("VSS", (71, 5))));
+        let (_, _, at) = gds.labels.iter().find(|(n, _, _)| n == "C").unwrap();
+        assert!(covered(&[*exit[0]], at.0, at.1) && !covered(&[array], at.0, at.1));
+
+        // via3 to the plate only outside the units, and inside every unit
+        let via3 = &gds.shapes[&Layer::Via3];
+        assert!(capm.iter().all(|c| via3.iter().any(|v| c.contains(v))));
+        assert!(via3.iter().any(|v| ring.iter().any(|r| r.contains(v))), "the ring is tied to the bottom plate");
+    }
+}
+
+/// The strap's own shape, the square at each end (the start, by the probe, first) and the
+/// cut layers found inside each square.
+fn strap_ends(cell: &Cell, layer: Layer, width: i64, length: i64) -> [(Rect, Vec<Layer>); 2] {
+    let gds = read_back(cell);
+    let strap = *gds.shapes[&layer]
+        .iter()
+        .find(|r| (r.width(), r.height()) == (length + width, width) || (r.width(), r.height()) == (width, length + width))
+        .expect("a shape of the strap's length and width");
+    let squares = if strap.width() > strap.height() {
+        [Rect::new(strap.x0, strap.y0, strap.x0 + width, strap.y1), Rect::new(strap.x1 - width, strap.y0, strap.x1, strap.y1)]
+    } else {
+        [Rect::new(strap.x0, strap.y0, strap.x1, strap.y0 + width), Rect::new(strap.x0, strap.y1 - width, strap.x1, strap.y1)]
+    };
+    let tap = bbox(gds.shapes[&Layer::Tap].iter()).unwrap();
+    let distance = |r: &Rect| (r.center().x - tap.center().x).abs() + (r.center().y - tap.center().y).abs();
+    let [a, b] = squares;
+    let (start, end) = if distance(&a) < distance(&b) { (a, b) } else { (b, a) };
+    let cuts = |square: &Rect| -> Vec<Layer> {
+        [Layer::Via, Layer::Via2, Layer::Via3, Layer::Via4]
+            .into_iter()
+            .filter(|l| gds.shapes.get(l).is_some_and(|cuts| cuts.iter().any(|c| square.contains(c))))
+            .collect()
+    };
+    for metal in [Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4] {
+        if metal <= layer {
+            for square in [start, end] {
+                assert!(gds.shapes[&metal].iter().any(|r| r.contains(&square)), "{metal:?} under the end of a {layer:?} strap");
+            }
+        }
+    }
+    [(start, cuts(&start)), (end, cuts(&end))]
+}
+
+#[test]
+fn strap_has_a_stack_at_each_end() {
+    let cases = [
+        ("met1", Layer::Met1, 0.32, [0.0, 8.0], [0.0, 0.0], vec![Layer::Via], vec![]),
+        ("met2", Layer::Met2, 0.5, [0.0, 0.0], [10.0, 0.0], vec![Layer::Via], vec![Layer::Via]),
+        ("met3", Layer::Met3, 1.0, [0.0, 0.0], [0.0, 20.0], vec![Layer::Via, Layer::Via2], vec![Layer::Via, Layer::Via2]),
+        ("met4", Layer::Met4, 2.0, [15.0, 5.0], [0.0, 5.0], vec![Layer::Via, Layer::Via2, Layer::Via3], vec![Layer::Via, Layer::Via2, Layer::Via3]),
+    ];
+    for (what, layer, width, from, to, at_start, at_end) in cases {
+        let strap = Strap::new(layer, width, from, to).unwrap();
+        let cell = strap.cell("s");
+        let [(_, start), (_, end)] = strap_ends(&cell, layer, strap.width, strap.length());
+        assert_eq!(start, at_start, "{what} start");
+        assert_eq!(end, at_end, "{what} end");
+        let gds = read_back(&cell);
+        let (_, label, _) = gds.labels.iter().find(|(n, _, _)| n == "A").unwrap();
+        assert_eq!(Some(*label), layer.label_gds());
+    }
+}
+
+#[test]
+fn strap_spice_holds_its_probe() {
+    let cell = Strap::new(Layer::Met3, 1.0, [0.0, 0.0], [0.0, 20.0]).unwrap().cell("s3");
+    assert!(cell.spice().contains(".subckt s3 A VSS D\n"));
+    let devices = spice_devices(&cell);
+    assert_eq!(devices.len(), 1);
+    assert_eq!(devices[0][1..], ["D", "A", "VSS", "VSS", "sky130_fd_pr__nfet_g5v0d10v5", "W=0.42", "L=0.5", "nf=1"]);
+    let gds = read_back(&cell);
+    let taps: Vec<Rect> = gds.shapes[&Layer::Tap].clone();
+    assert_eq!(ring_gap(&taps), None, "the probe's ring is closed");
 }

@@ -26,7 +26,10 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/xschem/home)
 
 all: views
 
+# a fault's copy of the project builds into the same target folder, and cargo's mtime check can
+# then take the copy's patched crate for this checkout's, so the crate is always rebuilt
 cotile:
+	touch src/lib.rs
 	$(CARGO) build --release --locked
 	mkdir -p build/bin
 	cp $(CARGO_TARGET_DIR)/release/cotile $(COTILE)

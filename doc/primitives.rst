@@ -46,17 +46,69 @@ n-well that covers the inner box and reaches 0.33 um past the tap (difftap.19), 
 on its own in the matrix holds a minimum device at its centre whose body it contacts, because LVS
 needs a device to judge. The ports are then D, G, S and VSS (or VDD).
 
+Poly resistor
+-------------
+
+A resistor is a straight res_xhigh_po body, w wide and l long, with a contact head at each end,
+inside a p-tap ring at VSS that is 0.48 um from the poly (poly.9). The kit models five widths
+only, 0.35, 0.69, 1.41, 2.85 and 5.73 um (rpm.1b to rpm.1f), and Magic extracts each as a
+subcircuit of its own, so the SPICE view names that subcircuit, for example
+``XR0 A B VSS sky130_fd_pr__res_xhigh_po_0p69 W=0.69 L=40``. The third terminal is the substrate.
+
+The poly runs the whole length. The resistor marker (poly_rs, 66/13) covers exactly the body, so
+the length that Magic extracts is the drawn l. urpm (79/20) reaches 0.2 um past the poly and is
+at least 1.27 um wide (urpm.1a), npc reaches 0.095 um past it, and psdm covers the inside of the
+ring. There is no rpm, which is the implant of the 320 ohm/sq res_high_po. Magic reads all poly
+in urpm off the marker, and 80 nm into the marker, as the contact, so li and met1 cover exactly
+that region. The contacts themselves are 0.19 x 2 um slots (licon.1b, licon.1c), 0.51 um apart
+across a wide body. Because of the 80 nm at each end, the shortest body is 0.51 um, not the
+model's 0.5 um.
+
+===== ===========================
+Port  Connects to
+===== ===========================
+A     the head at the left end
+B     the head at the right end
+VSS   the p-tap ring (substrate)
+===== ===========================
+
+Inverter and NAND
+-----------------
+
+The inverter and the 2-input NAND have one finger per device, with the nMOS size (wn, ln) and
+the pMOS size (wp, lp) set apart. The nMOS row sits in a p-tap ring at VSS. The pMOS row is
+mirrored so that its gates face the nMOS gates, and sits above in an n-well ring at VDD, with
+0.76 um between the two taps (difftap.20 plus difftap.19). One hvi shape covers both rings.
+
+Both rings stay closed, so the signals cross them on met2. Y runs straight up over the first
+column of both rows, narrow between its landings to clear the gate pads. Each gate pad is grown
+to hold a via, and where ln and lp differ the gate nets jog between the rings, each at a level of
+its own so that no two cross. In the NAND the nMOS are in series with A next to Y, and the two
+pMOS share a VDD column between two Y columns, which their row joins on a met2 track.
+
+=========== =================
+Function    Ports
+=========== =================
+inv         A Y VDD VSS
+nand2       A B Y VDD VSS
+=========== =================
+
+The matrix holds the oscillator's pulse inverter (wp 0.42/lp 2 um, wn 1/ln 0.5 um), its enable
+inverter (wp 0.84 um, wn 0.42 um, both 0.5 um long) and a NAND of 1/0.5 um devices.
+
 Illegal sizes
 -------------
 
 cotile refuses, with a message that names the cell and the rule, and writes nothing: W under
 0.42 um (difftap.2), L under 0.5 um (poly.13), zero fingers, a mirror with a zero side or an odd
-finger count, a ring too small for its probe device, a value off the grid, and any kit but sky130.
+finger count, a ring too small for its probe device, a resistor width that the kit has no model
+for, a resistor body under 0.51 um or over 200 um, a gate device over 20 um, a value off the
+grid, and any kit but sky130.
 
 Sign-off of the matrix
 ----------------------
 
-``signoff run signoff/primitives.toml`` ends SIGNOFF PASS on all 15 cells: no DRC error in the
+``signoff run signoff/primitives.toml`` ends SIGNOFF PASS on all 24 cells: no DRC error in the
 KLayout deck or in Magic's full rules, LVS clean with device sizes, extraction and LEF clean. Its
 one binding row holds every mirror to its drawn ratio after extraction at all six corners
 (benches/mirror.sp): the largest error in that run is 1.1e-9 %, because the bench holds each

@@ -58,6 +58,16 @@ impl Layout {
         }
     }
 
+    /// Mirrors every shape and label about the x axis.
+    pub fn flip_y(&mut self) {
+        for s in &mut self.shapes {
+            s.rect = s.rect.flip_y();
+        }
+        for l in &mut self.labels {
+            l.at.y = -l.at.y;
+        }
+    }
+
     pub fn extend(&mut self, other: Layout) {
         self.shapes.extend(other.shapes);
         self.labels.extend(other.labels);

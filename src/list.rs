@@ -7,7 +7,7 @@ use serde::Deserialize;
 
 use crate::error::{Error, Result};
 use crate::netlist::MosKind;
-use crate::primitives::{GuardRing, Mirror, Mos, RingKind};
+use crate::primitives::{Function, Gate, GuardRing, Mirror, Mos, PolyResistor, RingKind};
 use crate::Cell;
 
 pub const KIT: &str = "sky130";
@@ -22,6 +22,10 @@ struct ListFile {
     mirror: Vec<MirrorEntry>,
     #[serde(default)]
     ring: Vec<RingEntry>,
+    #[serde(default)]
+    resistor: Vec<ResistorEntry>,
+    #[serde(default)]
+    gate: Vec<GateEntry>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -57,6 +61,25 @@ struct RingEntry {
     height: f64,
 }
 
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ResistorEntry {
+    name: String,
+    w: f64,
+    l: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct GateEntry {
+    name: String,
+    function: String,
+    wn: f64,
+    ln: f64,
+    wp: f64,
+    lp: f64,
+}
+
 fn mos_kind(text: &str) -> Result<MosKind> {
     match text {
         "nfet" => Ok(MosKind::N),
@@ -70,6 +93,14 @@ fn ring_kind(text: &str) -> Result<RingKind> {
         "ptap" => Ok(RingKind::PTap),
         "nwell" => Ok(RingKind::NWell),
         other => Err(Error::Input(format!("ring type '{other}' is neither ptap nor nwell"))),
+    }
+}
+
+fn function(text: &str) -> Result<Function> {
+    match text {
+        "inv" => Ok(Function::Inv),
+        "nand2" => Ok(Function::Nand2),
+        other => Err(Error::Input(format!("function '{other}' is neither inv nor nand2"))),
     }
 }
 
@@ -122,6 +153,15 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
         check_name(&e.name)?;
         let ring = GuardRing::new(ring_kind(&e.kind).map_err(in_cell(&e.name))?, e.width, e.height).map_err(in_cell(&e.name))?;
         cells.push(ring.cell(&e.name));
+    }
+    for e in &file.resistor {
+        check_name(&e.name)?;
+        cells.push(PolyResistor::new(e.w, e.l).map_err(in_cell(&e.name))?.cell(&e.name));
+    }
+    for e in &file.gate {
+        check_name(&e.name)?;
+        let f = function(&e.function).map_err(in_cell(&e.name))?;
+        cells.push(Gate::new(f, e.wn, e.ln, e.wp, e.lp).map_err(in_cell(&e.name))?.cell(&e.name));
     }
     let mut seen = HashSet::new();
     for c in &cells {

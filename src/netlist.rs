@@ -33,13 +33,38 @@ pub struct Mosfet {
     pub l: Nm,
 }
 
+/// A res_xhigh_po body between heads `a` and `b`, over the substrate net `body`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Resistor {
+    pub name: String,
+    pub a: NetId,
+    pub b: NetId,
+    pub body: NetId,
+    pub w: Nm,
+    pub l: Nm,
+}
+
+impl Resistor {
+    /// The kit subcircuit of this width (sky130_fd_pr__res_xhigh_po_0p69 for 0.69 um), which
+    /// is what Magic extracts from a drawn body.
+    pub fn model(&self) -> String {
+        format!("sky130_fd_pr__res_xhigh_po_{}p{:02}", self.w / 1000, self.w % 1000 / 10)
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Device {
+    Mos(Mosfet),
+    Resistor(Resistor),
+}
+
 /// A subcircuit: its nets, the ports among them in order, and its devices.
 #[derive(Clone, Debug, Default)]
 pub struct Circuit {
     pub name: String,
     pub nets: Vec<String>,
     pub ports: Vec<NetId>,
-    pub devices: Vec<Mosfet>,
+    pub devices: Vec<Device>,
 }
 
 impl Circuit {
@@ -75,29 +100,47 @@ impl Circuit {
     }
 
     pub fn add_mos(&mut self, kind: MosKind, d: NetId, g: NetId, s: NetId, b: NetId, w: Nm, l: Nm) {
-        let name = format!("M{}", self.devices.len());
-        self.devices.push(Mosfet { name, kind, drain: d, gate: g, source: s, bulk: b, w, l });
+        let name = format!("M{}", self.devices.iter().filter(|d| matches!(d, Device::Mos(_))).count());
+        self.devices.push(Device::Mos(Mosfet { name, kind, drain: d, gate: g, source: s, bulk: b, w, l }));
     }
 
-    /// The SPICE subcircuit, one X line per finger with W and L in micrometres.
+    pub fn add_resistor(&mut self, a: NetId, b: NetId, body: NetId, w: Nm, l: Nm) {
+        let name = format!("R{}", self.devices.iter().filter(|d| matches!(d, Device::Resistor(_))).count());
+        self.devices.push(Device::Resistor(Resistor { name, a, b, body, w, l }));
+    }
+
+    /// The SPICE subcircuit, one X line per finger or resistor body with W and L in micrometres.
     pub fn spice(&self) -> String {
         let mut out = String::new();
         let ports: Vec<&str> = self.ports.iter().map(|p| self.net_name(*p)).collect();
         writeln!(out, "* {} (written by cotile)", self.name).unwrap();
         writeln!(out, ".subckt {} {}", self.name, ports.join(" ")).unwrap();
-        for m in &self.devices {
-            writeln!(
-                out,
-                "X{} {} {} {} {} {} W={} L={} nf=1",
-                m.name,
-                self.net_name(m.drain),
-                self.net_name(m.gate),
-                self.net_name(m.source),
-                self.net_name(m.bulk),
-                m.kind.model(),
-                um_text(m.w),
-                um_text(m.l)
-            )
+        for device in &self.devices {
+            match device {
+                Device::Mos(m) => writeln!(
+                    out,
+                    "X{} {} {} {} {} {} W={} L={} nf=1",
+                    m.name,
+                    self.net_name(m.drain),
+                    self.net_name(m.gate),
+                    self.net_name(m.source),
+                    self.net_name(m.bulk),
+                    m.kind.model(),
+                    um_text(m.w),
+                    um_text(m.l)
+                ),
+                Device::Resistor(r) => writeln!(
+                    out,
+                    "X{} {} {} {} {} W={} L={}",
+                    r.name,
+                    self.net_name(r.a),
+                    self.net_name(r.b),
+                    self.net_name(r.body),
+                    r.model(),
+                    um_text(r.w),
+                    um_text(r.l)
+                ),
+            }
             .unwrap();
         }
         writeln!(out, ".ends {}", self.name).unwrap();

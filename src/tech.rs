@@ -30,9 +30,9 @@ pub enum Layer {
     Hvntm,
     /// resistor marker over the body of a poly resistor
     PolyRes,
-    /// p+ implant of the high-value poly resistors
+    /// implant of the 320 ohm/sq res_high_po (Magic's xhrpoly), not drawn by res_xhigh_po
     Rpm,
-    /// implant of the 2 kohm/sq (xhigh) poly resistor
+    /// implant of the 2 kohm/sq res_xhigh_po (Magic's uhrpoly)
     Urpm,
 }
 
@@ -178,16 +178,22 @@ pub mod rules {
     pub const DIFFTAP_15B: Rule = rule("difftap.15b", 370); // MV n-diffusion to MV p-tap
     pub const DIFFTAP_17: Rule = rule("difftap.17", 330); // nwell around MV p-diffusion
     pub const DIFFTAP_19: Rule = rule("difftap.19", 330); // nwell around MV n-tap
+    pub const DIFFTAP_20: Rule = rule("difftap.20", 430); // nwell to MV p-tap
 
     // poly
     pub const POLY_5: Rule = rule("poly.5", 55); // poly to tap
     pub const POLY_7: Rule = rule("poly.7", 250); // diffusion beyond the gate
     pub const POLY_8: Rule = rule("poly.8", 130); // poly beyond the diffusion
     pub const POLY_13: Rule = rule("poly.13", 500); // MV gate length
+    /// poly resistor to diffusion or tap (Magic)
+    pub const POLY_9: Rule = rule("poly.9", 480);
 
     // licon
     pub const LICON_1: Rule = rule("licon.1", 170);
     pub const LICON_2: Rule = rule("licon.2", 170);
+    pub const LICON_1B: Rule = rule("licon.1b", 190); // slot width in a poly resistor head
+    pub const LICON_1C: Rule = rule("licon.1c", 2000); // slot length
+    pub const LICON_2C: Rule = rule("licon.2c", 510); // slot to slot, side by side
     pub const LICON_5C: Rule = rule("licon.5c", 60); // diffusion around a contact, one direction
     pub const LICON_7: Rule = rule("licon.7", 120); // tap around a contact, one direction
     pub const LICON_8A: Rule = rule("licon.8a", 80); // poly around a contact, one direction
@@ -214,6 +220,7 @@ pub mod rules {
     pub const VIA_2: Rule = rule("via.2", 170);
     pub const VIA_4A: Rule = rule("via.4a", 55);
     pub const VIA_5A: Rule = rule("via.5a", 85);
+    pub const M2_1: Rule = rule("m2.1", 140);
     pub const M2_2: Rule = rule("m2.2", 140);
     pub const M2_4: Rule = rule("m2.4", 55);
     pub const M2_5: Rule = rule("m2.5", 85);
@@ -227,6 +234,18 @@ pub mod rules {
     pub const HVNTM_ENC: Rule = rule("hvntm.3", 185);
     /// hvi around MV diffusion and tap (Magic's thkox_area)
     pub const HVI_ENC: Rule = rule("hvi.thkox_area", 185);
+
+    // precision poly resistor; the kit holds urpm to the rpm rules
+    pub const RPM_1B: Rule = rule("rpm.1b", 350); // the five body widths
+    pub const RPM_1C: Rule = rule("rpm.1c", 690);
+    pub const RPM_1D: Rule = rule("rpm.1d", 1410);
+    pub const RPM_1E: Rule = rule("rpm.1e", 2850);
+    pub const RPM_1F: Rule = rule("rpm.1f", 5730);
+    pub const URPM_1A: Rule = rule("urpm.1a", 1270);
+    pub const RPM_3: Rule = rule("rpm.3", 200); // urpm around the resistor poly
+    pub const RPM_5: Rule = rule("rpm.5", 95); // npc around the resistor poly
+    /// shortest side of the body as Magic reads it, 80 nm in from each end of the marker (Magic)
+    pub const PRES_1A: Rule = rule("P+ poly.1a", 350);
 }
 
 #[cfg(test)]

@@ -41,6 +41,19 @@ fn garbled_lists_are_refused() {
 }
 
 #[test]
+fn resistor_and_gate_tables_are_read() {
+    let list = "kit = \"sky130\"\n[[resistor]]\nname = \"r1\"\nw = 0.69\nl = 40.0\n\
+                [[gate]]\nname = \"g1\"\nfunction = \"nand2\"\nwn = 1.0\nln = 0.5\nwp = 1.0\nlp = 0.5\n";
+    let cells = parse(list).unwrap();
+    let names: Vec<&str> = cells.iter().map(|c| c.name()).collect();
+    assert_eq!(names, ["r1", "g1"]);
+    assert!(input_error(&list.replace("nand2", "nor3")).contains("nor3"));
+    assert!(input_error(&list.replace("w = 0.69", "w = 0.7")).starts_with("r1:"));
+    assert!(input_error(&list.replace("wp = 1.0", "wp = 1.0\nfingers = 2")).contains("fingers"));
+    assert!(input_error(&list.replace("l = 40.0", "l = 0.0")).contains("illegal size"));
+}
+
+#[test]
 fn an_illegal_cell_names_itself() {
     let m = input_error(&ONE_MOS.replace("w = 1.0", "w = 0.4"));
     assert!(m.starts_with("n1:"), "{m}");

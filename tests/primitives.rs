@@ -2,7 +2,7 @@ use std::collections::HashMap;
 
 use cotile::geom::Rect;
 use cotile::netlist::MosKind;
-use cotile::primitives::{GuardRing, Mirror, Mos, RingKind};
+use cotile::primitives::{Function, Gate, GuardRing, Mirror, Mos, PolyResistor, RingKind};
 use cotile::tech::Layer;
 use cotile::{Cell, Error};
 use gds21::{GdsElement, GdsLibrary};
@@ -236,4 +236,206 @@ fn illegal_sizes_are_refused() {
     // just inside the limits
     assert!(Mos::new(MosKind::N, 0.42, 0.5, 1).is_ok());
     assert!(Mirror::new(unit, 1, 1).is_ok());
+}
+
+/// The shapes on `layer` that reach into the 0.29 um band inside `outer`, where a ring is drawn.
+fn ring_pieces(gds: &Gds, layer: Layer, outer: Rect) -> Vec<Rect> {
+    gds.shapes[&layer].iter().copied().filter(|r| outer.contains(r) && !outer.grow(-290).contains(r)).collect()
+}
+
+#[test]
+fn resistor_spice_and_ports() {
+    let cell = PolyResistor::new(0.69, 40.0).unwrap().cell("r40");
+    let spice = cell.spice();
+    assert!(spice.contains(".subckt r40 A B VSS\n"), "{spice}");
+    let devices = spice_devices(&cell);
+    assert_eq!(devices.len(), 1);
+    assert_eq!(devices[0], ["XR0", "A", "B", "VSS", "sky130_fd_pr__res_xhigh_po_0p69", "W=0.69", "L=40"]);
+    assert!(!spice.contains("m="), "no multiplier");
+    for (w, model) in [(0.35, "0p35"), (1.41, "1p41"), (2.85, "2p85"), (5.73, "5p73")] {
+        let cell = PolyResistor::new(w, 5.0).unwrap().cell("r");
+        assert!(cell.spice().contains(&format!("sky130_fd_pr__res_xhigh_po_{model} W={w} L=5\n")));
+    }
+}
+
+#[test]
+fn resistor_layers_and_body() {
+    for (w, l) in [(0.69, 40.0), (0.35, 2.0), (1.41, 10.0), (5.73, 0.51)] {
+        let (w_nm, l_nm) = ((w * 1000.0_f64).round() as i64, (l * 1000.0_f64).round() as i64);
+        let cell = PolyResistor::new(w, l).unwrap().cell("r");
+        let gds = read_back(&cell);
+        for layer in [Layer::Poly, Layer::PolyRes, Layer::Urpm, Layer::Psdm, Layer::Npc, Layer::Licon, Layer::Li, Layer::Mcon, Layer::Met1, Layer::Tap, Layer::Hvi] {
+            assert!(gds.shapes.contains_key(&layer), "{w}x{l}: {layer:?} missing");
+        }
+        for layer in [Layer::Rpm, Layer::Diff, Layer::Nwell, Layer::Nsdm, Layer::Hvntm] {
+            assert!(!gds.shapes.contains_key(&layer), "{w}x{l}: res_xhigh_po draws no {layer:?}");
+        }
+
+        // the marker is exactly the body, and the poly runs on into both heads
+        let marker = &gds.shapes[&Layer::PolyRes];
+        assert_eq!(marker.len(), 1);
+        assert_eq!((marker[0].width(), marker[0].height()), (l_nm, w_nm));
+        let poly = gds.shapes[&Layer::Poly][0];
+        assert_eq!(poly.height(), w_nm);
+        assert!(poly.grow_xy(-2000, 0).contains(&marker[0]), "a head of at least 2 um at each end");
+        let urpm = gds.shapes[&Layer::Urpm][0];
+        assert!(urpm.grow(-200).contains(&poly) && urpm.height() >= 1270, "urpm around all the poly");
+        assert!(gds.shapes[&Layer::Npc][0].grow(-95).contains(&poly));
+
+        // slotted contacts only in the heads, none on the body
+        for slot in &gds.shapes[&Layer::Licon] {
+            if poly.contains(slot) {
+                assert_eq!((slot.width(), slot.height()), (2000, 190), "licon.1b and licon.1c slots");
+                assert!(!slot.overlaps(&marker[0]));
+            }
+        }
+        let body_metal = |layer| gds.shapes[&layer].iter().any(|r: &Rect| r.overlaps(&marker[0].grow_xy(-100, 0)));
+        assert!(!body_metal(Layer::Li) && !body_metal(Layer::Met1), "nothing shorts the body");
+
+        // closed p-tap ring at VSS, 0.48 um from the resistor poly
+        let taps = &gds.shapes[&Layer::Tap];
+        let outer = cotile::geom::bbox(taps.iter()).unwrap();
+        for layer in [Layer::Tap, Layer::Li, Layer::Met1] {
+            assert_eq!(ring_gap(&ring_pieces(&gds, layer, outer)), None, "{w}x{l} {layer:?} ring has a gap");
+        }
+        let inner = taps.iter().map(|t| t.y1).filter(|y| *y < poly.y0).max().unwrap();
+        assert_eq!(poly.y0 - inner, 480);
+        let mut names: Vec<&str> = gds.labels.iter().map(|(n, _)| n.as_str()).collect();
+        names.sort();
+        assert_eq!(names, ["A", "B", "VSS"]);
+        assert!(gds.labels.iter().all(|(_, l)| *l == (68, 5)), "ports are labelled on met1");
+    }
+}
+
+#[test]
+fn illegal_resistors_are_refused() {
+    let m = illegal_message(PolyResistor::new(0.7, 10.0));
+    assert!(m.contains("w = 0.7") && m.contains("0.35, 0.69, 1.41, 2.85 and 5.73"), "{m}");
+    assert!(illegal_message(PolyResistor::new(0.5, 10.0)).contains("not a res_xhigh_po width"));
+    assert!(illegal_message(PolyResistor::new(0.69, 0.0)).contains("l = 0"));
+    assert!(illegal_message(PolyResistor::new(0.69, 0.5)).contains("0.51"));
+    assert!(illegal_message(PolyResistor::new(0.69, 10.002)).contains("grid"));
+    assert!(illegal_message(PolyResistor::new(0.69, 500.0)).contains("over"));
+    assert!(PolyResistor::new(0.69, 0.51).is_ok());
+}
+
+/// Each device line of a gate as (model, drain, gate, source, bulk, W, L).
+fn gate_devices(cell: &Cell) -> Vec<[String; 7]> {
+    spice_devices(cell)
+        .into_iter()
+        .map(|d| [d[5].clone(), d[1].clone(), d[2].clone(), d[3].clone(), d[4].clone(), d[6].clone(), d[7].clone()])
+        .collect()
+}
+
+const NFET: &str = "sky130_fd_pr__nfet_g5v0d10v5";
+const PFET: &str = "sky130_fd_pr__pfet_g5v0d10v5";
+
+#[test]
+fn inverter_spice() {
+    let cell = Gate::new(Function::Inv, 1.0, 0.5, 0.42, 2.0).unwrap().cell("inv");
+    assert!(cell.spice().contains(".subckt inv A Y VDD VSS\n"));
+    assert!(!cell.spice().contains("m="));
+    let devices = gate_devices(&cell);
+    assert_eq!(devices.len(), 2);
+    assert_eq!(devices[0], [NFET, "Y", "A", "VSS", "VSS", "W=1", "L=0.5"].map(String::from));
+    assert_eq!(devices[1], [PFET, "Y", "A", "VDD", "VDD", "W=0.42", "L=2"].map(String::from));
+}
+
+#[test]
+fn nand_spice() {
+    let cell = Gate::new(Function::Nand2, 1.0, 0.5, 1.0, 0.5).unwrap().cell("nand");
+    assert!(cell.spice().contains(".subckt nand A B Y VDD VSS\n"));
+    let devices = gate_devices(&cell);
+    assert_eq!(devices.len(), 4);
+    let ends = |d: &[String; 7]| {
+        let mut e = [d[1].clone(), d[3].clone()];
+        e.sort();
+        e
+    };
+
+    // series nMOS: A between Y and the stack node, B between the stack node and VSS
+    let n: Vec<&[String; 7]> = devices.iter().filter(|d| d[0] == NFET).collect();
+    let pa = n.iter().find(|d| d[2] == "A").unwrap();
+    let pb = n.iter().find(|d| d[2] == "B").unwrap();
+    let stack = ends(pa).into_iter().find(|e| e != "Y").unwrap();
+    assert!(ends(pa).contains(&"Y".to_string()));
+    assert_eq!(ends(pb), { let mut e = [stack.clone(), "VSS".to_string()]; e.sort(); e });
+    assert!(!["A", "B", "Y", "VDD", "VSS"].contains(&stack.as_str()), "the stack node is internal");
+
+    // parallel pMOS from Y to VDD
+    for input in ["A", "B"] {
+        let p = devices.iter().find(|d| d[0] == PFET && d[2] == input).unwrap();
+        assert_eq!(ends(p), ["VDD", "Y"]);
+        assert_eq!(p[4], "VDD");
+    }
+    assert!(devices.iter().all(|d| d[5] == "W=1" && d[6] == "L=0.5"));
+}
+
+#[test]
+fn gate_layout_rings_and_devices() {
+    let cases = [
+        (Function::Inv, 1.0, 0.5, 0.42, 2.0),
+        (Function::Inv, 0.42, 0.5, 0.84, 0.5),
+        (Function::Nand2, 1.0, 0.5, 1.0, 0.5),
+        (Function::Nand2, 5.0, 3.0, 0.42, 0.5),
+    ];
+    for (function, wn, ln, wp, lp) in cases {
+        let gate = Gate::new(function, wn, ln, wp, lp).unwrap();
+        let cell = gate.cell("g");
+        let gds = read_back(&cell);
+        let well = gds.shapes[&Layer::Nwell][0];
+
+        // every gate stripe crosses a diffusion of its own kind at the drawn W and L
+        let fingers = if function == Function::Inv { 1 } else { 2 };
+        let diffs = &gds.shapes[&Layer::Diff];
+        assert_eq!(diffs.len(), 2);
+        for diff in diffs {
+            let (w, l) = if well.contains(diff) { (gate.wp, gate.lp) } else { (gate.wn, gate.ln) };
+            assert_eq!(diff.height(), w, "{function:?} W");
+            let gates: Vec<&Rect> = gds.shapes[&Layer::Poly].iter().filter(|p| p.overlaps(diff)).collect();
+            assert_eq!(gates.len(), fingers);
+            for p in gates {
+                assert_eq!(p.width(), l, "{function:?} L");
+                assert!(p.y0 < diff.y0 && p.y1 > diff.y1, "poly crosses the diffusion");
+            }
+        }
+        let pdiff = diffs.iter().find(|d| well.grow(-330).contains(d)).expect("the pMOS in the n-well");
+        let ndiff = diffs.iter().find(|d| !well.overlaps(d)).expect("the nMOS out of the n-well");
+        assert!(gds.shapes[&Layer::Hvntm].iter().any(|h| h.contains(ndiff)) && !gds.shapes[&Layer::Hvntm].iter().any(|h| h.overlaps(pdiff)));
+
+        // two closed rings: p-tap around the nMOS, n-tap in the well around the pMOS
+        let taps = &gds.shapes[&Layer::Tap];
+        let (n_taps, p_taps): (Vec<Rect>, Vec<Rect>) = taps.iter().partition(|t| well.contains(t));
+        for (ring, diff) in [(&p_taps, ndiff), (&n_taps, pdiff)] {
+            assert_eq!(ring.len(), 4);
+            assert_eq!(ring_gap(ring), None, "{function:?} ring has a gap");
+            assert!(cotile::geom::bbox(ring.iter()).unwrap().grow(-290).contains(diff), "the ring surrounds its device");
+        }
+        let p_ring = cotile::geom::bbox(p_taps.iter()).unwrap();
+        let n_ring = cotile::geom::bbox(n_taps.iter()).unwrap();
+        assert!(well.y0 - p_ring.y1 >= 430, "difftap.20");
+        for layer in [Layer::Li, Layer::Met1] {
+            for outer in [p_ring, n_ring] {
+                assert_eq!(ring_gap(&ring_pieces(&gds, layer, outer)), None, "{function:?} {layer:?} ring has a gap");
+            }
+        }
+
+        let mut names: Vec<&str> = gds.labels.iter().map(|(n, _)| n.as_str()).collect();
+        names.sort();
+        let ports: &[&str] = if function == Function::Inv { &["A", "VDD", "VSS", "Y"] } else { &["A", "B", "VDD", "VSS", "Y"] };
+        assert_eq!(names, ports);
+        assert!(gds.labels.iter().all(|(_, l)| *l == (68, 5)), "ports are labelled on met1");
+    }
+}
+
+#[test]
+fn illegal_gates_are_refused() {
+    assert!(illegal_message(Gate::new(Function::Inv, 0.41, 0.5, 1.0, 0.5)).contains("wn = 0.41"));
+    assert!(illegal_message(Gate::new(Function::Inv, 1.0, 0.5, 0.3, 0.5)).contains("wp = 0.3"));
+    assert!(illegal_message(Gate::new(Function::Nand2, 1.0, 0.45, 1.0, 0.5)).contains("ln = 0.45"));
+    assert!(illegal_message(Gate::new(Function::Nand2, 1.0, 0.5, 1.0, 0.0)).contains("lp = 0"));
+    assert!(illegal_message(Gate::new(Function::Inv, 1.002, 0.5, 1.0, 0.5)).contains("grid"));
+    assert!(illegal_message(Gate::new(Function::Inv, 1.0, 0.5, 25.0, 0.5)).contains("over"));
+    assert!(illegal_message(Gate::new(Function::Inv, 1.0, 21.0, 1.0, 0.5)).contains("over"));
+    assert!(Gate::new(Function::Nand2, 0.42, 0.5, 0.42, 0.5).is_ok());
 }

@@ -1,10 +1,10 @@
 //! A row of gate fingers on one diffusion, the common body of the MOS and mirror primitives.
 //!
 //! Columns of source/drain contacts alternate with gates. Active gates are contacted above the
-//! diffusion and joined by an li and met1 bar; dummy gates run down to the source bar and are
-//! tied there. Columns on the source net run down to that bar, columns on the gate net (diodes)
-//! run up into the gate bar, and every other net with more than one column gets a met2 track
-//! between the diffusion and the source bar.
+//! diffusion and joined by an li and met1 bar for each gate net; dummy gates run down to the
+//! source bar and are tied there. Columns on the source net run down to that bar, columns on the
+//! gate net (diodes) run up into the gate bar, and every other net with more than one column gets
+//! a met2 track between the diffusion and the source bar.
 
 use crate::geom::{cut_positions, snap_down, Nm, Rect};
 use crate::layout::Layout;
@@ -14,7 +14,10 @@ use crate::tech::Layer;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Gate {
+    /// On the row's gate net
     Active,
+    /// Active, on a net of its own (the second input of a series stack)
+    Input(NetId),
     Dummy,
 }
 
@@ -38,6 +41,8 @@ pub struct Row {
     pub diff: Rect,
     pub source_bar: Rect,
     pub gate_bar: Option<Rect>,
+    /// The bar of every gate net, in the order of the gates
+    pub gate_bars: Vec<(NetId, Rect)>,
     pub columns: Vec<Rect>,
     pub tracks: Vec<(NetId, Rect)>,
 }
@@ -81,10 +86,7 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
         } else {
             (left, right)
         };
-        let g = match gate {
-            Gate::Active => spec.gate_net,
-            Gate::Dummy => spec.source_net,
-        };
+        let g = gate_net(spec, *gate).unwrap_or(spec.source_net);
         circuit.add_mos(spec.kind, drain, g, source, spec.bulk_net, w, l);
     }
 
@@ -111,8 +113,7 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
     let gy0 = w + gap;
     let gy1 = gy0 + LICON_1.value;
     let gate_x = |i: usize| SD + i as Nm * pitch;
-    let active: Vec<usize> = (0..n_gates).filter(|i| spec.gates[*i] == Gate::Active).collect();
-    let mut gate_bar = None;
+    let active: Vec<usize> = (0..n_gates).filter(|i| spec.gates[*i] != Gate::Dummy).collect();
     for i in &active {
         let x0 = gate_x(*i);
         let lx0 = x0 + snap_down((l - LICON_1.value) / 2);
@@ -125,11 +126,24 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
         let (x0, x1) = (gate_x(*first), gate_x(*last) + l);
         let pad = snap_down((l - LICON_1.value) / 2);
         lay.add(Layer::Npc, Rect::new(x0 + pad - LICON_15.value, gy0 - LICON_15.value, x1 - pad + LICON_15.value, gy1 + LICON_15.value), None);
-        lay.wire(Layer::Li, Rect::new(x0, gy0, x1, gy1), spec.gate_net);
-        let bar = Rect::new(x0, gy0 - M1_4.value, x1, gy1 + M1_4.value);
-        lay.wire(Layer::Met1, bar, spec.gate_net);
-        gate_bar = Some(bar);
     }
+    let mut gate_bars: Vec<(NetId, Rect)> = Vec::new();
+    for i in &active {
+        let net = gate_net(spec, spec.gates[*i]).expect("an active gate");
+        let (x0, x1) = (gate_x(*i), gate_x(*i) + l);
+        match gate_bars.last_mut() {
+            Some((last, bar)) if *last == net => bar.x1 = x1,
+            _ => {
+                assert!(gate_bars.iter().all(|(n, _)| *n != net), "the gates of one net sit side by side");
+                gate_bars.push((net, Rect::new(x0, gy0 - M1_4.value, x1, gy1 + M1_4.value)));
+            }
+        }
+    }
+    for (net, bar) in &gate_bars {
+        lay.wire(Layer::Li, Rect::new(bar.x0, gy0, bar.x1, gy1), *net);
+        lay.wire(Layer::Met1, *bar, *net);
+    }
+    let gate_bar = gate_bars.iter().find(|(n, _)| *n == spec.gate_net).map(|(_, bar)| *bar);
 
     // met2 tracks for the nets that are neither source nor gate
     let mut track_nets: Vec<NetId> = Vec::new();
@@ -198,5 +212,13 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
         lay.wire(Layer::Li, Rect::new(x0, dy0, x0 + l, dy0 + LICON_1.value), spec.source_net);
     }
 
-    Row { layout: lay, diff, source_bar, gate_bar, columns, tracks }
+    Row { layout: lay, diff, source_bar, gate_bar, gate_bars, columns, tracks }
+}
+
+fn gate_net(spec: &RowSpec, gate: Gate) -> Option<NetId> {
+    match gate {
+        Gate::Active => Some(spec.gate_net),
+        Gate::Input(net) => Some(net),
+        Gate::Dummy => None,
+    }
 }

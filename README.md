@@ -1,7 +1,7 @@
 # cotile
 
 cotile is a Rust library of typed layout primitives for the SKY130 thick-oxide devices
-(nfet_g5v0d10v5, pfet_g5v0d10v5 and later cap_mim_m3_1). Each primitive is one description
+(nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and later cap_mim_m3_1). Each primitive is one description
 from which its SPICE subcircuit, GDS cell and LEF macro are written, on the 5 nm grid and to
 the rules of the kit's decks. The first block built from it is the trimmable sawtooth quench
 oscillator of a super-regenerative implant receiver (`quench_osc`, described in
@@ -40,6 +40,8 @@ release is cut while that list holds a row.
 | thick-oxide MOS, in its own guard ring | nfet or pfet, W per finger, L, fingers | D G S B |
 | ratioed current mirror, dummies at both row ends | unit device (even fingers), ratio a:b | IN OUT VSS (or VDD) |
 | guard ring: p-tap at VSS, or n-well with n-tap at VDD | inner box | D G S VSS (or VDD) |
+| res_xhigh_po poly resistor in a p-tap ring | w (a kit width), l | A B VSS |
+| thick-oxide inverter or 2-input NAND, each row in its own ring | function, wn, ln, wp, lp | A [B] Y VDD VSS |
 
 A guard ring on its own holds a minimum device at its centre, whose body the ring contacts,
 so that LVS has something to judge. Illegal sizes (W under 0.42 um, L under 0.5 um, zero

@@ -8,7 +8,7 @@ use serde::Deserialize;
 use crate::error::{Error, Result};
 use crate::netlist::MosKind;
 use crate::primitives::strap::STRAP_LAYERS;
-use crate::primitives::{GuardRing, Mim, Mirror, Mos, Pair, RingKind, Strap};
+use crate::primitives::{Function, Gate, GuardRing, Mim, Mirror, Mos, Pair, PolyResistor, RingKind, Strap};
 use crate::tech::Layer;
 use crate::Cell;
 
@@ -30,6 +30,10 @@ struct ListFile {
     mim: Vec<MimEntry>,
     #[serde(default)]
     strap: Vec<StrapEntry>,
+    #[serde(default)]
+    resistor: Vec<ResistorEntry>,
+    #[serde(default)]
+    gate: Vec<GateEntry>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -95,6 +99,25 @@ struct StrapEntry {
     to: [f64; 2],
 }
 
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ResistorEntry {
+    name: String,
+    w: f64,
+    l: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct GateEntry {
+    name: String,
+    function: String,
+    wn: f64,
+    ln: f64,
+    wp: f64,
+    lp: f64,
+}
+
 fn mos_kind(text: &str) -> Result<MosKind> {
     match text {
         "nfet" => Ok(MosKind::N),
@@ -117,6 +140,14 @@ fn strap_layer(text: &str) -> Result<Layer> {
         .copied()
         .find(|l| l.lef_name() == Some(text))
         .ok_or_else(|| Error::Input(format!("strap layer '{text}' is not one of met1, met2, met3 and met4")))
+}
+
+fn function(text: &str) -> Result<Function> {
+    match text {
+        "inv" => Ok(Function::Inv),
+        "nand2" => Ok(Function::Nand2),
+        other => Err(Error::Input(format!("function '{other}' is neither inv nor nand2"))),
+    }
 }
 
 fn ratio(text: &str) -> Result<(u32, u32)> {
@@ -182,6 +213,15 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
         check_name(&e.name)?;
         let layer = strap_layer(&e.layer).map_err(in_cell(&e.name))?;
         cells.push(Strap::new(layer, e.width, e.from, e.to).map_err(in_cell(&e.name))?.cell(&e.name));
+    }
+    for e in &file.resistor {
+        check_name(&e.name)?;
+        cells.push(PolyResistor::new(e.w, e.l).map_err(in_cell(&e.name))?.cell(&e.name));
+    }
+    for e in &file.gate {
+        check_name(&e.name)?;
+        let f = function(&e.function).map_err(in_cell(&e.name))?;
+        cells.push(Gate::new(f, e.wn, e.ln, e.wp, e.lp).map_err(in_cell(&e.name))?.cell(&e.name));
     }
     let mut seen = HashSet::new();
     for c in &cells {

@@ -45,10 +45,30 @@ pub struct MimCap {
     pub l: Nm,
 }
 
+/// A res_xhigh_po body between heads `a` and `b`, over the substrate net `body`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Resistor {
+    pub name: String,
+    pub a: NetId,
+    pub b: NetId,
+    pub body: NetId,
+    pub w: Nm,
+    pub l: Nm,
+}
+
+impl Resistor {
+    /// The kit subcircuit of this width (sky130_fd_pr__res_xhigh_po_0p69 for 0.69 um), which
+    /// is what Magic extracts from a drawn body.
+    pub fn model(&self) -> String {
+        format!("sky130_fd_pr__res_xhigh_po_{}p{:02}", self.w / 1000, self.w % 1000 / 10)
+    }
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub enum Device {
     Mos(Mosfet),
     Mim(MimCap),
+    Resistor(Resistor),
 }
 
 /// A subcircuit: its nets, the ports among them in order, and its devices.
@@ -102,22 +122,34 @@ impl Circuit {
         self.devices.push(Device::Mim(MimCap { name, top, bottom, w, l }));
     }
 
+    pub fn add_resistor(&mut self, a: NetId, b: NetId, body: NetId, w: Nm, l: Nm) {
+        let name = format!("R{}", self.devices.len());
+        self.devices.push(Device::Resistor(Resistor { name, a, b, body, w, l }));
+    }
+
     pub fn mosfets(&self) -> impl Iterator<Item = &Mosfet> {
         self.devices.iter().filter_map(|d| match d {
             Device::Mos(m) => Some(m),
-            Device::Mim(_) => None,
+            _ => None,
         })
     }
 
     pub fn mim_caps(&self) -> impl Iterator<Item = &MimCap> {
         self.devices.iter().filter_map(|d| match d {
             Device::Mim(c) => Some(c),
-            Device::Mos(_) => None,
+            _ => None,
         })
     }
 
-    /// The SPICE subcircuit: one X line per MOS finger (W, L in um) and per MiM unit (w, l in um,
-    /// top plate first, as the kit's model has them).
+    pub fn resistors(&self) -> impl Iterator<Item = &Resistor> {
+        self.devices.iter().filter_map(|d| match d {
+            Device::Resistor(r) => Some(r),
+            _ => None,
+        })
+    }
+
+    /// The SPICE subcircuit: one X line per MOS finger (W, L in um), per MiM unit (w, l in um,
+    /// top plate first, as the kit's model has them) and per resistor body.
     pub fn spice(&self) -> String {
         let mut out = String::new();
         let ports: Vec<&str> = self.ports.iter().map(|p| self.net_name(*p)).collect();
@@ -145,6 +177,17 @@ impl Circuit {
                     self.net_name(c.bottom),
                     um_text(c.w),
                     um_text(c.l)
+                ),
+                Device::Resistor(r) => writeln!(
+                    out,
+                    "X{} {} {} {} {} W={} L={}",
+                    r.name,
+                    self.net_name(r.a),
+                    self.net_name(r.b),
+                    self.net_name(r.body),
+                    r.model(),
+                    um_text(r.w),
+                    um_text(r.l)
                 ),
             }
             .unwrap();

@@ -1,8 +1,8 @@
 //! A row of gate fingers on one diffusion, the common body of the MOS, mirror and pair primitives.
 //!
 //! Columns of source/drain contacts alternate with gates. Active gates are contacted above the
-//! diffusion and joined by an li and met1 bar, and gates on a second net get a bar of their own
-//! above the first; dummy gates run down to the source bar and are tied there. Columns on the
+//! diffusion and joined by an li and met1 bar for each gate net, gates on the upper net get a bar
+//! of their own above the first, and dummy gates run down to the source bar and are tied there. Columns on the
 //! source net run down to that bar, columns on the gate net (diodes) run up into the gate bar,
 //! and every other net with more than one column gets a met2 track between the diffusion and the
 //! source bar. A break in place of a gate cuts the diffusion and keeps the column pitch.
@@ -15,7 +15,10 @@ use crate::tech::Layer;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Gate {
+    /// on the row's gate net
     Active,
+    /// active, on a net of its own beside the others (the second input of a series stack)
+    Input(NetId),
     /// on the upper gate net
     Upper,
     Dummy,
@@ -44,6 +47,8 @@ pub struct Row {
     pub diff: Rect,
     pub source_bar: Rect,
     pub gate_bar: Option<Rect>,
+    /// the bar of every net on the lower level, in the order of the gates
+    pub gate_bars: Vec<(NetId, Rect)>,
     pub upper_bar: Option<Rect>,
     pub columns: Vec<Rect>,
     pub tracks: Vec<(NetId, Rect)>,
@@ -107,6 +112,7 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
         };
         let g = match gate {
             Gate::Active => spec.gate_net,
+            Gate::Input(net) => *net,
             Gate::Upper => spec.upper_gate_net.expect("checked above"),
             Gate::Dummy => spec.source_net,
             Gate::Break => continue,
@@ -137,12 +143,18 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
     let gy0 = w + gap;
     let gy1 = gy0 + LICON_1.value;
     let gate_x = |i: usize| SD + i as Nm * pitch;
-    let mut gate_bar = None;
+    let lower_net = |gate: Gate| match gate {
+        Gate::Active => Some(spec.gate_net),
+        Gate::Input(net) => Some(net),
+        _ => None,
+    };
+    let mut gate_bars: Vec<(NetId, Rect)> = Vec::new();
     let mut upper_bar = None;
-    for (kind, net, rise) in [(Gate::Active, Some(spec.gate_net), 0), (Gate::Upper, spec.upper_gate_net, UPPER_RISE)] {
-        let Some(net) = net else { continue };
+    for (upper, rise) in [(false, 0), (true, UPPER_RISE)] {
         let (y0, y1) = (gy0 + rise, gy1 + rise);
-        let on_bar: Vec<usize> = (0..n_gates).filter(|i| spec.gates[*i] == kind).collect();
+        let on_bar: Vec<usize> = (0..n_gates)
+            .filter(|i| if upper { spec.gates[*i] == Gate::Upper } else { lower_net(spec.gates[*i]).is_some() })
+            .collect();
         for i in &on_bar {
             let x0 = gate_x(*i);
             let lx0 = x0 + snap_down((l - LICON_1.value) / 2);
@@ -151,20 +163,35 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
             lay.add(Layer::Licon, contact, None);
             lay.add(Layer::Mcon, contact, None);
         }
-        if let (Some(first), Some(last)) = (on_bar.first(), on_bar.last()) {
-            let (x0, x1) = (gate_x(*first), gate_x(*last) + l);
-            let pad = snap_down((l - LICON_1.value) / 2);
-            lay.add(Layer::Npc, Rect::new(x0 + pad - LICON_15.value, y0 - LICON_15.value, x1 - pad + LICON_15.value, y1 + LICON_15.value), None);
+        let (Some(first), Some(last)) = (on_bar.first(), on_bar.last()) else { continue };
+        let pad = snap_down((l - LICON_1.value) / 2);
+        let (x0, x1) = (gate_x(*first), gate_x(*last) + l);
+        lay.add(Layer::Npc, Rect::new(x0 + pad - LICON_15.value, y0 - LICON_15.value, x1 - pad + LICON_15.value, y1 + LICON_15.value), None);
+        if upper {
+            let net = spec.upper_gate_net.expect("checked above");
             lay.wire(Layer::Li, Rect::new(x0, y0, x1, y1), net);
             let bar = Rect::new(x0, y0 - M1_4.value, x1, y1 + M1_4.value);
             lay.wire(Layer::Met1, bar, net);
-            if kind == Gate::Active {
-                gate_bar = Some(bar);
-            } else {
-                upper_bar = Some(bar);
+            upper_bar = Some(bar);
+            continue;
+        }
+        for i in &on_bar {
+            let net = lower_net(spec.gates[*i]).expect("a lower gate");
+            let (gx0, gx1) = (gate_x(*i), gate_x(*i) + l);
+            match gate_bars.last_mut() {
+                Some((last, bar)) if *last == net => bar.x1 = gx1,
+                _ => {
+                    assert!(gate_bars.iter().all(|(n, _)| *n != net), "the gates of one net sit side by side");
+                    gate_bars.push((net, Rect::new(gx0, y0 - M1_4.value, gx1, y1 + M1_4.value)));
+                }
             }
         }
+        for (net, bar) in &gate_bars {
+            lay.wire(Layer::Li, Rect::new(bar.x0, y0, bar.x1, y1), *net);
+            lay.wire(Layer::Met1, *bar, *net);
+        }
     }
+    let gate_bar = gate_bars.iter().find(|(n, _)| *n == spec.gate_net).map(|(_, bar)| *bar);
 
     // met2 tracks for the nets that are neither source nor gate
     let mut track_nets: Vec<NetId> = Vec::new();
@@ -233,5 +260,5 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
         lay.wire(Layer::Li, Rect::new(x0, dy0, x0 + l, dy0 + LICON_1.value), spec.source_net);
     }
 
-    Row { layout: lay, diff, source_bar, gate_bar, upper_bar, columns, tracks }
+    Row { layout: lay, diff, source_bar, gate_bar, gate_bars, upper_bar, columns, tracks }
 }

@@ -40,7 +40,7 @@ Xpulse pulse_drain 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={pulse_wp} L={pulse_
 
 * degeneration resistor, 1 V across
 Vres res_top 0 1.0
-Xres res_top 0 0 sky130_fd_pr__res_xhigh_po w={res_w} l={res_l}
+Xres res_top 0 0 sky130_fd_pr__res_xhigh_po_0p69 l={res_l}
 
 * transconductor source follower, swept in current
 Igm 0 gm_source 1u

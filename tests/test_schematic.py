@@ -42,13 +42,19 @@ def subcircuits(text):
         elif keyword == ".ends":
             current = None
         elif current and keyword.startswith("x"):
-            models = [word for word in words if word.lower() in MODELS.values()]
+            models = [word.lower() for word in words if word.lower().startswith(tuple(MODELS.values()))]
             if not models:
                 continue
+            model, width = models[0], None
+            suffix = re.fullmatch(r"(sky130_fd_pr__res_xhigh_po)_(\d+)p(\d+)", model)
+            if suffix:
+                # the width-specific resistor carries its width in its name, not in W
+                model, width = suffix[1], float(f"{suffix[2]}.{suffix[3]}")
             if any(word.lower().startswith(("m=", "mult=")) and parameter([word], word.split("=")[0].lower()) != 1
                    for word in words):
                 raise NetlistError(f"multiplier other than 1: {line}")
-            blocks[current][(current, models[0].lower(), parameter(words, "w"), parameter(words, "l"))] += 1
+            width = width if width is not None else parameter(words, "w")
+            blocks[current][(current, model, width, parameter(words, "l"))] += 1
     if current:
         raise NetlistError(f"subcircuit {current} has no .ends")
     return blocks, ports
@@ -117,3 +123,5 @@ def test_parser_finds_a_wrong_size_and_a_multiplier():
         subcircuits(text.replace(".ends\n", ""))
     with pytest.raises(NetlistError, match="no w="):
         subcircuits(text.replace(" W=5", ""))
+    resistor = ".subckt qo_gm a b\nXR a b c sky130_fd_pr__res_xhigh_po_0p69 L=40 mult=1 m=1\n.ends\n"
+    assert subcircuits(resistor)[0]["qo_gm"] == Counter({("qo_gm", MODELS["resistor"], 0.69, 40.0): 1})

@@ -248,10 +248,9 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/res_xhigh_po.sym} 1340 140 2 1 {name=R
-W=0.69
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1340 140 2 1 {name=R
 L=40
-model=res_xhigh_po
+model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 340 0 0 {name=Mgm

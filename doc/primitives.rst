@@ -36,6 +36,75 @@ supply: their gates run down past the tracks and are contacted on the source bar
 bar runs out into the guard ring, which is on the same supply. Ports are IN, OUT and VSS (nMOS) or
 VDD (pMOS).
 
+Binary-weighted trim array
+--------------------------
+
+The trim array is the oscillator's IS source: a pMOS mirror whose units all share the gate PREF,
+with sources and wells on VDD. The units form binary groups of 1, 2, 4, 8 and 16, each with its
+own drain net (D0 to D4), and N0 always-on units whose drains join SUM. A single cascode pMOS
+(source SUM, gate PCAS, drain OUT) takes the summed current, so the steering switches of the
+block above connect to D0 to D4 and to SUM. A unit is one finger, and every finger, dummy and
+cascode finger is its own line in the SPICE view.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - VDD
+     - met1 (ring)
+     - sources, wells and dummies
+   * - PREF
+     - met2
+     - gate of every unit
+   * - D0 to D4
+     - met1
+     - drains of the 1, 2, 4, 8 and 16-unit groups
+   * - SUM
+     - met1
+     - drains of the N0 always-on units and source of the cascode
+   * - PCAS
+     - met1
+     - cascode gate
+   * - OUT
+     - met2 (met1 for a cascode of one or two fingers)
+     - cascode drain
+
+The 31 + N0 units stand in rows of ``units_per_row`` (even, at most 16 rows), and a short row is
+filled up with extra dummies so that the array stays a rectangle. Units stand in pairs on their
+own diffusion, the shared source in the middle and each unit's drain at an end. A shared drain
+column would force the two units beside it into the same group, which the 1-unit group can never
+satisfy. The pairs are 0.3 um apart (hvdifftap.15a), which costs little next to a 20 um gate. A
+shorted dummy stands at both ends of every row, so the outer units see the same neighbours as the
+inner ones.
+
+The placement is point-symmetric. Each slot and its mirror through the centre of the array hold
+the same kind of unit. Every even group, and so D1 to D4, has its centroid exactly at the centre. The
+1-unit group takes a slot next to the centre (half a pitch off at most), and the one other odd
+count, N0 or the spare dummies, takes its mirror. The pairs are dealt along the first half of the
+array in proportion to each group's size, so the groups interleave along the rows. For the
+oscillator (N0 = 46, ten units a row, eight rows) this gives, bottom row first, with ``.`` for a
+dummy and ``a`` for an always-on unit::
+
+   .a4a3a2a4aa.
+   .1a4aa3a4aa.
+   ..a4a3aa4a2.
+   .aa4a03aa4a.
+   .a4aa3.a4aa.
+   .2a4aa3a4a..
+   .aa4a3aa4a1.
+   .aa4a2a3a4a.
+
+Under each row are six met2 tracks, one for each drain net, whose drain columns drop to them
+through a via. The tracks run out to the left onto vertical met1 straps, one per net, which carry
+the labels. Each row's gate bar runs out to the right onto a vertical met2 strap for PREF. Below
+the tracks the row's met1 source bar sits over an n-tap strip that runs into the ring. Magic's
+latch-up rule (LU.3) wants every p-diffusion within 15 um of an n-tap contact, and the ring alone
+is too far from the middle rows of a tall array. The cascode stands below the rows, and its source
+bar runs out to the SUM strap. One n-well guard ring, tied to VDD, holds the array and the
+cascode.
+
 Guard ring
 ----------
 
@@ -52,11 +121,14 @@ Illegal sizes
 cotile refuses, with a message that names the cell and the rule, and writes nothing: W under
 0.42 um (difftap.2), L under 0.5 um (poly.13), zero fingers, a mirror with a zero side or an odd
 finger count, a ring too small for its probe device, a value off the grid, and any kit but sky130.
+A trim array is refused for N0 outside 1 to 64, an odd units_per_row, a row so short that the
+array would need more than 16 rows or so long that it holds more than every unit, and an nfet
+type. Its unit and cascode are held to the same W and L limits as a MOS.
 
 Sign-off of the matrix
 ----------------------
 
-``signoff run signoff/primitives.toml`` ends SIGNOFF PASS on all 15 cells: no DRC error in the
+``signoff run signoff/primitives.toml`` ends SIGNOFF PASS on all 19 cells: no DRC error in the
 KLayout deck or in Magic's full rules, LVS clean with device sizes, extraction and LEF clean. Its
 one binding row holds every mirror to its drawn ratio after extraction at all six corners
 (benches/mirror.sp): the largest error in that run is 1.1e-9 %, because the bench holds each

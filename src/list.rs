@@ -7,7 +7,7 @@ use serde::Deserialize;
 
 use crate::error::{Error, Result};
 use crate::netlist::MosKind;
-use crate::primitives::{GuardRing, Mirror, Mos, RingKind};
+use crate::primitives::{GuardRing, Mirror, Mos, RingKind, TrimArray};
 use crate::Cell;
 
 pub const KIT: &str = "sky130";
@@ -22,6 +22,8 @@ struct ListFile {
     mirror: Vec<MirrorEntry>,
     #[serde(default)]
     ring: Vec<RingEntry>,
+    #[serde(default)]
+    trim_array: Vec<TrimEntry>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -57,6 +59,21 @@ struct RingEntry {
     height: f64,
 }
 
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TrimEntry {
+    name: String,
+    #[serde(rename = "type")]
+    kind: String,
+    w: f64,
+    l: f64,
+    n0: u32,
+    units_per_row: u32,
+    cascode_w: f64,
+    cascode_l: f64,
+    cascode_fingers: u32,
+}
+
 fn mos_kind(text: &str) -> Result<MosKind> {
     match text {
         "nfet" => Ok(MosKind::N),
@@ -70,6 +87,14 @@ fn ring_kind(text: &str) -> Result<RingKind> {
         "ptap" => Ok(RingKind::PTap),
         "nwell" => Ok(RingKind::NWell),
         other => Err(Error::Input(format!("ring type '{other}' is neither ptap nor nwell"))),
+    }
+}
+
+fn trim_kind(text: &str) -> Result<MosKind> {
+    match text {
+        "pfet" => Ok(MosKind::P),
+        "nfet" => Err(Error::Input("a trim array is a pfet current source, and cotile draws no nfet trim array".into())),
+        other => Err(Error::Input(format!("device type '{other}' is not pfet"))),
     }
 }
 
@@ -122,6 +147,19 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
         check_name(&e.name)?;
         let ring = GuardRing::new(ring_kind(&e.kind).map_err(in_cell(&e.name))?, e.width, e.height).map_err(in_cell(&e.name))?;
         cells.push(ring.cell(&e.name));
+    }
+    for e in &file.trim_array {
+        check_name(&e.name)?;
+        let kind = trim_kind(&e.kind).map_err(in_cell(&e.name))?;
+        let unit = Mos::new(kind, e.w, e.l, 1).map_err(in_cell(&e.name))?;
+        let cascode = Mos::new(kind, e.cascode_w, e.cascode_l, e.cascode_fingers)
+            .map_err(|e| match e {
+                Error::Illegal(m) => Error::Illegal(m.replacen("illegal size: ", "illegal size: cascode ", 1)),
+                other => other,
+            })
+            .map_err(in_cell(&e.name))?;
+        let trim = TrimArray::new(unit, e.n0, e.units_per_row, cascode).map_err(in_cell(&e.name))?;
+        cells.push(trim.cell(&e.name));
     }
     let mut seen = HashSet::new();
     for c in &cells {

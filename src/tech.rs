@@ -175,6 +175,7 @@ pub mod rules {
     // diffusion and tap
     pub const DIFFTAP_2: Rule = rule("difftap.2", 420); // transistor width
     pub const DIFFTAP_14: Rule = rule("difftap.14", 290); // MV diffusion width
+    pub const DIFFTAP_15A: Rule = rule("hvdifftap.15a", 300); // MV diffusion spacing
     pub const DIFFTAP_15B: Rule = rule("difftap.15b", 370); // MV n-diffusion to MV p-tap
     pub const DIFFTAP_17: Rule = rule("difftap.17", 330); // nwell around MV p-diffusion
     pub const DIFFTAP_19: Rule = rule("difftap.19", 330); // nwell around MV n-tap

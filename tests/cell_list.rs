@@ -77,3 +77,30 @@ fn the_command_writes_three_views() {
         assert!(dir.join(view).metadata().unwrap().len() > 0, "{view}");
     }
 }
+
+const ONE_TRIM: &str = "kit = \"sky130\"\n[[trim_array]]\nname = \"trim\"\ntype = \"pfet\"\nw = 1.4\nl = 20.0\nn0 = 46\nunits_per_row = 10\ncascode_w = 4.0\ncascode_l = 1.0\ncascode_fingers = 5\n";
+
+#[test]
+fn a_trim_array_is_read() {
+    let cells = parse(ONE_TRIM).unwrap();
+    assert_eq!(cells.len(), 1);
+    assert!(cells[0].spice().contains(".subckt trim VDD PREF D0 D1 D2 D3 D4 SUM PCAS OUT\n"));
+}
+
+#[test]
+fn bad_trim_arrays_are_refused() {
+    let nfet = input_error(&ONE_TRIM.replace("\"pfet\"", "\"nfet\""));
+    assert!(nfet.starts_with("trim: ") && nfet.contains("pfet current source"), "{nfet}");
+    assert!(input_error(&ONE_TRIM.replace("n0 = 46", "n0 = 46\nbits = 6")).contains("bits"));
+    assert!(input_error(&ONE_TRIM.replace("units_per_row = 10\n", "")).contains("units_per_row"));
+    let zero = input_error(&ONE_TRIM.replace("n0 = 46", "n0 = 0"));
+    assert!(zero.starts_with("trim: illegal size: n0 = 0"), "{zero}");
+    assert!(input_error(&ONE_TRIM.replace("n0 = 46", "n0 = 65")).contains("n0 = 65"));
+    assert!(input_error(&ONE_TRIM.replace("w = 1.4", "w = 0.4")).contains("W = 0.4"));
+    assert!(input_error(&ONE_TRIM.replace("l = 20.0", "l = 0.45")).contains("L = 0.45"));
+    assert!(input_error(&ONE_TRIM.replace("l = 20.0", "l = 20.002")).contains("grid"));
+    assert!(input_error(&ONE_TRIM.replace("units_per_row = 10", "units_per_row = 2")).contains("too small"));
+    let cascode = input_error(&ONE_TRIM.replace("cascode_l = 1.0", "cascode_l = 0.3"));
+    assert!(cascode.contains("illegal size: cascode L = 0.3"), "{cascode}");
+    assert!(input_error(&ONE_TRIM.replace("cascode_fingers = 5", "cascode_fingers = 0")).contains("cascode 0 fingers"));
+}

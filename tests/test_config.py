@@ -8,7 +8,7 @@ LIST = ROOT / "design/primitives.toml"
 
 def drawn_names():
     drawn = tomllib.loads(LIST.read_text())
-    return [entry["name"] for kind in ("mos", "mirror", "ring") for entry in drawn.get(kind, [])]
+    return [entry["name"] for kind in ("mos", "mirror", "ring", "trim_array") for entry in drawn.get(kind, [])]
 
 
 def test_signoff_lists_every_drawn_primitive():

@@ -44,9 +44,9 @@ pub struct Row {
 
 /// Length of every source/drain region along the channel
 pub const SD: Nm = 290;
-const COLUMN_M1: Nm = VIA_1A.value + 2 * VIA_4A.value;
-const TRACK: Nm = VIA_1A.value + 2 * M2_4.value;
-const BAR: Nm = CT_1.value + 2 * M1_5.value;
+pub const COLUMN_M1: Nm = VIA_1A.value + 2 * VIA_4A.value;
+pub const TRACK: Nm = VIA_1A.value + 2 * M2_4.value;
+pub const BAR: Nm = CT_1.value + 2 * M1_5.value;
 
 pub fn gate_contact_gap(kind: MosKind) -> Nm {
     match kind {

@@ -40,6 +40,7 @@ release is cut while that list holds a row.
 | thick-oxide MOS, in its own guard ring | nfet or pfet, W per finger, L, fingers | D G S B |
 | ratioed current mirror, dummies at both row ends | unit device (even fingers), ratio a:b | IN OUT VSS (or VDD) |
 | guard ring: p-tap at VSS, or n-well with n-tap at VDD | inner box | D G S VSS (or VDD) |
+| binary-weighted trim array (1, 2, 4, 8, 16 and N0 units) with its cascode, in an n-well ring | pfet unit W/L, n0, units_per_row, cascode W/L and fingers | VDD PREF D0 D1 D2 D3 D4 SUM PCAS OUT |
 
 A guard ring on its own holds a minimum device at its centre, whose body the ring contacts,
 so that LVS has something to judge. Illegal sizes (W under 0.42 um, L under 0.5 um, zero

@@ -8,7 +8,7 @@ use serde::Deserialize;
 use crate::error::{Error, Result};
 use crate::netlist::MosKind;
 use crate::primitives::strap::STRAP_LAYERS;
-use crate::primitives::{Function, Gate, GuardRing, Mim, Mirror, Mos, Pair, PolyResistor, RingKind, Strap};
+use crate::primitives::{Function, Gate, GuardRing, Mim, Mirror, Mos, Pair, PolyResistor, RingKind, Strap, TrimArray};
 use crate::tech::Layer;
 use crate::Cell;
 
@@ -34,6 +34,8 @@ struct ListFile {
     resistor: Vec<ResistorEntry>,
     #[serde(default)]
     gate: Vec<GateEntry>,
+    #[serde(default)]
+    trim_array: Vec<TrimEntry>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -118,6 +120,21 @@ struct GateEntry {
     lp: f64,
 }
 
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TrimEntry {
+    name: String,
+    #[serde(rename = "type")]
+    kind: String,
+    w: f64,
+    l: f64,
+    n0: u32,
+    units_per_row: u32,
+    cascode_w: f64,
+    cascode_l: f64,
+    cascode_fingers: u32,
+}
+
 fn mos_kind(text: &str) -> Result<MosKind> {
     match text {
         "nfet" => Ok(MosKind::N),
@@ -147,6 +164,14 @@ fn function(text: &str) -> Result<Function> {
         "inv" => Ok(Function::Inv),
         "nand2" => Ok(Function::Nand2),
         other => Err(Error::Input(format!("function '{other}' is neither inv nor nand2"))),
+    }
+}
+
+fn trim_kind(text: &str) -> Result<MosKind> {
+    match text {
+        "pfet" => Ok(MosKind::P),
+        "nfet" => Err(Error::Input("a trim array is a pfet current source, and cotile draws no nfet trim array".into())),
+        other => Err(Error::Input(format!("device type '{other}' is not pfet"))),
     }
 }
 
@@ -222,6 +247,19 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
         check_name(&e.name)?;
         let f = function(&e.function).map_err(in_cell(&e.name))?;
         cells.push(Gate::new(f, e.wn, e.ln, e.wp, e.lp).map_err(in_cell(&e.name))?.cell(&e.name));
+    }
+    for e in &file.trim_array {
+        check_name(&e.name)?;
+        let kind = trim_kind(&e.kind).map_err(in_cell(&e.name))?;
+        let unit = Mos::new(kind, e.w, e.l, 1).map_err(in_cell(&e.name))?;
+        let cascode = Mos::new(kind, e.cascode_w, e.cascode_l, e.cascode_fingers)
+            .map_err(|e| match e {
+                Error::Illegal(m) => Error::Illegal(m.replacen("illegal size: ", "illegal size: cascode ", 1)),
+                other => other,
+            })
+            .map_err(in_cell(&e.name))?;
+        let trim = TrimArray::new(unit, e.n0, e.units_per_row, cascode).map_err(in_cell(&e.name))?;
+        cells.push(trim.cell(&e.name));
     }
     let mut seen = HashSet::new();
     for c in &cells {

@@ -7,6 +7,7 @@ pub mod resistor;
 pub mod ring;
 pub mod row;
 pub mod strap;
+pub mod trim;
 
 pub use gate::{Function, Gate};
 pub use mim::Mim;
@@ -16,3 +17,4 @@ pub use pair::Pair;
 pub use resistor::PolyResistor;
 pub use ring::{GuardRing, RingKind};
 pub use strap::Strap;
+pub use trim::{Slot, TrimArray};

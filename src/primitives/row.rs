@@ -56,9 +56,9 @@ pub struct Row {
 
 /// Length of every source/drain region along the channel
 pub const SD: Nm = 290;
-const COLUMN_M1: Nm = VIA_1A.value + 2 * VIA_4A.value;
-const TRACK: Nm = VIA_1A.value + 2 * M2_4.value;
-const BAR: Nm = CT_1.value + 2 * M1_5.value;
+pub const COLUMN_M1: Nm = VIA_1A.value + 2 * VIA_4A.value;
+pub const TRACK: Nm = VIA_1A.value + 2 * M2_4.value;
+pub const BAR: Nm = CT_1.value + 2 * M1_5.value;
 /// Rise from the gate bar to the upper gate bar: one met1 space between the two
 const UPPER_RISE: Nm = LICON_1.value + 2 * M1_4.value + M1_2.value;
 

@@ -41,6 +41,7 @@ release is cut while that list holds a row.
 | ratioed current mirror, dummies at both row ends | unit device (even fingers), ratio a:b | IN OUT VSS (or VDD) |
 | common-centroid pMOS pair, ABBA with a dummy at each end, in an n-well ring on S | W per finger, L, fingers per unit | DA GA DB GB S |
 | guard ring: p-tap at VSS, or n-well with n-tap at VDD | inner box | D G S VSS (or VDD) |
+| binary-weighted trim array (1, 2, 4, 8, 16 and N0 units) with its cascode, in an n-well ring | pfet unit W/L, n0, units_per_row, cascode W/L and fingers | VDD PREF D0 D1 D2 D3 D4 SUM PCAS OUT |
 | res_xhigh_po poly resistor in a p-tap ring | w (a kit width), l | A B VSS |
 | thick-oxide inverter or 2-input NAND, each row in its own ring | function, wn, ln, wp, lp | A [B] Y VDD VSS |
 

@@ -22,7 +22,7 @@ XSCHEM_PORTS := VDD VSS IREF VREF EN TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] IBI
 # xschem will not start without $HOME/.xschem, and CI may leave HOME unset
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/xschem/home)
 
-.PHONY: all views cotile venv test test-rust test-python signoff pending clean
+.PHONY: all views cotile venv test test-rust test-python layout-check signoff pending clean
 
 all: views
 
@@ -59,13 +59,18 @@ $(VPY): requirements.txt
 
 venv: $(VPY)
 
-test: views venv test-rust test-python signoff pending
+test: views venv test-rust test-python layout-check signoff pending
 
 test-rust:
 	$(CARGO) test --release --locked
 
 test-python: $(VPY)
 	$(VPY) -m pytest -q
+
+# the layout check needs klayout, which only the EDA Python in PYTHON_EXE has
+layout-check: views
+	@test -n "$(PYTHON_EXE)" || { echo "layout-check: PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) checks/layout_features.py --list $(PRIMITIVES) --gds build/gds
 
 # SIGNOFF OPEN exits 0 and SIGNOFF FAIL exits 1; only a last line of SIGNOFF PASS is signed off
 signoff: views

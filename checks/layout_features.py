@@ -1,0 +1,402 @@
+#!/usr/bin/env python3
+"""Layout features that LVS cannot see: guard rings, end dummies and the MiM shield."""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+try:
+    import klayout.db as db
+except ImportError as error:
+    sys.exit(f"layout_features: cannot import klayout.db under {sys.executable} ({error}), run it with $PYTHON_EXE")
+
+# features of each table of design/primitives.toml
+TABLE_FEATURES = {
+    "mos": ["ring"],
+    "mirror": ["ring", "dummies"],
+    "ring": ["ring"],
+    "pair": ["ring", "dummies"],
+    "trim_array": ["ring", "dummies"],
+    "gate": ["ring"],
+    "resistor": ["ring"],
+    "mim": ["shield"],
+    "strap": [],
+}
+
+FEATURES = ("ring", "dummies", "shield")
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "poly_res": (66, 13),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "capm": (89, 44),
+}
+
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+
+# bottom to top, each pair joined by the cut between them
+STACK = [("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"),
+         ("met3", "via3", "met4"), ("met4", "via4", "met5")]
+
+
+class InputError(Exception):
+    pass
+
+
+def plural(count, word):
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
+def um(value, dbu):
+    return f"{value * dbu:.3f}"
+
+
+def where(box, dbu):
+    return f"({um(box.left, dbu)}, {um(box.bottom, dbu)}) um"
+
+
+# reading the inputs
+
+def cells_from_description(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}")
+    try:
+        description = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: not TOML ({error})")
+    extra = set(description) - {"cell"}
+    if extra:
+        raise InputError(f"{path}: unknown key {', '.join(sorted(extra))}, only [[cell]] tables are read")
+    tables = description.get("cell")
+    if not isinstance(tables, list) or not tables:
+        raise InputError(f"{path}: no [[cell]] table")
+    cells = []
+    for number, table in enumerate(tables, 1):
+        if not isinstance(table, dict) or set(table) != {"name", "features"}:
+            raise InputError(f"{path}: [[cell]] number {number} needs exactly name and features")
+        name, features = table["name"], table["features"]
+        if not isinstance(name, str) or not name:
+            raise InputError(f"{path}: [[cell]] number {number} has no name")
+        if not isinstance(features, list) or not all(isinstance(f, str) for f in features):
+            raise InputError(f"{path}: {name}: features must be a list of names")
+        unknown = [f for f in features if f not in FEATURES]
+        if unknown:
+            raise InputError(f"{path}: {name}: unknown feature {', '.join(unknown)} (known: {', '.join(FEATURES)})")
+        cells.append((name, features))
+    return cells
+
+
+def cells_from_list(path):
+    try:
+        design = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: not TOML ({error})")
+    cells = []
+    for table, entries in design.items():
+        is_table = isinstance(entries, dict) or (isinstance(entries, list) and any(isinstance(entry, dict) for entry in entries))
+        if not is_table:
+            continue
+        if table not in TABLE_FEATURES:
+            raise InputError(f"{path}: unknown table [[{table}]], add it to TABLE_FEATURES in {Path(__file__).name}")
+        if isinstance(entries, dict):
+            raise InputError(f"{path}: [{table}] must be an array of tables, [[{table}]]")
+        for entry in entries:
+            if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+                raise InputError(f"{path}: an entry of [[{table}]] has no name")
+            cells.append((entry["name"], TABLE_FEATURES[table]))
+    if not cells:
+        raise InputError(f"{path}: no cell")
+    return cells
+
+
+def read_gds(path):
+    if not Path(path).is_file():
+        raise InputError(f"{path}: no such GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise InputError(f"{path}: cannot read ({error})")
+    return layout
+
+
+def find_cell(layout, name, path):
+    cell = layout.cell(name)
+    if cell is None:
+        raise InputError(f"{path}: no cell {name}")
+    return cell
+
+
+# shapes of one cell, flat
+
+class Shapes:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.dbu = layout.dbu
+        self.regions = {}
+        for name, (number, datatype) in LAYERS.items():
+            index = layout.find_layer(number, datatype)
+            region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+            self.regions[name] = region.merged()
+
+    def __getitem__(self, name):
+        return self.regions[name]
+
+    def gates(self):
+        return self["poly"] & self["diff"]
+
+    def resistors(self):
+        return self["poly"] & self["poly_res"]
+
+
+def holes_of(region):
+    holes = db.Region()
+    for polygon in region.each():
+        for hole in range(polygon.holes()):
+            holes.insert(db.Polygon(list(polygon.each_point_hole(hole))))
+    return holes.merged()
+
+
+def first_of(region):
+    return min(region.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)).bbox()
+
+
+# ring
+
+def check_ring(shapes):
+    dbu = shapes.dbu
+    gates, resistors = shapes.gates(), shapes.resistors()
+    devices = gates + resistors
+    tally = plural(gates.count(), "gate")
+    if resistors.count():
+        tally += f" and {plural(resistors.count(), 'resistor')}"
+    if devices.is_empty():
+        return False, "no gate or poly resistor to guard"
+
+    tap = shapes["tap"]
+    loose = devices.not_inside(holes_of(tap))
+    if not loose.is_empty():
+        return False, f"{loose.count()} of {tally} outside any closed tap ring, first at {where(first_of(loose), dbu)}"
+
+    rings = db.Region()
+    for polygon in tap.each():
+        if polygon.holes() and not devices.inside(holes_of(db.Region(polygon))).is_empty():
+            rings.insert(polygon)
+    metal = (shapes["met1"] & rings).merged()
+    loose = devices.not_inside(holes_of(metal))
+    if not loose.is_empty():
+        return False, f"the met1 over the tap ring is open, {loose.count()} of {tally} outside its loop, first at {where(first_of(loose), dbu)}"
+    return True, f"{tally} inside a closed tap ring"
+
+
+# dummies
+
+def extract(layout, cell):
+    """The cell's flat netlist with a MOS4 device on every gate. The netlist lives in the extractor."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {}
+    for name, (number, datatype) in LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        layers[name] = extractor.make_layer(name) if index is None else extractor.make_layer(index, name)
+    labels = {}
+    for name, (number, datatype) in LABELS.items():
+        index = layout.find_layer(number, datatype)
+        if index is not None:
+            labels[name] = extractor.make_text_layer(index, f"{name}_label")
+
+    nwell, diff, tap, poly = layers["nwell"], layers["diff"], layers["tap"], layers["poly"]
+    pdiff, ndiff = diff & nwell, diff - nwell
+    pgate, ngate = pdiff & poly, ndiff & poly
+    psd, nsd = pdiff - pgate, ndiff - ngate
+    ntap, ptap = tap & nwell, tap - nwell
+    substrate = extractor.make_layer("substrate")
+    for region, name in [(pgate, "pgate"), (ngate, "ngate"), (psd, "psd"), (nsd, "nsd"), (ntap, "ntap"), (ptap, "ptap")]:
+        extractor.register(region, name)
+    extractor.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"), {"SD": psd, "G": pgate, "P": poly, "W": nwell})
+    extractor.extract_devices(db.DeviceExtractorMOS4Transistor("NMOS"), {"SD": nsd, "G": ngate, "P": poly, "W": substrate})
+
+    # sky130 connectivity
+    for region in [nwell, poly, psd, nsd, ntap, ptap, substrate] + [layers[name] for name in ("licon", "li", "mcon")]:
+        extractor.connect(region)
+    for region in (poly, psd, nsd, ntap, ptap):
+        extractor.connect(region, layers["licon"])
+    extractor.connect(layers["licon"], layers["li"])
+    extractor.connect(ntap, nwell)
+    for lower, cut, upper in STACK:
+        for name in (cut, upper):
+            extractor.connect(layers[name])
+        extractor.connect(layers[lower], layers[cut])
+        extractor.connect(layers[cut], layers[upper])
+    for name, label in labels.items():
+        extractor.connect(layers[name], label)
+
+    # the substrate is one net, tied by every p-tap
+    extractor.connect_global(ptap, "SUBSTRATE")
+    extractor.connect_global(substrate, "SUBSTRATE")
+    extractor.extract_netlist()
+    extractor.netlist().flatten()
+    return extractor
+
+
+def check_dummies(shapes):
+    dbu = shapes.dbu
+    gates = shapes.gates()
+    if gates.is_empty():
+        return False, "no gate to check"
+    extractor = extract(shapes.layout, shapes.cell)
+    circuit = extractor.netlist().circuit_by_name(shapes.cell.name)
+    devices = [] if circuit is None else list(circuit.each_device())
+    if len(devices) != gates.count():
+        return False, f"{plural(gates.count(), 'gate')} but {plural(len(devices), 'device')} extracted"
+
+    # a device sits at the centre of its gate
+    rows = sorted(shapes["diff"].interacting(gates).each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+    members = [[] for _ in rows]
+    for device in devices:
+        centre = device.trans.disp
+        point = db.Point(round(centre.x / dbu), round(centre.y / dbu))
+        row = next((number for number, strip in enumerate(rows) if strip.inside(point)), None)
+        if row is None:
+            return False, f"the device at {where(db.Box(point, point), dbu)} lies on no diffusion row"
+        terminals = {terminal.name: device.net_for_terminal(terminal.id()) for terminal in device.device_class().terminal_definitions()}
+        members[row].append((point, terminals))
+
+    live = []
+    for number, (strip, row) in enumerate(zip(rows, members), 1):
+        across = strip.bbox().width() >= strip.bbox().height()
+        row.sort(key=lambda member: member[0].x if across else member[0].y)
+        for point, terminals in row[:1] + row[1:][-1:]:
+            gate = terminals["G"]
+            tied = [terminals[name] for name in ("S", "D", "B")]
+            if gate is not None and any(net is not None and net.cluster_id == gate.cluster_id for net in tied):
+                continue
+            position = f"x={um(point.x, dbu)} um" if across else f"y={um(point.y, dbu)} um"
+            source, drain, bulk = (net.expanded_name() if net else "open" for net in tied)
+            gate_name = gate.expanded_name() if gate else "open"
+            live.append(f"row {number} ends in a live gate at {position} (gate {gate_name}, source {source}, drain {drain}, bulk {bulk})")
+    if live:
+        return False, "; ".join(live)
+    return True, f"{plural(len(rows), 'row')} of {plural(len(devices), 'gate')}, every row ends in a tied-off dummy"
+
+
+# shield
+
+def ring_verdict(plate, ring, met4, dbu):
+    """None if the met4 polygon does not hold the capm shape, else whether it is a ring with one exit."""
+    box = ring.bbox()
+    inside = (db.Region(box) - db.Region(ring)).interacting(db.Region(plate))
+    if inside.is_empty() or not db.Region(plate).not_inside(inside).is_empty():
+        return None
+
+    # a gap is where the space inside the ring reaches the ring's own bounding box
+    openings = inside.edges() & db.Region(box).edges()
+    gaps = openings.extents(1).merged()
+    here = f"the met4 ring around the capm at {where(plate.bbox(), dbu)}"
+    if gaps.is_empty():
+        return False, f"{here} is closed, so the top plate has no exit"
+    if gaps.count() > 1:
+        return False, f"{here} has {gaps.count()} gaps, not one"
+
+    # met4 that opens onto a corner of its box is an L or a bar, not a ring
+    corners = db.Region()
+    for corner in (box.p1, box.p2, db.Point(box.left, box.top), db.Point(box.right, box.bottom)):
+        corners.insert(db.Box(corner, corner).enlarged(1))
+    if not gaps.interacting(corners).is_empty():
+        return None
+    wires = (met4 - db.Region(ring)).interacting(openings).count()
+    if wires != 1:
+        return False, f"{here} has {plural(wires, 'met4 wire')} through its gap, not one"
+    return True, ""
+
+
+def check_shield(shapes):
+    dbu = shapes.dbu
+    capm, met4 = shapes["capm"], shapes["met4"]
+    if capm.is_empty():
+        return False, "no capm shape"
+    bare = capm - shapes["met5"]
+    if not bare.is_empty():
+        return False, f"met5 leaves {plural(bare.count(), 'piece')} of capm bare, first at {where(first_of(bare), dbu)}"
+
+    # the innermost ring that passes will do
+    rings = sorted(met4.not_overlapping(capm).each(), key=lambda polygon: polygon.bbox().area())
+    for plate in capm.each():
+        verdicts = [verdict for verdict in (ring_verdict(plate, ring, met4, dbu) for ring in rings) if verdict]
+        if not verdicts:
+            return False, f"the capm at {where(plate.bbox(), dbu)} lies inside no met4 ring"
+        if not any(ok for ok, _ in verdicts):
+            return verdicts[0]
+    return True, f"{plural(capm.count(), 'capm shape')} under met5 and inside a met4 ring whose one gap lets one wire out"
+
+
+CHECKS = {"ring": check_ring, "dummies": check_dummies, "shield": check_shield}
+
+
+def jobs_from(arguments):
+    if arguments.list:
+        if arguments.layout or arguments.description or not arguments.gds_folder:
+            raise InputError("--list DESIGN needs --gds FOLDER and nothing else")
+        folder = Path(arguments.gds_folder)
+        return [(folder / f"{name}.gds", name, features) for name, features in cells_from_list(arguments.list)]
+    if not (arguments.layout and arguments.description) or arguments.gds_folder:
+        raise InputError("give GDS DESCRIPTION.toml, or --list DESIGN --gds FOLDER")
+    return [(Path(arguments.layout), name, features) for name, features in cells_from_description(arguments.description)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Confirm guard rings, end dummies and MiM shields in GDS cells.")
+    parser.add_argument("layout", nargs="?", metavar="GDS")
+    parser.add_argument("description", nargs="?", metavar="DESCRIPTION.toml")
+    parser.add_argument("--list", metavar="DESIGN", help="derive each cell's features from its table in this design list")
+    parser.add_argument("--gds", dest="gds_folder", metavar="FOLDER", help="folder of CELL.gds files, with --list")
+    arguments = parser.parse_args(argv)
+
+    # every input is read before any cell is judged
+    cells = []
+    layouts = {}
+    try:
+        for path, name, features in jobs_from(arguments):
+            if path not in layouts:
+                layouts[path] = read_gds(path)
+            cells.append((layouts[path], find_cell(layouts[path], name, path), features))
+    except InputError as error:
+        print(f"layout_features: {error}", file=sys.stderr)
+        return 2
+
+    missed = checked = 0
+    for layout, cell, features in cells:
+        cell.flatten(False)
+        shapes = Shapes(layout, cell)
+        if not features:
+            print(f"ok   {cell.name}: present, no feature to check")
+        for feature in features:
+            ok, message = CHECKS[feature](shapes)
+            print(f"{'ok' if ok else 'MISS':4} {cell.name} {feature}: {message}")
+            checked += 1
+            missed += not ok
+    print(f"layout_features: {plural(len(cells), 'cell')}, {plural(checked, 'feature')} checked, {missed} missed")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CHECK = ROOT / "checks/layout_features.py"
+CASES = ROOT / "tests/cases/layout_cases.py"
+BUILT = ROOT / "build/gds"
+
+
+def klayout_python():
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        pytest.fail("PYTHON_EXE is not set; the layout check needs the Python that has klayout")
+    probe = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True)
+    if probe.returncode:
+        pytest.fail(f"{python} cannot import klayout.db: {probe.stderr.strip()}")
+    return python
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    python = klayout_python()
+    for name in ("nmos_w2_l1_f4", "pmirror_1to2"):
+        if not (BUILT / f"{name}.gds").is_file():
+            pytest.fail(f"no build/gds/{name}.gds, run make views first")
+    folder = tmp_path_factory.mktemp("layout_cases")
+    made = subprocess.run([python, CASES, BUILT, folder], capture_output=True, text=True, timeout=120)
+    assert made.returncode == 0, made.stderr
+    return python, folder
+
+
+def run(python, *arguments):
+    return subprocess.run([python, CHECK, *map(str, arguments)], capture_output=True, text=True, timeout=300)
+
+
+def describe(folder, name, features):
+    path = folder / f"{name}_{'_'.join(features)}.toml"
+    path.write_text(f'[[cell]]\nname = "{name}"\nfeatures = {json.dumps(features)}\n')
+    return path
+
+
+@pytest.mark.parametrize("layout, name, features", [
+    (BUILT / "nmos_w2_l1_f4.gds", "nmos_w2_l1_f4", ["ring"]),
+    (BUILT / "pmirror_1to2.gds", "pmirror_1to2", ["ring", "dummies"]),
+    ("mim_clean.gds", "mim_case", ["shield"]),
+])
+def test_clean_cell_passes(cases, layout, name, features):
+    python, folder = cases
+    result = run(python, folder / layout, describe(folder, name, features))
+    assert result.returncode == 0, result.stdout + result.stderr
+    for feature in features:
+        assert f"ok   {name} {feature}:" in result.stdout
+
+
+@pytest.mark.parametrize("layout, name, feature, says", [
+    ("ring_gap.gds", "nmos_w2_l1_f4", "ring", "outside any closed tap ring"),
+    ("met1_gap.gds", "nmos_w2_l1_f4", "ring", "met1 over the tap ring is open"),
+    ("no_ring.gds", "nmos_w2_l1_f4", "ring", "outside any closed tap ring"),
+    ("mirror_no_dummy.gds", "pmirror_1to2", "dummies", "row 1 ends in a live gate"),
+    ("mim_short.gds", "mim_case", "shield", "met5 leaves 1 piece of capm bare"),
+    ("mim_closed.gds", "mim_case", "shield", "is closed"),
+    ("mim_two_wires.gds", "mim_case", "shield", "2 met4 wires through its gap"),
+    ("mim_corner.gds", "mim_case", "shield", "lies inside no met4 ring"),
+])
+def test_fault_is_missed(cases, layout, name, feature, says):
+    python, folder = cases
+    result = run(python, folder / layout, describe(folder, name, [feature]))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert f"MISS {name} {feature}:" in result.stdout
+    assert says in result.stdout
+
+
+@pytest.mark.parametrize("case, says", [
+    ("missing_gds", "no such GDS"),
+    ("missing_cell", "no cell nmos_w9_l9_f9"),
+    ("bad_toml", "not TOML"),
+    ("unknown_feature", "unknown feature moat"),
+    ("unknown_table", "unknown table [[widget]]"),
+])
+def test_bad_input_fails(cases, case, says):
+    python, folder = cases
+    nmos = BUILT / "nmos_w2_l1_f4.gds"
+    if case == "missing_gds":
+        result = run(python, folder / "nothing.gds", describe(folder, "nmos_w2_l1_f4", ["ring"]))
+    elif case == "missing_cell":
+        result = run(python, nmos, describe(folder, "nmos_w9_l9_f9", ["ring"]))
+    elif case == "bad_toml":
+        garbled = folder / "garbled.toml"
+        garbled.write_text('[[cell]]\nname = "nmos_w2_l1_f4\nfeatures = ["ring"]\n')
+        result = run(python, nmos, garbled)
+    elif case == "unknown_feature":
+        result = run(python, nmos, describe(folder, "nmos_w2_l1_f4", ["moat"]))
+    else:
+        design = folder / "design.toml"
+        design.write_text('kit = "sky130"\n\n[[mos]]\nname = "nmos_w2_l1_f4"\n\n[[widget]]\nname = "nmos_w2_l1_f4"\n')
+        result = run(python, "--list", design, "--gds", BUILT)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert says in result.stderr
+    assert "ok " not in result.stdout

@@ -57,6 +57,7 @@ writes build/gds/CELL.gds, build/lef/CELL.lef and build/spice/CELL.spice for eve
 | Cargo.toml, src/ | the generator: technology, geometry, netlist, primitives, the command line |
 | design/ | cell lists and sizes that the generator reads |
 | benches/ | ngspice decks |
+| checks/ | the layout check for guard rings, end dummies and the MiM shield (doc/layout_check.rst), run under `$PYTHON_EXE` |
 | quench/ | Python: bench runner, hand analysis (`python3 -m quench.hand`, doc/hand_analysis.rst) and, later, calibration |
 | xschem/ | the oscillator's schematic, one sheet and symbol per block, drawn with the kit's thick-oxide symbols |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |

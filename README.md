@@ -42,11 +42,15 @@ release is cut while that list holds a row.
 | common-centroid pMOS pair, ABBA with a dummy at each end, in an n-well ring on S | W per finger, L, fingers per unit | DA GA DB GB S |
 | guard ring: p-tap at VSS, or n-well with n-tap at VDD | inner box | D G S VSS (or VDD) |
 | binary-weighted trim array (1, 2, 4, 8, 16 and N0 units) with its cascode, in an n-well ring | pfet unit W/L, n0, units_per_row, cascode W/L and fingers | VDD PREF D0 D1 D2 D3 D4 SUM PCAS OUT |
+| MiM capacitor array, units at capm.2a, met5 plane and met4 ring at VSS over the top plate | unit side, rows, columns | C VSS |
+| routing strap with via stacks down to met1 at both ends (and a probe device for LVS) | layer, width, end points | A VSS D |
 | res_xhigh_po poly resistor in a p-tap ring | w (a kit width), l | A B VSS |
 | thick-oxide inverter or 2-input NAND, each row in its own ring | function, wn, ln, wp, lp | A [B] Y VDD VSS |
 
 A guard ring on its own holds a minimum device at its centre, whose body the ring contacts,
-so that LVS has something to judge. Illegal sizes (W under 0.42 um, L under 0.5 um, zero
+so that LVS has something to judge, and a strap drives the gate of one for the same reason.
+checks/layout_features.py (doc/layout_check.rst) confirms the rings, end dummies and MiM
+shields in the GDS, which LVS cannot see. Illegal sizes (W under 0.42 um, L under 0.5 um, zero
 fingers, a zero side of a ratio, anything off the grid) and any kit but sky130 are refused
 with a message, and nothing is written.
 
@@ -61,6 +65,7 @@ writes build/gds/CELL.gds, build/lef/CELL.lef and build/spice/CELL.spice for eve
 | Cargo.toml, src/ | the generator: technology, geometry, netlist, primitives, the command line |
 | design/ | cell lists and sizes that the generator reads |
 | benches/ | ngspice decks |
+| checks/ | the layout check for guard rings, end dummies and the MiM shield (doc/layout_check.rst), run under `$PYTHON_EXE` |
 | quench/ | Python: bench runner, hand analysis (`python3 -m quench.hand`, doc/hand_analysis.rst) and, later, calibration |
 | xschem/ | the oscillator's schematic, one sheet and symbol per block, drawn with the kit's thick-oxide symbols |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |

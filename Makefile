@@ -26,13 +26,12 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/xschem/home)
 
 all: views
 
-# a fault's copy of the project builds into the same target folder, and cargo's mtime check can
-# then take the copy's patched crate for this checkout's, so the crate is always rebuilt
+# Fault copies of the project build into this same target folder, sometimes at once, and cargo's
+# mtime check can take another copy's patched crate for this one's. So the crate is touched and
+# built, and the binary copied out, under one lock on the folder.
 cotile:
-	touch src/lib.rs
-	$(CARGO) build --release --locked
-	mkdir -p build/bin
-	cp $(CARGO_TARGET_DIR)/release/cotile $(COTILE)
+	mkdir -p $(CARGO_TARGET_DIR) build/bin
+	flock $(CARGO_TARGET_DIR)/.cotile.lock sh -c 'touch src/lib.rs && $(CARGO) build --release --locked && cp $(CARGO_TARGET_DIR)/release/cotile $(COTILE)'
 
 views: cotile $(XSCHEM_NETLIST)
 	$(COTILE) $(PRIMITIVES) --out build

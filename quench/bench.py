@@ -125,6 +125,11 @@ def prepare(deck, corner_name, run_dir=None, cells=CELLS, includes=None, limits=
     text = deck.read_text()
     title, _, body = text.partition("\n")
     entry = corner(corner_name, limits)
+    params = dict(params or {})
+    # a row's `at` moves the corner's own supply or temperature
+    for key in ("vdd", "temp"):
+        if key in params:
+            entry[key] = params.pop(key)
     run_dir = Path(run_dir or RUNS / f"{deck.stem}-{corner_name}")
     run_dir.mkdir(parents=True, exist_ok=True)
     copy = run_dir / deck.name
@@ -144,6 +149,8 @@ def simulate(copy, minutes=MINUTES):
         raise BenchError(f"ngspice ran past {minutes} minutes on {copy}") from None
     log = copy.with_suffix(".log")
     log.write_text(done.stdout + ("\n* stderr\n" + done.stderr if done.stderr else ""))
+    # post scripts read the deck's output as run.log, as they do under sign-off
+    (copy.parent / "run.log").write_text(done.stdout)
 
     errors = [line.strip() for line in (done.stdout + "\n" + done.stderr).splitlines() if ERROR.search(line)]
     if errors:
@@ -172,8 +179,38 @@ def figures(text):
     return found
 
 
-def run(deck, corner_name, run_dir=None, cells=CELLS, includes=None, limits=LIMITS):
-    return figures(simulate(prepare(deck, corner_name, run_dir, cells, includes, limits)))
+def post(command, run_dir, corner_name, limits=LIMITS, params=None, minutes=MINUTES):
+    """Runs a bench's post script in its run folder, with the variables that sign-off sets."""
+    entry = corner(corner_name, limits)
+    environment = dict(os.environ, SIGNOFF_DIR=str(Path(run_dir).resolve()), SIGNOFF_CORNER=corner_name,
+                       SIGNOFF_PROCESS=str(entry["process"]), SIGNOFF_VDD=str(entry["vdd"]),
+                       SIGNOFF_TEMP=str(entry["temp"]), SIGNOFF_SEED="1")
+    for name, value in (params or {}).items():
+        environment[f"SIGNOFF_{name.upper()}"] = str(value)
+    try:
+        done = subprocess.run(command, shell=True, cwd=ROOT, env=environment, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"post script {command!r} ran past {minutes} minutes") from None
+    if done.returncode != 0:
+        raise BenchError(f"post script {command!r} failed: {done.stderr.strip() or done.stdout.strip()}")
+    return figures(done.stdout)
+
+
+def run(deck, corner_name, run_dir=None, cells=CELLS, includes=None, limits=LIMITS, params=None, post_command=None):
+    copy = prepare(deck, corner_name, run_dir, cells, includes, limits, params)
+    found = figures(simulate(copy))
+    if post_command:
+        found.update(post(post_command, copy.parent, corner_name, limits, params))
+    return found
+
+
+def parameter(text):
+    name, _, value = text.partition("=")
+    try:
+        return name.strip(), float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"--param wants NAME=NUMBER, not {text!r}") from None
 
 
 def main(argv=None):
@@ -185,10 +222,14 @@ def main(argv=None):
                         help="subcircuit files to include in place of the cells folder")
     parser.add_argument("--run-dir", help="default build/runs/DECK-CORNER")
     parser.add_argument("--limits", default=LIMITS, help="file with the [[corner]] tables")
+    parser.add_argument("--param", type=parameter, action="append", default=[], metavar="NAME=NUMBER",
+                        help="a .param of the deck, as a row's `at` sets it (vdd=2.8)")
+    parser.add_argument("--post", metavar="COMMAND", help="post script to run in the run folder, as sign-off does")
     arguments = parser.parse_args(argv)
+    params = dict(arguments.param)
     try:
         found = run(arguments.deck, arguments.corner, arguments.run_dir, arguments.cells,
-                    arguments.include, arguments.limits)
+                    arguments.include, arguments.limits, params, arguments.post)
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,225 @@
+"""Post script of the supply and drift benches: frequency spread of each code, the worst code and the supply current."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from quench import waves
+
+CODES = (0, 16, 31)
+SUPPLIES = (2.8, 3.0, 3.3, 3.6)
+TEMPS = (25.0, 35.0, 45.0)
+
+# EN reaches VDD at 110 ns, and the reference gate settles for about 3 us after it, so the
+# first periods run short. Periods are taken between reset edges (VS falling through 0.5 V).
+START = 4.11e-6
+PERIODS = 3
+LEVEL = 0.5
+
+SUPPLY_TOLERANCE = 1e-3
+TEMP_TOLERANCE = 0.01
+
+POINT = re.compile(r"^point code (?P<code>\S+) trim (?P<trim>\S+) vdd (?P<vdd>\S+) V en (?P<en>\S+) V "
+                   r"temp (?P<temp>\S+) C wave (?P<wave>\S+)\s*$")
+
+
+class SweepError(Exception):
+    pass
+
+
+# Points
+
+def read_points(log):
+    log = Path(log)
+    if not log.is_file():
+        raise SweepError(f"no bench output {log}")
+    found = []
+    for line in log.read_text().splitlines():
+        if not line.startswith("point"):
+            continue
+        match = POINT.match(line)
+        if not match:
+            raise SweepError(f"{log}: a point line does not parse: {line.strip()!r}")
+        point = {"wave": log.parent / match["wave"]}
+        for key in ("code", "trim", "vdd", "en", "temp"):
+            try:
+                point[key] = float(match[key])
+            except ValueError:
+                raise SweepError(f"{log}: {key} is not a number in {line.strip()!r}") from None
+            if not math.isfinite(point[key]):
+                raise SweepError(f"{log}: {key} is {point[key]} in {line.strip()!r}")
+        found.append(point)
+    if not found:
+        raise SweepError(f"{log} holds no point line")
+    return found
+
+
+def check_point(point):
+    label = f"code {point['code']:g} at {point['vdd']:.3f} V"
+    if point["code"] not in CODES:
+        raise SweepError(f"{label}: the bench runs codes {CODES} only")
+    if abs(point["trim"] - point["code"]) > 0.01:
+        raise SweepError(f"{label}: the TRIM pins read code {point['trim']:.3f}")
+    if abs(point["en"] - point["vdd"]) > SUPPLY_TOLERANCE:
+        raise SweepError(f"{label}: EN sits at {point['en']:.4f} V, not at the supply")
+
+
+def on_grid(value, grid, tolerance, name):
+    near = [level for level in grid if abs(value - level) <= tolerance]
+    if not near:
+        raise SweepError(f"a point ran at {name} {value:g}, which is not one of {', '.join(map(str, grid))}")
+    return near[0]
+
+
+def arrange(points, key, grid, tolerance):
+    """Points by (code, grid value), exactly one for each pair."""
+    arranged = {}
+    for point in points:
+        check_point(point)
+        place = (int(point["code"]), on_grid(point[key], grid, tolerance, key))
+        if place in arranged:
+            raise SweepError(f"code {place[0]} ran twice at {key} {place[1]:g}")
+        arranged[place] = point
+    missing = [f"code {code} at {key} {level:g}" for code in CODES for level in grid if (code, level) not in arranged]
+    if missing:
+        raise SweepError(f"no point for {', '.join(missing)}")
+    return arranged
+
+
+def check_fixed(points, key, value, tolerance):
+    for point in points:
+        if abs(point[key] - value) > tolerance:
+            raise SweepError(f"code {point['code']:g} ran at {key} {point[key]:g}, not at the corner's {value:g}")
+
+
+# Measurements
+
+def window(time, vs, start=START, count=PERIODS):
+    """First and last of the reset edges that bound the first count whole periods after start."""
+    edges = waves.crossings(time, vs, LEVEL, "fall")
+    inside = edges[edges >= start]
+    if len(inside) < count + 1:
+        periods = max(len(inside) - 1, 0)
+        raise SweepError(f"{periods} whole period{'s' if periods != 1 else ''} after {start * 1e6:.2f} us, "
+                         f"{count} needed")
+    return inside[0], inside[count]
+
+
+def mean_period(time, vs, start=START, count=PERIODS):
+    first, last = window(time, vs, start, count)
+    return (last - first) / count
+
+
+def mean_current(time, current, first, last):
+    """Average of current over [first, last], interpolated at both ends."""
+    if not last > first:
+        raise SweepError(f"empty averaging window {first} to {last}")
+    if first < time[0] or last > time[-1]:
+        raise SweepError("the averaging window runs past the waveform")
+    inner = (time > first) & (time < last)
+    t = np.concatenate(([first], time[inner], [last]))
+    i = np.concatenate(([np.interp(first, time, current)], current[inner], [np.interp(last, time, current)]))
+    return np.trapezoid(i, t) / (last - first)
+
+
+def spread_pct(freqs, reference):
+    freqs = np.asarray(list(freqs), dtype=float)
+    if len(freqs) < 2:
+        raise SweepError("a spread needs two points or more")
+    if not np.all(np.isfinite(freqs)) or not np.all(freqs > 0) or not reference > 0:
+        raise SweepError(f"frequencies must be positive (points {freqs.tolist()}, reference {reference})")
+    if not freqs.min() <= reference <= freqs.max():
+        raise SweepError(f"the reference {reference} lies outside the points")
+    return (freqs.max() - freqs.min()) / reference * 100
+
+
+def worst(spreads):
+    """The code with the largest spread, and that spread."""
+    if not spreads:
+        raise SweepError("no code to pick from")
+    code = max(spreads, key=lambda key: spreads[key])
+    return code, spreads[code]
+
+
+def frequencies(arranged):
+    found = {}
+    for place, point in arranged.items():
+        time, values = waves.read_wrdata(point["wave"], ["vs", "current"])
+        try:
+            found[place] = 1 / mean_period(time, values["vs"])
+        except SweepError as error:
+            raise SweepError(f"code {place[0]} at {place[1]:g}: {error}") from None
+    return found
+
+
+def spreads(freqs, grid, reference):
+    return {code: spread_pct([freqs[code, level] for level in grid], freqs[code, reference]) for code in CODES}
+
+
+# Benches
+
+def supply(folder, temp):
+    points = read_points(Path(folder, "run.log"))
+    check_fixed(points, "temp", temp, TEMP_TOLERANCE)
+    arranged = arrange(points, "vdd", SUPPLIES, SUPPLY_TOLERANCE)
+    freqs = frequencies(arranged)
+    code, spread = worst(spreads(freqs, SUPPLIES, 3.3))
+
+    point = arranged[31, 3.3]
+    time, values = waves.read_wrdata(point["wave"], ["vs", "current"])
+    first, last = window(time, values["vs"])
+    idd = -mean_current(time, values["current"], first, last) * 1e6
+    if not idd > 0:
+        raise SweepError(f"the supply delivers {idd:.4g} uA at code 31 and 3.3 V")
+    return dict(freqs=freqs, worst_code=code, freq_spread_pct=spread, idd_ua=idd)
+
+
+def drift(folder, vdd):
+    points = read_points(Path(folder, "run.log"))
+    check_fixed(points, "vdd", vdd, SUPPLY_TOLERANCE)
+    arranged = arrange(points, "temp", TEMPS, TEMP_TOLERANCE)
+    freqs = frequencies(arranged)
+    code, spread = worst(spreads(freqs, TEMPS, 25.0))
+    return dict(freqs=freqs, worst_code=code, freq_drift_pct=spread)
+
+
+def corner_value(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise SweepError(f"{name} is not set; sign-off sets it for a post script")
+    try:
+        return float(text)
+    except ValueError:
+        raise SweepError(f"{name} is not a number: {text!r}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m quench.sweep", description=__doc__)
+    parser.add_argument("bench", choices=("supply", "drift"))
+    arguments = parser.parse_args(argv)
+    try:
+        folder = waves.run_folder()
+        if arguments.bench == "supply":
+            result = supply(folder, corner_value("SIGNOFF_TEMP"))
+            unit, figures = "V", ("freq_spread_pct", "idd_ua")
+        else:
+            result = drift(folder, corner_value("SIGNOFF_VDD"))
+            unit, figures = "C", ("freq_drift_pct",)
+        for (code, level), freq in sorted(result["freqs"].items()):
+            print(f"point code {code} at {level:g} {unit}: {freq * 1e-6:.5f} MHz")
+        print(f"worst code {result['worst_code']}")
+        for name in figures:
+            print(f"{name} = {result[name]:.4g}")
+    except (SweepError, waves.WaveError) as error:
+        print(f"{arguments.bench} bench post script failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

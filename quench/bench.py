@@ -160,7 +160,7 @@ def simulate(copy, minutes=MINUTES):
     return done.stdout
 
 
-def figures(text):
+def figures(text, required=True):
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -174,7 +174,7 @@ def figures(text):
         if not math.isfinite(number):
             raise BenchError(f"figure line does not parse: {line.strip()!r}")
         found[match[1]] = number
-    if not found:
+    if not found and required:
         raise BenchError("the deck printed no figure ('name = number')")
     return found
 
@@ -199,7 +199,8 @@ def post(command, run_dir, corner_name, limits=LIMITS, params=None, minutes=MINU
 
 def run(deck, corner_name, run_dir=None, cells=CELLS, includes=None, limits=LIMITS, params=None, post_command=None):
     copy = prepare(deck, corner_name, run_dir, cells, includes, limits, params)
-    found = figures(simulate(copy))
+    # a deck with a post script may leave every figure to it
+    found = figures(simulate(copy), required=not post_command)
     if post_command:
         found.update(post(post_command, copy.parent, corner_name, limits, params))
     return found

@@ -1,0 +1,31 @@
+Quench oscillator stepped through all 32 trim codes in one transient
+
+* Each code is held 4.2 us, three periods of code 0 at ss with cap high (1.25 us on the
+* schematic) and 5% more for the wiring that the layout adds to VS.
+.param settle=4.2u hold=4.2u edge=5n
+
+Vsupply vdd 0 {vdd}
+Iref iref 0 0.5u
+Vref vref 0 1.0
+Ven en 0 pwl(0 0 100n 0 110n {vdd})
+Vibias ibias dco 0
+Xdco dco dco 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1
+Xdut vdd 0 iref vref en trim4 trim3 trim2 trim1 trim0 ibias vs quench_osc
+
+* code k from settle + k*hold, each bit switching at a window edge
+Vtrim0 trim0 0 pulse(0 {vdd} {settle+hold} {edge} {edge} {hold-edge} {2*hold})
+Vtrim1 trim1 0 pulse(0 {vdd} {settle+2*hold} {edge} {edge} {2*hold-edge} {4*hold})
+Vtrim2 trim2 0 pulse(0 {vdd} {settle+4*hold} {edge} {edge} {4*hold-edge} {8*hold})
+Vtrim3 trim3 0 pulse(0 {vdd} {settle+8*hold} {edge} {edge} {8*hold-edge} {16*hold})
+Vtrim4 trim4 0 pulse(0 {vdd} {settle+16*hold} {edge} {edge} {16*hold-edge} {32*hold})
+
+.control
+* settle plus 32 holds
+tran 2n 138.6u
+let code = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / v(vdd)
+let enable = v(en) / v(vdd)
+let supply = v(vdd)[0]
+echo "point vdd $&supply V temp $temp C"
+wrdata trim.txt v(vs) enable code
+.endc
+.end

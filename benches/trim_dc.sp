@@ -1,0 +1,31 @@
+Quench oscillator IS at every trim code, VS held at 0.5 V
+
+.param code=0
+Vsupply vdd 0 {vdd}
+Iref iref 0 0.5u
+Vref vref 0 1.0
+Ven en 0 {vdd}
+Vtrim4 trim4 0 {vdd*floor(code/16)}
+Vtrim3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
+Vvs vs 0 0.5
+Vibias ibias dco 0
+Xdco dco dco 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1
+Xdut vdd 0 iref vref en trim4 trim3 trim2 trim1 trim0 ibias vs quench_osc
+
+.control
+let k = 0
+while k < 32
+  alterparam code = $&k
+  reset
+  op
+  let code_read = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / v(vdd)
+  let is_ua = i(vvs) * 1e6
+  let supply = v(vdd)
+  echo "point code $&k read $&code_read is $&is_ua uA vdd $&supply V temp $temp C"
+  let k = k + 1
+end
+.endc
+.end

@@ -13,8 +13,12 @@ Vibias ibias dco 0
 Xdco dco dco 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1
 Xdut vdd 0 iref vref en trim4 trim3 trim2 trim1 trim0 ibias vs quench_osc
 
+* The comparator's trip time sets each period, and the default truncation tolerance lets it
+* wander by a time step from one period to the next; a tighter one costs no run time.
+.option trtol=1
+
 .control
-tran 0.5n 11u
+tran 2n 11u
 * periods 6 to 11, between reset edges, after the reference gate has settled from EN rising
 meas tran first when v(vs)=0.5 fall=6
 meas tran last when v(vs)=0.5 fall=11

@@ -17,6 +17,10 @@ Xdut vdd 0 iref vref en trim4 trim3 trim2 trim1 trim0 ibias vs quench_osc
 * the simulator's temperature as a node, to print what each point ran at
 Btemp temp 0 v=temper
 
+* The comparator's trip time sets each period, and the default truncation tolerance lets it
+* wander by a time step from one period to the next; a tighter one costs no run time.
+.option trtol=1
+
 .control
 * The supply goes in as the parameter vdd, so EN and TRIM follow it as VDD logic. An alter of
 * Vsupply would be lost at the next reset, while alterparam is applied by it.

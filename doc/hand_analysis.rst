@@ -218,6 +218,17 @@ first stage's decision bandwidth, gm / 4C or about 170 MHz, that is 0.97 mV rms.
 into 0.79 ns of crossing jitter at tt_25, and the period, which holds two independent crossings,
 jitters by 0.13% rms against the 0.5% stretch row.
 
+The start-up, noise and jitter benches (benches/startup.sp, noise.sp and jitter.sp) measure the
+same at tt_25 on the schematic. The second reset pulse comes 2.00 us after EN rises, 15% sooner
+than the estimate. The reference gate steps down by 54 mV as EN rises, not 30 mV, so the first
+ramp is 28% shorter than a settled period. The comparator alone, held at its trip point, has
+99.7 nV/sqrt(Hz) at 1 MHz, about a third of whose power is still flicker noise, and 1.12 mV rms
+from 10 kHz up to 218 MHz, which is pi/2 times the first stage's unity-gain frequency (139 MHz) and
+so the noise bandwidth of one pole there. With that density as a white trnoise source on VREF, the
+period jitters by only about 0.03%, a quarter of the estimate. We read this as the first stage
+integrating the noise over its recovery of about 45 ns, which leaves it a noise bandwidth of about
+5 MHz instead of gm / 4C. ``tests/test_noise_bench.py`` keeps the jitter comparison as a known miss.
+
 What the hand analysis leaves out
 ---------------------------------
 

@@ -11,7 +11,7 @@ runs straight from a 3.3 V cell (2.8 to 3.6 V) and is trimmed to 1.00 MHz by a 5
 
 The schematic is drawn in xschem (xschem/quench_osc.sch and one sheet per block), with the sizes
 that the hand analysis writes to design/quench_osc.toml (doc/hand_analysis.rst). The layout and
-every bench but the hand bench are still to come. The specification is in
+most benches are still to come. The specification is in
 signoff/quench_osc.limits.toml, and every row still open is listed in signoff/pending.
 
 .. list-table::

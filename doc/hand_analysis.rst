@@ -213,10 +213,27 @@ settle again from the step that EN's switches couple into it (30 mV, with a time
 0.7 us from 9 pF of unit gates on 0.5 uA), so the first periods run up to 20% short, and the hand
 bench measures from the sixth reset.
 
-The input pair and its load give 74 nV/sqrt(Hz) of thermal noise referred to the input. Over the
-first stage's decision bandwidth, gm / 4C or about 170 MHz, that is 0.97 mV rms. The ramp turns it
-into 0.79 ns of crossing jitter at tt_25, and the period, which holds two independent crossings,
-jitters by 0.13% rms against the 0.5% stretch row.
+The input pair and its load give 74 nV/sqrt(Hz) of thermal noise referred to the input, 0.97 mV
+rms over the first stage's small-signal noise bandwidth (gm / 4C, about 170 MHz). The crossing,
+though, is decided while the first stage is still pulling its output down from the tail node,
+which takes about 45 ns at tt_25, so the noise that moves it is the noise averaged over that time,
+a bandwidth of 1/(2 t) or 9.6 MHz. That leaves 0.23 mV rms, which the ramp turns into 0.19 ns of
+crossing jitter, and the period, which holds two independent crossings, jitters by 0.030% rms
+against the 0.5% stretch row. The first version of the script took the small-signal bandwidth for
+the crossing too and predicted 0.13%, four times the jitter bench's figure, which is what showed
+the decision window to be the right one.
+
+The start-up, noise and jitter benches (benches/startup.sp, noise.sp and jitter.sp) measure the
+same at tt_25 on the schematic. The second reset pulse comes 2.00 us after EN rises, 15% sooner
+than the estimate. The reference gate steps down by 54 mV as EN rises, not 30 mV, so the first
+ramp is 28% shorter than a settled period. The comparator alone, held at its trip point, has
+99.7 nV/sqrt(Hz) at 1 MHz, about a third of whose power is still flicker noise, and 1.12 mV rms
+from 10 kHz up to 218 MHz, which is pi/2 times the first stage's unity-gain frequency (139 MHz) and
+so the noise bandwidth of one pole there. With that density as a white trnoise source on VREF
+(2 ns samples), the period jitters by 0.025% over 20 periods at tt_25, of which the simulator's own
+scatter with the source turned off is 0.006% (``python3 -m quench.bench benches/jitter.sp``, one
+run each). ``tests/test_noise_bench.py`` holds the jitter figure to the estimate within a factor
+of 2.
 
 What the hand analysis leaves out
 ---------------------------------

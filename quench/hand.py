@@ -184,6 +184,14 @@ def node_caps_ff(sizes=SIZES):
     return dict(first=first, second=second, pulse=pulse, gate=gate, vs=vs)
 
 
+def first_stage_s(device, slope_v_per_us, sizes=SIZES):
+    """Time for the pair's growing difference current to pull the first stage's output from the
+    tail node down to the gain stage's threshold."""
+    gm = device["pair_gm_us"] * 1e-6
+    swing = VREF + device["pair_vsg"] - device["load_vgs"]
+    return math.sqrt(2 * node_caps_ff(sizes)["first"] * 1e-15 * swing / (gm * slope_v_per_us * 1e6))
+
+
 def compare_ns(device, slope_v_per_us, vdd, sizes=SIZES):
     """Delay from VS crossing VREF to the switch turning on, for a ramp input.
 
@@ -193,10 +201,7 @@ def compare_ns(device, slope_v_per_us, vdd, sizes=SIZES):
     inverter's threshold, about a third of VDD because the inverter's pull-down is strong.
     """
     caps = node_caps_ff(sizes)
-    gm = device["pair_gm_us"] * 1e-6
-    slope = slope_v_per_us * 1e6
-    swing = VREF + device["pair_vsg"] - device["load_vgs"]
-    first = math.sqrt(2 * caps["first"] * 1e-15 * swing / (gm * slope))
+    first = first_stage_s(device, slope_v_per_us, sizes)
     second = caps["second"] * 1e-15 * (vdd / 3) / (device["stage_ua"] * 1e-6)
     gate = caps["gate"] * 1e-15 * (vdd / 2) / 50e-6
     return (first + second + gate) * 1e9
@@ -223,17 +228,24 @@ def offset_sigma_mv(device, sizes=SIZES):
 
 
 def noise_jitter(device, slope_v_per_us, period, temp_c, sizes=SIZES):
-    """Comparator input noise over its decision bandwidth, turned into time by the ramp's slope."""
+    """Comparator input noise, and the crossing jitter that the ramp's slope makes of it.
+
+    The small-signal noise bandwidth of the first stage is gm/4C. The crossing, though, is decided
+    while the first stage is still recovering from the tail node, so the noise that moves it is
+    the noise averaged over that recovery time, a bandwidth of 1/(2 t).
+    """
     kt = BOLTZMANN * (273.15 + temp_c)
     gm = device["pair_gm_us"] * 1e-6
     ratio = device["load_gm_us"] / device["pair_gm_us"]
     density = 2 * 4 * kt * 0.75 / gm * (1 + ratio)          # V2/Hz, both sides, weak inversion
     bandwidth = gm / (4 * node_caps_ff(sizes)["first"] * 1e-15)
+    decision = 1 / (2 * first_stage_s(device, slope_v_per_us, sizes))
     rms = math.sqrt(density * bandwidth)
-    crossing_ns = rms / (slope_v_per_us * 1e6) * 1e9
+    decision_rms = math.sqrt(density * decision)
+    crossing_ns = decision_rms / (slope_v_per_us * 1e6) * 1e9
     return dict(density_nv=math.sqrt(density) * 1e9, bandwidth_mhz=bandwidth / 1e6,
-                rms_uv=rms * 1e6, crossing_ns=crossing_ns,
-                period_jitter_pct=math.sqrt(2) * crossing_ns / period * 100)
+                rms_uv=rms * 1e6, decision_mhz=decision / 1e6, decision_rms_uv=decision_rms * 1e6,
+                crossing_ns=crossing_ns, period_jitter_pct=math.sqrt(2) * crossing_ns / period * 100)
 
 
 # Oscillator at one corner

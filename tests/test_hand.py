@@ -108,8 +108,11 @@ def test_floor_is_below_ground_and_shrinks_with_capacitance():
 def test_jitter_is_noise_over_slope():
     one = hand.noise_jitter(DEVICE, 1.0, 1000.0, 25)
     two = hand.noise_jitter(DEVICE, 2.0, 1000.0, 25)
-    assert two["crossing_ns"] == pytest.approx(one["crossing_ns"] / 2)
-    assert one["crossing_ns"] == pytest.approx(one["rms_uv"] * 1e-6 / 1e6 * 1e9)
+    # a steeper ramp shortens the decision, which widens its band: the crossing goes as slope^-3/4
+    assert two["crossing_ns"] == pytest.approx(one["crossing_ns"] * 2 ** -0.75)
+    assert one["crossing_ns"] == pytest.approx(one["decision_rms_uv"] * 1e-6 / 1e6 * 1e9)
+    # the crossing is decided within the first stage's recovery, well under its small-signal band
+    assert one["decision_mhz"] < one["bandwidth_mhz"] / 4
     assert one["period_jitter_pct"] == pytest.approx(math.sqrt(2) * one["crossing_ns"] / 1000.0 * 100)
 
 

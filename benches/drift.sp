@@ -4,7 +4,11 @@ Quench oscillator at codes 0, 16 and 31 over 25, 35 and 45 C, for the temperatur
 Vsupply vdd 0 {vdd}
 Iref iref 0 0.5u
 Vref vref 0 1.0
-Ven en 0 pwl(0 0 100n 0 110n {vdd})
+* EN is high from the operating point, which holds VS at the comparator's trip with the reset
+* switch half on, so the first reset comes at once and the reference gate never moves: the
+* periods are settled from the first one. EN rising from low would step the reference gate by
+* about 50 mV and cost 4 us of settling per point.
+Ven en 0 {vdd}
 Vtrim4 trim4 0 {vdd*floor(code/16)}
 Vtrim3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -29,9 +33,9 @@ foreach code 0 16 31
     * a temperature set before the reset would fall back to the corner's
     option temp=$celsius
 
-    * three whole periods after 4.11 us at the slowest corner (ss), with 12% to spare for
+    * three whole periods after the first reset at the slowest corner (ss), with 12% to spare for
     * the extracted load on VS
-    let stop = 4.11u + 4 * (0.1u + 1.45u * 46 / (46 + $code))
+    let stop = 0.2u + 4 * (0.1u + 1.45u * 46 / (46 + $code))
     tran 2n $&stop
 
     * what the circuit ran at, read back at the last time point

@@ -15,9 +15,9 @@ CODES = (0, 16, 31)
 SUPPLIES = (2.8, 3.0, 3.3, 3.6)
 TEMPS = (25.0, 35.0, 45.0)
 
-# EN reaches VDD at 110 ns, and the reference gate settles for about 3 us after it, so the
-# first periods run short. Periods are taken between reset edges (VS falling through 0.5 V).
-START = 4.11e-6
+# EN is high from the operating point, so the first reset comes at once and the periods after it
+# are settled. Periods are taken between reset edges (VS falling through 0.5 V).
+START = 0.2e-6
 PERIODS = 3
 LEVEL = 0.5
 

@@ -145,11 +145,11 @@ def test_drift_takes_max_and_min_in_either_order(tmp_path, order):
 
 # periods and current
 
-def test_mean_period_starts_after_the_settling_time(tmp_path):
-    # The edges before 4.11 us come every 0.8 us and later ones every 1 us, so a window that
+def test_mean_period_starts_after_the_first_reset(tmp_path):
+    # The edges before START come every 0.05 us and later ones every 1 us, so a window that
     # started early would read short.
     path = tmp_path / "wave.txt"
-    edges = np.concatenate([np.arange(0.3e-6, 4.11e-6, 0.8e-6), 4.2e-6 + np.arange(0, 6) * 1e-6])
+    edges = np.concatenate([np.arange(0.01e-6, sweep.START, 0.05e-6), sweep.START + 0.05e-6 + np.arange(0, 6) * 1e-6])
     time = np.sort(np.concatenate([[0.0], edges, edges + 2e-9, [10e-6]]))
     vs = np.interp(time, np.sort(np.concatenate([edges, edges + 2e-9])),
                    np.tile([1.0, 0.0], len(edges)))
@@ -176,9 +176,9 @@ def test_mean_current_interpolates_the_window_ends():
 
 def test_point_with_too_few_whole_periods_fails(tmp_path):
     folder = supply_folder(tmp_path)
-    # two whole periods after 4.11 us where three are needed
-    write_wave(folder / "supply-0-3.0.txt", 1.0, stop=6.5e-6)
-    fails("supply", folder, "2 whole periods after 4.11 us, 3 needed")
+    # two whole periods after the first reset where three are needed
+    write_wave(folder / "supply-0-3.0.txt", 1.0, stop=2.5e-6)
+    fails("supply", folder, "2 whole periods after 0.20 us, 3 needed")
 
 
 def test_point_with_no_reset_fails(tmp_path):

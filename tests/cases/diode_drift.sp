@@ -28,9 +28,9 @@ foreach code 0 16 31
     * a temperature set before the reset would fall back to the corner's
     option temp=$celsius
 
-    * three whole periods after 4.11 us at the slowest corner (ss), with 12% to spare for
+    * three whole periods after the first reset at the slowest corner (ss), with 12% to spare for
     * the extracted load on VS
-    let stop = 4.11u + 4 * (0.1u + 1.45u * 46 / (46 + $code))
+    let stop = 0.2u + 4 * (0.1u + 1.45u * 46 / (46 + $code))
     tran 2n $&stop
 
     * what the circuit ran at, read back at the last time point

@@ -36,9 +36,13 @@ outside the repository. The benches named in the last column will measure them a
        ramp, worst cycle. The switch stays between about 3 and 6 um wide, because 8 um
        undershoots by about 20 mV at ff. Row 13 raises the lower end to 4 um once VS may carry
        0.2 pF.
-     - Issue 6: a calibration test with floors of -8 mV and +8 mV in both orders against a
-       12 mV cycle, and the calib bench at all corners. Pending:
-       ``quench_osc:spec:reset_depth``.
+     - tests/test_calibrate.py reads floors of -8 mV and +8 mV as 8 mV, and a 12 mV cycle of
+       either sign wins in either order. The calib bench reads 3.36 to 5.69 mV at the six
+       corners on the schematic (worst ff_25), every one below ground, and a fine-step run at
+       tt_25 agrees within 3%. The review's 6 to 10 mV was a stand-in's, and the hand analysis's
+       9.9 mV counts half the channel charge, more than the switch leaves on CS. The reset fault
+       reads 263 to 342 mV (table below). Pending: ``quench_osc:spec:reset_depth``, for the
+       layout.
    * - 2
      - The calibration trims the minimum-width switch fault away
      - With a self-timed 10 ns pulse a 0.42 um switch leaves 0.13 to 0.28 V on CS, code 0 still
@@ -48,8 +52,9 @@ outside the repository. The benches named in the last column will measure them a
      - The fault's frequency entry is supply_sensitivity, which holds the code fixed (a 7.5%
        spread under the fault at tt against 0.3% healthy, in a stand-in). The pulse stays
        short, and the fault run records whether freq_trimmed fails too.
-     - Issue 6: the reset fault's two [[fault]] entries, on reset_depth and
-       supply_sensitivity. Pending: ``unbuilt:fault:reset_switch_min_width``.
+     - The reset fault (tests/faults/reset_switch_min_width.patch) and its two [[fault]]
+       entries, both caught by ``signoff run signoff/quench_osc.toml --only spec,faults``.
+       Whether freq_trimmed fails too is in the table below: it does, at every corner.
    * - 3
      - No single step definition fails both trim rows under the MSB fault
      - With the 16-unit group at half width, codes 15 to 16 go from 63 to 56 units, a step of
@@ -106,9 +111,11 @@ outside the repository. The benches named in the last column will measure them a
        corner near code 16, ss near 25 and ff near 7 with a code-0 step of 1.8%. The chosen
        code is clamped to 0 to 31. Row 9 moves Iu from 15.6 to 17.5 nA.
      - ``python3 -m quench.hand`` carries dw, the wiring and the 0.2 pF load, and chooses N0 and
-       Iu (N0 = 46, Iu = 20.0 nA after row 15). Issue 6: a calibration test at code 31, and the
-       calib bench's code at all corners after extraction. Pending:
-       ``quench_osc:spec:freq_trimmed``, ``unbuilt:layout:quench_osc``.
+       Iu (N0 = 46, Iu = 20.0 nA after row 15). tests/test_calibrate.py runs the search, in
+       Python and in the generated deck, on curves that end at code 0 and at code 31. On the
+       schematic the calib bench picks code 18 at ss and 3 at ff (doc/quench_osc.rst), and after
+       extraction it will be run again. Pending: ``quench_osc:spec:freq_trimmed``,
+       ``unbuilt:layout:quench_osc``.
    * - 8
      - Ibias keeps its shape only near 3.3 V, and no binding row measures it
      - The level-shifted transconductor's current rides on VDD minus two VSG. A stand-in
@@ -195,8 +202,9 @@ outside the repository. The benches named in the last column will measure them a
      - The switch is 4 to 6 um wide: 4 um leaves 9.8 mV at ss_45 with 0.2 pF and a 5 ns pulse,
        and 16.1 mV at ss_25 and 2.8 V. Keeping 3 um would need a pulse of at least 7 ns
        (6.3 mV). The upper end stays at 6 um because of the undershoot of row 1.
-     - Issue 6: the calib search with 0.2 pF on VS (the project's own row
-       reset_depth_vs_load). Pending: ``quench_osc:spec:reset_depth_vs_load``.
+     - The calib search with 0.2 pF on VS (the project's own row reset_depth_vs_load), from a
+       deck that ``python3 -m quench.calibrate deck --load-pf 0.2`` will write. Pending:
+       ``quench_osc:spec:reset_depth_vs_load``.
    * - 14
      - The transconductor's bias and its sizing corner were counted wrong
      - The bias branches take 0.385 uA, not 0.25 uA, because the replica's 0.125 uA also comes
@@ -223,8 +231,70 @@ outside the repository. The benches named in the last column will measure them a
        against its lower limit, with the step under mismatch as a third margin, and counts only
        junctions on VS. It predicts 0.963 MHz at code 0 (ff, bare) and 1.017 MHz at code 31 (ss,
        0.25 pF). The reviewer's scratch copy with N0 = 46 gave 0.989 MHz and 1.046 MHz.
-     - ``python3 -m quench.hand`` (choose_trim). Issue 6: the calib bench at ff on the schematic
-       and after extraction. Pending: ``quench_osc:spec:freq_trimmed``.
+     - ``python3 -m quench.hand`` (choose_trim). The calib bench picks code 3 at ff_25 and ff_45
+       on the schematic (0.994 MHz), three codes above the end. Pending after extraction:
+       ``quench_osc:spec:freq_trimmed``.
+
+The reset switch at minimum width
+---------------------------------
+
+The fault of rows 1 and 2 draws and netlists the reset switch at W = 0.42 um and leaves the rest
+of the schematic unchanged. Its pulse then lasts about 10 ns at tt_25 and 12 ns at ss_45 (6.8 ns
+healthy), since VS takes longer to fall back through VREF and release the comparator. Both of its
+[[fault]] entries are caught by ``signoff run signoff/quench_osc.toml --only spec,faults``. The
+reset depth fails at every corner, and the supply sensitivity fails at ss_25 (2.11%) and ss_45
+(2.38%) against 2%, while the other corners stay between 1.03% and 1.23%. The schematic spreads far
+less than the review's stand-in (7.5%), so this entry is caught at ss only and by less than half a
+point. The fault's calib runs (build/signoff/quench_osc/faults/reset_switch_min_width_depth, at all
+six corners) show that freq_trimmed fails too. The residue shortens every ramp by a quarter to a
+third, which is more than the codes below the healthy ones can take back, so the search ends at
+code 0 and still runs above 1.03 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Frequency (MHz)
+     - Reset floor (mV)
+     - freq_trimmed
+     - Supply spread (%)
+   * - tt_25
+     - 0
+     - 1.1268
+     - 300
+     - fails
+     - 1.10
+   * - tt_45
+     - 0
+     - 1.1428
+     - 309
+     - fails
+     - 1.03
+   * - ss_25
+     - 0
+     - 1.0402
+     - 331
+     - fails
+     - 2.11
+   * - ss_45
+     - 0
+     - 1.0563
+     - 342
+     - fails
+     - 2.38
+   * - ff_25
+     - 0
+     - 1.2354
+     - 263
+     - fails
+     - 1.23
+   * - ff_45
+     - 0
+     - 1.2409
+     - 270
+     - fails
+     - 1.10
 
 Row 15 comes from a review of the trim and reference change that the hand analysis made (N0 = 50
 and Iu = 20.8 nA in place of 56 and 17.5 nA, and the reference branch biasing the IS cascode),

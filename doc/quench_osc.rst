@@ -10,8 +10,8 @@ the DCO, which is largest at the start of the ramp and falls to nearly zero at i
 runs straight from a 3.3 V cell (2.8 to 3.6 V) and is trimmed to 1.00 MHz by a 5-bit code.
 
 The schematic is drawn in xschem (xschem/quench_osc.sch and one sheet per block), with the sizes
-that the hand analysis writes to design/quench_osc.toml (doc/hand_analysis.rst). The layout and
-calibration, Ibias and VS-load benches are still to come. The specification is in
+that the hand analysis writes to design/quench_osc.toml (doc/hand_analysis.rst). The layout and the
+Ibias and VS-load benches are still to come. The specification is in
 signoff/quench_osc.limits.toml, and every row still open is listed in signoff/pending.
 
 .. list-table::
@@ -72,6 +72,110 @@ Ports
      - output
      - the sawtooth on CS, for observation and for the next release's exponential shaper.
        Its load may be up to 0.2 pF (the shaper's input and its wiring)
+
+Calibration
+-----------
+
+The block is trimmed to 1.00 MHz by a successive-approximation search of TRIM[4:0]. Starting from
+the MSB, each bit is set in turn and kept if the oscillator then runs at or under 1.00 MHz, because
+a higher code runs faster. After the five trials the last kept code and the code above it have both
+been run, and the one nearer to 1.00 MHz is chosen. Code 0 is run only when every trial was too
+fast, and code 31 has no code above it, so the result always lies between 0 and 31.
+
+The calib testbench (benches/calib.sp) runs the whole search of one corner or mismatch sample in
+one ngspice run, because a sample keeps its mismatch across alterparam and reset but not across
+runs. The deck is generated from quench/calib_template.sp by ``python3 -m quench.calibrate deck``,
+and ``--load-pf`` adds a capacitor on VS for the VS-load variant. Each point starts with EN high
+from the operating point, where VS sits at the comparator's trip, and its frequency is taken over
+two whole periods between rising crossings of VS through 0.5 V. The first reset starts with the
+switch half on, and under mismatch it can leave more than 0.5 V on CS, so every point is run for a
+period longer than it needs. A last run at the chosen code gives the figures below. The post script
+(``python3 -m quench.calibrate post``) first replays the search from the logged frequencies and
+fails unless it reaches the same code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - code
+     - the chosen code
+   * - freq_mhz
+     - mean frequency over the whole periods of the last run
+   * - reset_floor_mv
+     - largest magnitude of VS from the end of the reset pulse (VSW falling through VDD/2) to the
+       start of the ramp (the minimum of VS that follows), worst cycle
+   * - ibias_peak_ua
+     - largest Ibias in each cycle, smallest over the cycles
+
+A healthy switch pulls VS a few millivolts below ground as it opens, so the floor is read as a
+magnitude. A switch too weak to discharge CS leaves a positive residue instead, which the same
+window catches at its start. Cycles are counted from the second reset pulse, because the first
+one starts from the operating point.
+
+On the schematic the search picks the codes below. Every figure comes from the calib run of one
+``signoff run signoff/quench_osc.toml --only spec,faults``, in the folder named in the last column
+under build/signoff/quench_osc/spec/calib/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Frequency (MHz)
+     - Reset floor (mV)
+     - Ibias peak (uA)
+     - Run
+   * - tt_25
+     - 11
+     - 1.0073
+     - 4.60
+     - 6.60
+     - tt_25
+   * - tt_45
+     - 11
+     - 1.0076
+     - 4.46
+     - 6.38
+     - tt_45
+   * - ss_25
+     - 18
+     - 0.9933
+     - 3.43
+     - 6.17
+     - ss_25
+   * - ss_45
+     - 18
+     - 0.9939
+     - 3.36
+     - 6.06
+     - ss_45
+   * - ff_25
+     - 3
+     - 0.9937
+     - 5.69
+     - 7.30
+     - ff_25
+   * - ff_45
+     - 3
+     - 0.9938
+     - 5.43
+     - 7.16
+     - ff_45
+
+The step between neighbouring codes near 1.00 MHz is about 1.7%, so the trimmed frequency can be
+up to about 0.9% off. The 30 mismatch samples at tt_25 (same run, folders tt_25_sample_1 to 30)
+trim to codes 10 to 12 and 0.9911 to 1.0087 MHz. The worst is sample 7, whose search ran code 11
+at 0.9913 MHz and code 12 at 1.0099 MHz and kept code 11. Their floors lie between 4.38 and
+4.74 mV and their Ibias peaks between 6.37 and 6.82 uA. The Ibias peak misses its 8 uA stretch
+target at every corner, as review row 6 expected once Ibias is sized at ff for the supply current.
+
+A run at tt_25 simulates 28.6 us in six transients and takes about 32 s. The same search can be run
+outside sign-off, for any corner, mismatch seed and netlist, with
+``python3 -m quench.calibrate run --corner tt_25 ss_45 --seeds 1-30 --jobs 2``, which drives
+ngspice through spicelib with one thread and one folder for each run and writes the code and
+figures of each corner and sample to build/calib/table.csv. It starts ngspice with sign-off's
+settings, so seed N draws the same sample as sign-off's sample N.
 
 Requirements added by the reviews
 ---------------------------------

@@ -458,7 +458,8 @@ def main(argv=None):
         print(f"{row['corner']}{sample}: code {row['code']}, {row['freq_mhz']} MHz, floor {row['reset_floor_mv']} mV, "
               f"Ibias peak {row['ibias_peak_ua']} uA")
     for row in failed:
-        print(f"{row['corner']} seed {row['seed']}: failed: {row['error']}", file=sys.stderr)
+        sample = f" seed {row['seed']}" if row["seed"] != "" else ""
+        print(f"{row['corner']}{sample}: failed: {row['error']}", file=sys.stderr)
     if good:
         print(f"table: {Path(arguments.out, 'table.csv')}")
     return 1 if failed or not good else 0

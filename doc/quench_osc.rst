@@ -88,8 +88,8 @@ runs. The deck is generated from quench/calib_template.sp by ``python3 -m quench
 and ``--load-pf`` adds a capacitor on VS for the VS-load variant. Each point starts with EN high
 from the operating point, where VS sits at the comparator's trip, and its frequency is taken over
 two whole periods between rising crossings of VS through 0.5 V. The first reset starts with the
-switch half on, and under mismatch it can leave more than 0.5 V on CS, so every point is run for a
-period longer than it needs. A last run at the chosen code gives the figures below. The post script
+switch half on, and under mismatch it can leave more than 0.5 V on CS, so every point is run one
+period longer than it would otherwise need. A last run at the chosen code gives the figures below. The post script
 (``python3 -m quench.calibrate post``) first replays the search from the logged frequencies and
 fails unless it reaches the same code.
 

@@ -171,6 +171,13 @@ def test_deck_decides_as_the_python_search(tmp_path, position):
     assert calibrate.replay(points).chosen == final["code"]
 
 
+def test_deck_fails_when_a_point_finds_no_crossing(tmp_path):
+    # at 0.2 MHz the third crossing lies past the end of code 16's run
+    with pytest.raises(bench.BenchError, match="ngspice error"):
+        deck_search(tmp_path, [0.2] * 32)
+    assert "freq 0" not in (tmp_path / "run.log").read_text()
+
+
 def test_deck_reports_what_it_found_on_a_reversal(tmp_path):
     freqs = curve(15.5)
     freqs[16:] = [freq * 0.88 for freq in freqs[16:]]

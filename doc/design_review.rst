@@ -97,7 +97,7 @@ outside the repository. The benches named in the last column will measure them a
      - Every branch, the IS cascode bias included, is budgeted at ff_45 with res low, and Ibias
        is sized there. The tt peak then falls to about 6 uA, and the stretch row ibias_peak is
        missed and printed.
-     - ``python3 -m quench.hand`` adds the branches at every corner (9.40 uA at ff_45, the
+     - ``python3 -m quench.hand`` adds the branches at every corner (9.56 uA at ff_45, the
        worst, doc/hand_analysis.rst), and tests/test_hand_sim.py compares the static branches
        with an operating point of the schematic at tt_25. Issue 5: the supply bench at all six
        corners. Pending: ``quench_osc:spec:supply_current``.
@@ -132,9 +132,10 @@ outside the repository. The benches named in the last column will measure them a
        (at most 0.5 uA) and ibias_shape hold Ibias at 2.8, 3.3 and 3.6 V, on the running
        oscillator. The change was reviewed in turn (rows 10 to 14).
      - The study doc/studies/review2.rst (``python3 studies/review2/run.py``) on stand-ins.
-       Issue 3 draws the transconductor, and its bench comes with issues 3 and 5. Pending:
-       ``quench_osc:spec:ibias_supply_peak``, ``quench_osc:spec:ibias_supply_end``,
-       ``quench_osc:spec:ibias_shape``.
+       benches/ibias.sp on the running oscillator at every corner and 2.8, 3.3 and 3.6 V
+       (rows ibias_supply_peak, ibias_supply_end and ibias_shape, doc/quench_osc.rst). Pending
+       until the layout: ``quench_osc:spec:ibias_supply_peak``,
+       ``quench_osc:spec:ibias_supply_end``, ``quench_osc:spec:ibias_shape``.
    * - 9
      - A small load on VS takes the oscillator out of its trim range
      - VS is the bare CS node, offered for observation and for the next release's shaper, with
@@ -146,7 +147,8 @@ outside the repository. The benches named in the last column will measure them a
        window is 16.6 to 18.4 nA), which leaves code 31 a 4.8% margin at ss with cap high and
        full load, and code 0 a 4.4% margin at ff with cap low and no load. The row
        freq_trimmed_vs_load runs the trim search with 0.2 pF on VS.
-     - The same study. The calib_vs_load bench comes with issues 3 and 5. Pending:
+     - The same study, and benches/calib_vs_load.sp, the calib search with 0.2 pF on VS, at
+       every corner (row freq_trimmed_vs_load). Pending until the layout:
        ``quench_osc:spec:freq_trimmed_vs_load``.
    * - 10
      - The replica loop slews at every reset edge
@@ -164,9 +166,9 @@ outside the repository. The benches named in the last column will measure them a
        capacitance, and the 30 fF that they add to VS is taken into Iu. A 4 times larger
        replica current (3.89 uA), a 1 uA bleed (3.07 uA) and 3 or 10 pF on the source node
        (rings) were not enough.
-     - Issue 3: the transconductor in the schematic. Issues 3 and 5: the ibias bench on the
-       running oscillator, whose peak is the smallest Ibias from the end of the reset pulse until
-       VS reaches 0.1 V. Pending: ``quench_osc:spec:ibias_supply_peak``.
+     - benches/ibias.sp, whose peak is the smallest Ibias from the end of the reset pulse until
+       VS reaches 0.1 V. Row 16 doubled the sink's current to cut the dip. Pending until the
+       layout: ``quench_osc:spec:ibias_supply_peak``.
    * - 11
      - The replica loop loses its phase margin near the end of the ramp
      - The loop's phase margin is 40 to 52 degrees with VS at 0 V, 7.5 to 15 degrees at 0.9 V and
@@ -178,9 +180,9 @@ outside the repository. The benches named in the last column will measure them a
      - 100 fF from the replica's drain to VSS gives 47 to 59 degrees at every VS, and the kick
        decays. Alone it deepens the dip of row 10 (0.56 uA, 202 ns to settle), so rows 10 and 11
        are sized together.
-     - Issues 3 and 5: the ibias bench's rise figure from VS = 0.1 V to VREF, and a loop-gain
-       run of the schematic with VS held at 0, 0.6 and 1.0 V. Pending:
-       ``quench_osc:spec:ibias_shape``, ``quench_osc:spec:ibias_supply_end``.
+     - benches/ibias.sp's rise figure from VS = 0.1 V to VREF. The loop-gain runs with VS held
+       at 0, 0.6 and 1.0 V were made by the review of row 16 (32 to 54 degrees) and are not in
+       the repository. Pending until the layout: ``quench_osc:spec:ibias_shape``.
    * - 12
      - The transconductor has no defined off-state
      - Gating only its bias leaves the follower's source and the replica's drain with no DC path.
@@ -191,9 +193,9 @@ outside the repository. The benches named in the last column will measure them a
        drain. That leaves under 0.01 nA of Ibias and under 0.1 nA of supply current at ss_25 and
        2.8 V and at ff_45 and 3.6 V. On EN rising, the first cycle overshoots to 14.9 uA for
        about 150 ns at ff_45 and 3.6 V, which the startup bench prints.
-     - Issue 3: the enable network. Issue 5: the startup bench, with Ibias before EN rises (the
-       project's own row ibias_off, at most 1 nA). Pending: ``quench_osc:spec:ibias_off``,
-       ``quench_osc:spec:startup``.
+     - The enable network in xschem/qo_gm.sch, and benches/startup.sp, which prints Ibias
+       before EN rises (row ibias_off, at most 1 nA). Pending until the layout:
+       ``quench_osc:spec:ibias_off``, ``quench_osc:spec:startup``.
    * - 13
      - The reset depth fails with 0.2 pF on VS at the narrow end of the switch
      - A 3/0.5 um switch with a 5 ns pulse, discharging from 1.07 V, leaves 37.5 mV at ss_45 and
@@ -202,9 +204,9 @@ outside the repository. The benches named in the last column will measure them a
      - The switch is 4 to 6 um wide: 4 um leaves 9.8 mV at ss_45 with 0.2 pF and a 5 ns pulse,
        and 16.1 mV at ss_25 and 2.8 V. Keeping 3 um would need a pulse of at least 7 ns
        (6.3 mV). The upper end stays at 6 um because of the undershoot of row 1.
-     - The calib search with 0.2 pF on VS (the project's own row reset_depth_vs_load), from a
-       deck that ``python3 -m quench.calibrate deck --load-pf 0.2`` will write. Pending:
-       ``quench_osc:spec:reset_depth_vs_load``.
+     - benches/calib_vs_load.sp, the calib search with 0.2 pF on VS, written by
+       ``python3 -m quench.calibrate deck --load-pf 0.2`` (row reset_depth_vs_load). Pending until
+       the layout: ``quench_osc:spec:reset_depth_vs_load``.
    * - 14
      - The transconductor's bias and its sizing corner were counted wrong
      - The bias branches take 0.385 uA, not 0.25 uA, because the replica's 0.125 uA also comes
@@ -215,9 +217,9 @@ outside the repository. The benches named in the last column will measure them a
      - low
      - The resistor and the supply budget are taken at the larger of ff_25 and ff_45, with
        0.385 uA for the bias. The block then comes to about 8.6 uA at code 31 (doc/quench_osc.rst).
-     - ``python3 -m quench.hand`` prints the branches at ff_25 and ff_45 (9.34 and 9.40 uA). The
-       drawn transconductor's bias comes to 0.78 uA at tt_25, because the 1/2 um bias devices
-       carry 0.23 uA each. Issue 5: the supply bench. Pending: ``quench_osc:spec:supply_current``.
+     - ``python3 -m quench.hand`` prints the branches at ff_25 and ff_45 (9.50 and 9.56 uA). The
+       drawn transconductor's bias comes to 0.99 uA at tt_25: 0.23 uA for the follower and
+       0.38 uA each for the sink's bias and the replica (row 16). The supply bench covers it. Pending: ``quench_osc:spec:supply_current``.
    * - 15
      - Code 0 is too fast at ff on the schematic
      - With N0 = 50 and Iu = 20.8 nA (the first sizes of the hand analysis, whose range target was
@@ -234,6 +236,58 @@ outside the repository. The benches named in the last column will measure them a
      - ``python3 -m quench.hand`` (choose_trim). The calib bench picks code 3 at ff_25 and ff_45
        on the schematic (0.994 MHz), three codes above the end. Pending after extraction:
        ``quench_osc:spec:freq_trimmed``.
+   * - 16
+     - The transconductor leaves too much current at the end of the ramp, and rings after the
+       reset at ss
+     - On the schematic as first drawn (replica 10/1 um at 0.23 uA, resistor 40 um), Ibias from
+       VS = 0.9 V to the reset edge reads 0.53 to 0.56 uA at tt_25 and 0.60 to 0.64 uA at ff_45
+       (2.8 to 3.6 V), over 0.5 uA, and at ss_25 it dips after the reset and rises again by 0.29
+       to 0.58 uA while VS climbs past 0.1 V (``python3 -m quench.bench benches/ibias.sp``).
+     - high
+     - The sink's bias device goes from 1/2 to 2/2 um, so the replica runs at about 0.5 uA and
+       the loop slews twice as fast after each reset, and the replica goes from 10/1 to 40/1 um,
+       so that its VSG at 0.5 uA matches the transconductor's at about 0.12 uA and the end
+       current stays low. The resistor goes from 40 to 36 um to keep the peak. A wider replica
+       (64/1 um) and a larger sense capacitor were tried and ring more.
+     - benches/ibias.sp at every corner and 2.8, 3.3 and 3.6 V (rows ibias_supply_peak,
+       ibias_supply_end, ibias_shape).
+   * - 17
+     - The end current has little room for mismatch at ff
+     - With the replica (40/1 um) no longer the size of the transconductor (10/1 um), their Vt
+       difference has a sigma of 4.24 mV with the kit's pfet mismatch of 12 mV um (the 8.2 mV um
+       used so far is the nfet's). At ff_25 and 3.6 V a 3-sigma offset lifts the end current from
+       0.466 to 0.524 uA, and 12 mismatch samples at ff with res and cap low reach 0.496 uA. The
+       specification runs mismatch at tt_25 only, where 12 samples read 0.355 to 0.429 uA.
+     - medium
+     - None yet. Widening the transconductor towards 40/1 um would cut the sigma to 2.7 mV but
+       puts about four times the gate on VS, and a wider replica (64/1 um, 15 mV less VSG) rings
+       after the reset at ss (a rise of 0.18 uA). Both need the loop's compensation sized again
+       on extracted capacitance, so they wait for the layout.
+     - benches/ibias.sp at ff_25 and ff_45 (nominal). Mismatch at ff is not a row of the
+       specification and is not run.
+   * - 18
+     - The first quench after EN rises leaves too much current at the end of the ramp
+     - EN rising steps the reference gate down by 68 mV, which settles with a time constant of
+       about 0.7 us. Until then the sink runs high, and at ff_45 and 3.6 V the first ramp ends
+       at 0.553 uA (0.491 uA on the second). The ibias bench starts from the settled operating
+       point and does not see it.
+     - medium
+     - None yet. The fix is to steer the switched mirror currents (the IS array, the
+       comparator's tail and the transconductor's bias) into a dump node when EN is low rather
+       than opening them, so the reference sees no step. That changes the enable network of the
+       architecture and needs its own review.
+     - Not covered: the rows hold Ibias on the running oscillator, at least six whole periods
+       after start-up.
+   * - 19
+     - Ibias rings after the first reset that follows EN
+     - At ss_25 and code 16 the cycle after the first reset following EN rises by 0.110 uA at
+       3.3 V and 0.134 uA at 3.6 V while VS climbs past 0.1 V (0.204 uA before the change of
+       row 16). The loop's phase margin with VS at 0 V fell from 40 to 32 degrees with the wider
+       replica, and the faster early ramps of row 18 push the ringing into the window.
+     - low
+     - None yet. The sense node's compensation must be sized again for the fourfold replica to
+       restore at least 45 degrees, together with row 18.
+     - Not covered, as row 18. The settled cycles read at most 0.033 uA (benches/ibias.sp).
 
 The reset switch at minimum width
 ---------------------------------
@@ -295,6 +349,18 @@ code 0 and still runs above 1.03 MHz.
      - 270
      - fails
      - 1.10
+
+Rows 16 to 19 come from the project's own runs of the drawn transconductor (row 16) and from a
+review of its change (rows 17 to 19), made by a reviewer who had no part in it and was given only
+the requirements and the change. That review's runs (kept outside the repository) found these
+cases sound with the change: the Ibias rows at every corner and supply, with and without 0.2 pF
+on VS (smallest peak 4.56 uA, largest end current 0.466 uA, largest rise 0.026 uA, reset floor
+-6.0 mV), 12 mismatch samples at tt_25 and 3.6 V, the headroom of the sink, the replica, the shunt
+and the transconductor at ss_25 and 2.8 V, the phase margin at VS = 0.6 and 1.0 V (39 to 54
+degrees), EN low (at most 3 pA) and the supply current at code 31 (9.18 uA at ff_45). It noted
+that the trapezoidal integration puts a ripple of about 0.03 uA on Ibias from step to step,
+which gear integration removes. It did not run the trim search, extracted netlists, mismatch at
+2.8 and 3.3 V, or EN rising at ff_25.
 
 Row 15 comes from a review of the trim and reference change that the hand analysis made (N0 = 50
 and Iu = 20.8 nA in place of 56 and 17.5 nA, and the reference branch biasing the IS cascode),

@@ -185,21 +185,21 @@ pulse inverter while the comparator's output rises. Ibias is averaged over the r
      - 0.68
      - 0.66
    * - transconductor bias
-     - 0.78
-     - 0.83
-     - 0.85
+     - 0.99
+     - 1.07
+     - 1.10
    * - Ibias mean
-     - 2.84
-     - 3.29
-     - 3.25
+     - 2.78
+     - 3.21
+     - 3.16
    * - total
-     - 8.49
-     - 9.34
-     - 9.40
+     - 8.64
+     - 9.50
+     - 9.56
 
 The comparator's two stages take more than the plan's 1 uA each, because the 3/1 um bias devices
 see a larger VSD than the reference and their short channel gives more current. ff_45 is the
-worst corner, with 6% to spare. ``tests/test_hand_sim.py`` compares the static branches with an
+worst corner, with 4% to spare. ``tests/test_hand_sim.py`` compares the static branches with an
 operating point of the schematic at tt_25 (code 31, VS held at 0.5 V), where the operating point
 draws 8.2 uA in all and the comparator, the transconductor's bias and Ibias each agree within 20%.
 

@@ -10,9 +10,10 @@ the DCO, which is largest at the start of the ramp and falls to nearly zero at i
 runs straight from a 3.3 V cell (2.8 to 3.6 V) and is trimmed to 1.00 MHz by a 5-bit code.
 
 The schematic is drawn in xschem (xschem/quench_osc.sch and one sheet per block), with the sizes
-that the hand analysis writes to design/quench_osc.toml (doc/hand_analysis.rst). The layout and the
-Ibias and VS-load benches are still to come. The specification is in
-signoff/quench_osc.limits.toml, and every row still open is listed in signoff/pending.
+that the hand analysis writes to design/quench_osc.toml (doc/hand_analysis.rst). Every row of the
+specification and of the project's own is measured on the schematic and met there. The layout is
+still to come, so every row stays open in signoff/pending until it holds after extraction. The
+specification is in signoff/quench_osc.limits.toml.
 
 .. list-table::
    :header-rows: 1
@@ -198,8 +199,8 @@ third of its peak at 2.8 V, so the transconductor is referenced to VREF through 
      - Role
    * - transconductor (pfet 10/1, own well)
      - gate on VS, source on the resistor's lower end, drain to IBIAS
-   * - replica (pfet 10/1, own well)
-     - gate on VREF, source on the resistor's upper end, run at about 0.23 uA by an nMOS sink
+   * - replica (pfet 40/1, own well)
+     - gate on VREF, source on the resistor's upper end, run at about 0.5 uA by an nMOS sink
    * - follower (pfet 2/4, own well) and shunt (pfet 10/1)
      - a flipped follower that holds the replica's current and sources the resistor current from VDD
    * - resistor (res_xhigh_po, 0.69 um wide)
@@ -221,7 +222,7 @@ within 20 mV of ground well inside the 6 ns pulse at ss (rows freq_trimmed_vs_lo
 reset_depth_vs_load).
 
 The plan's supply current budget at code 31 and 3.3 V, at the larger of ff_25 and ff_45 with res low,
-is below. The drawn schematic's branches, 9.40 uA at ff_45 by the hand analysis, are in
+is below. The drawn schematic's branches, 9.56 uA at ff_45 by the hand analysis, are in
 doc/hand_analysis.rst.
 
 .. list-table::
@@ -245,3 +246,76 @@ doc/hand_analysis.rst.
      - 3.47
    * - total
      - 8.63
+
+Ibias and the load on VS
+------------------------
+
+Ibias holds its shape over the supply range at every corner on the schematic. The table gives the
+smallest Ibias from the end of the reset pulse until VS reaches 0.1 V (peak), the largest from
+VS = 0.9 V to the reset edge (end) and the largest rise while VS climbs from 0.1 V to VREF (rise),
+each the worst of six whole cycles at code 16, from ``signoff run signoff/quench_osc.toml`` on the
+schematic (benches/ibias.sp). The limits are at least 4 uA, at most 0.5 uA and at most 0.05 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak (uA), 2.8 / 3.3 / 3.6 V
+     - End (uA)
+     - Rise (uA)
+   * - tt_25
+     - 5.76 / 5.8 / 5.86
+     - 0.363 / 0.388 / 0.401
+     - 0.00288 / 0.0251 / 0.000709
+   * - tt_45
+     - 5.66 / 5.72 / 5.77
+     - 0.361 / 0.381 / 0.402
+     - 0.0106 / 0.000719 / 0.00335
+   * - ss_25
+     - 4.67 / 4.61 / 4.58
+     - 0.324 / 0.342 / 0.357
+     - 0.00648 / 0.00916 / 0.00949
+   * - ss_45
+     - 4.76 / 4.72 / 4.71
+     - 0.322 / 0.339 / 0.353
+     - 0.0232 / 0.0139 / 0.00993
+   * - ff_25
+     - 6.38 / 6.55 / 6.69
+     - 0.414 / 0.44 / 0.469
+     - 0.0184 / 0.0199 / 0.0255
+   * - ff_45
+     - 6.14 / 6.32 / 6.48
+     - 0.404 / 0.434 / 0.467
+     - 0.0256 / 0.00859 / 0.012
+
+With EN low, Ibias is at most 0.0028 nA (benches/startup.sp, ff_45). The trimmed frequency and
+the reset depth hold with 0.2 pF on VS as well, from the same run (benches/calib.sp and
+benches/calib_vs_load.sp):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trimmed (MHz), no load / 0.2 pF
+     - Reset depth (mV), no load / 0.2 pF
+   * - tt_25
+     - 1.0068 / 0.9944
+     - 4.58 / 3.60
+   * - tt_45
+     - 1.0070 / 0.9948
+     - 4.40 / 3.38
+   * - ss_25
+     - 0.9930 / 0.9959
+     - 3.41 / 2.58
+   * - ss_45
+     - 0.9937 / 0.9965
+     - 3.30 / 2.40
+   * - ff_25
+     - 0.9928 / 0.9984
+     - 5.70 / 4.46
+   * - ff_45
+     - 0.9927 / 0.9985
+     - 5.49 / 4.22
+
+The stretch row ibias_peak (8 to 12 uA) is missed, as the budget at ff_45 with res low foresaw:
+the calib bench's peak is 6.15 to 7.49 uA over the corners.

@@ -15,6 +15,8 @@ Vstage_drain stage_drain 0 0
 Xstage stage_drain pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={stage_w} L={stage_l} nf=1
 Vbias_drain bias_drain 0 1.0
 Xbias bias_drain pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={bias_w} L={bias_l} nf=1
+Vsink_bias_drain sink_bias_drain 0 1.0
+Xsink_bias sink_bias_drain pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={sink_bias_w} L={sink_bias_l} nf=1
 
 * input pair balanced at VREF, at the tail device's current
 Fpair vdd pair_source Vtail_drain 1
@@ -52,6 +54,7 @@ let unit_vsg = v(vdd) - v(pref)
 let tail_ua = i(vtail_drain) * 1e6
 let stage_ua = i(vstage_drain) * 1e6
 let bias_ua = i(vbias_drain) * 1e6
+let sink_bias_ua = i(vsink_bias_drain) * 1e6
 let switch_ohm = -0.01 / i(vswitch_drain)
 let pulse_ua = i(vpulse_drain) * 1e6
 let res_kohm = -1 / i(vres) / 1e3
@@ -63,6 +66,7 @@ echo "unit_vsg = $&unit_vsg"
 echo "tail_ua = $&tail_ua"
 echo "stage_ua = $&stage_ua"
 echo "bias_ua = $&bias_ua"
+echo "sink_bias_ua = $&sink_bias_ua"
 echo "switch_ohm = $&switch_ohm"
 echo "pulse_ua = $&pulse_ua"
 echo "res_kohm = $&res_kohm"

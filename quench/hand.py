@@ -49,7 +49,8 @@ SIZES = {
     "switch": dict(w=4, l=0.5),
     "bias": dict(w=1, l=2), "sink": dict(w=2, l=4),
     "gm": dict(w=10, l=1), "follower": dict(w=2, l=4),
-    "resistor": dict(w=0.69, l=40),
+    "resistor": dict(w=0.69, l=36),
+    "sink_bias": dict(w=2, l=2), "replica": dict(w=40, l=1),
     "sense_cap_ff": 100.0, "fast_cap_ff": 25.0, "lift_cap_ff": 5.0,
     "cs_unit_um": 11.0, "cs_units": 4,
 }
@@ -118,6 +119,7 @@ def characterise(corner, sizes=SIZES, nref=28, run_dir=None):
                   tail_w=sizes["tail"]["w"], tail_l=sizes["tail"]["l"],
                   stage_w=sizes["stage"]["w"], stage_l=sizes["stage"]["l"],
                   bias_w=sizes["bias"]["w"], bias_l=sizes["bias"]["l"],
+                  sink_bias_w=sizes["sink_bias"]["w"], sink_bias_l=sizes["sink_bias"]["l"],
                   pair_w=sizes["pair"]["w"], pair_l=sizes["pair"]["l"],
                   load_w=sizes["load"]["w"], load_l=sizes["load"]["l"],
                   switch_w=sizes["switch"]["w"], switch_l=sizes["switch"]["l"],
@@ -127,7 +129,7 @@ def characterise(corner, sizes=SIZES, nref=28, run_dir=None):
     run_dir = run_dir or ROOT / "build/runs/hand" / corner
     copy = bench.prepare(DEVICES, corner, run_dir, limits=LIMITS, params=params)
     found = bench.figures(bench.simulate(copy))
-    needed = ["unit_vsg", "tail_ua", "stage_ua", "bias_ua", "switch_ohm", "pulse_ua", "res_kohm",
+    needed = ["unit_vsg", "tail_ua", "stage_ua", "bias_ua", "sink_bias_ua", "switch_ohm", "pulse_ua", "res_kohm",
               "pair_gm_us", "load_gm_us", "load_vgs", "pair_vsg"] + [f"gm_vsg_{point}" for point in range(9)]
     missing = [name for name in needed if name not in found]
     if missing:
@@ -148,9 +150,11 @@ def vsg_at(device, current_ua):
     return vsg[index] + fraction * (vsg[index + 1] - vsg[index])
 
 
-def ibias_ua(device, vs, vref=VREF):
-    """Ibias from (VREF - VS - (VSG(Ibias) - VSG(replica))) / R, solved by bisection."""
-    replica = vsg_at(device, device["bias_ua"])
+def ibias_ua(device, vs, vref=VREF, sizes=SIZES):
+    """Ibias from (VREF - VS - (VSG(Ibias) - VSG(replica))) / R, solved by bisection. The replica is
+    wider than the transconductor, so its VSG is the transconductor's at a current smaller by the
+    ratio of their widths."""
+    replica = vsg_at(device, device["sink_bias_ua"] * sizes["gm"]["w"] / sizes["replica"]["w"])
     r_kohm = device["res_kohm"]
 
     def excess(current):
@@ -344,7 +348,7 @@ def branches(device, entry, n0, iu_na, sizes=SIZES):
         "is_cascode_bias": 0.0,
         "comparator": device["tail_ua"] + device["stage_ua"],
         "delay_chain_and_logic": switched_ff * 1e-15 * vdd / (osc["period_ns"] * 1e-9) * 1e6 + crowbar,
-        "transconductor_bias": 3 * device["bias_ua"],
+        "transconductor_bias": device["bias_ua"] + 2 * device["sink_bias_ua"],
         "ibias_mean": ibias_mean_ua(device, osc),
     }
     lines["total"] = sum(lines.values())
@@ -381,12 +385,14 @@ def design_tables(trim, sizes=SIZES):
         ("qo_reset", "reset switch", "nfet", sizes["switch"], 1),
         ("qo_enable", "enable inverter, p", "pfet", sizes["enable_p"], 1),
         ("qo_enable", "enable inverter, n", "nfet", sizes["logic_n"], 1),
-        ("qo_gm", "follower and sink bias", "pfet", sizes["bias"], 2),
+        ("qo_gm", "follower bias", "pfet", sizes["bias"], 1),
+        ("qo_gm", "sink bias", "pfet", sizes["sink_bias"], 1),
         ("qo_gm", "bias enable switches", "pfet", sizes["steer"], 2),
         ("qo_gm", "sink diode and sink", "nfet", sizes["sink"], 2),
         ("qo_gm", "sink off switch and follower drain switch", "nfet", sizes["logic_n"], 2),
         ("qo_gm", "follower off switch", "pfet", sizes["logic_p"], 1),
-        ("qo_gm", "transconductor and replica", "pfet", sizes["gm"], 2),
+        ("qo_gm", "transconductor", "pfet", sizes["gm"], 1),
+        ("qo_gm", "replica", "pfet", sizes["replica"], 1),
         ("qo_gm", "follower", "pfet", sizes["follower"], 1),
         ("qo_gm", "shunt", "pfet", sizes["gm"], 1),
     ]

@@ -5,7 +5,7 @@ import pytest
 from quench import hand, hand_error
 
 # a made-up device set, close to the kit at tt_25, so the arithmetic runs without ngspice
-DEVICE = dict(unit_vsg=1.07, tail_ua=1.05, stage_ua=1.09, bias_ua=0.23, switch_ohm=534.0, pulse_ua=15.7,
+DEVICE = dict(unit_vsg=1.07, tail_ua=1.05, stage_ua=1.09, bias_ua=0.23, sink_bias_ua=0.5, switch_ohm=534.0, pulse_ua=15.7,
               res_kohm=126.0, pair_gm_us=8.6, load_gm_us=7.9, load_vgs=0.87, pair_vsg=1.0,
               gm_currents_ua=[0.05 * 2 ** point for point in range(9)],
               gm_vsg=[0.884, 0.918, 0.952, 0.987, 1.024, 1.063, 1.108, 1.162, 1.232])
@@ -63,7 +63,8 @@ def test_ibias_falls_over_the_ramp_and_is_small_at_vref():
     assert currents[-1] < 0.5
     # about (VREF - VS - dVSG) / R at VS = 0
     peak = currents[0]
-    delta = hand.vsg_at(DEVICE, peak) - hand.vsg_at(DEVICE, DEVICE["bias_ua"])
+    replica = DEVICE["sink_bias_ua"] * hand.SIZES["gm"]["w"] / hand.SIZES["replica"]["w"]
+    delta = hand.vsg_at(DEVICE, peak) - hand.vsg_at(DEVICE, replica)
     assert peak == pytest.approx((1.0 - delta) / DEVICE["res_kohm"] * 1e3, rel=1e-3)
 
 

@@ -36,14 +36,14 @@ def test_branch_currents_match_the_operating_point(device, operating_point):
     assert operating_point["tail_ua"] + operating_point["stage_ua"] == pytest.approx(
         device["tail_ua"] + device["stage_ua"], rel=0.2)
     bias = operating_point["follower_bias_ua"] + operating_point["sink_bias_ua"] + operating_point["sink_ua"]
-    assert bias == pytest.approx(3 * device["bias_ua"], rel=0.2)
+    assert bias == pytest.approx(device["bias_ua"] + 2 * device["sink_bias_ua"], rel=0.2)
     assert operating_point["ibias_ua"] == pytest.approx(hand.ibias_ua(device, 0.5), rel=0.25)
 
 
 def test_static_supply_current_adds_up(design, device, operating_point):
     trim = design["trim"]
     static = (hand.IREF_UA + (trim["n0"] + 31) * trim["iu_na"] * 1e-3 + device["tail_ua"] + device["stage_ua"]
-              + 3 * device["bias_ua"] + hand.ibias_ua(device, 0.5))
+              + device["bias_ua"] + 2 * device["sink_bias_ua"] + hand.ibias_ua(device, 0.5))
     assert operating_point["idd_ua"] == pytest.approx(static, rel=0.15)
 
 

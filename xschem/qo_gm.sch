@@ -107,7 +107,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 -60 0 0 {name=Msinkb
 L=2
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -163,7 +163,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 140 0 0 {name=Mreplica
 L=1
-W=10
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -249,7 +249,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1340 140 2 1 {name=R
-L=40
+L=36
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}

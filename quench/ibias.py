@@ -1,0 +1,80 @@
+"""Post script of the Ibias bench: the peak after each reset, the current left at the end of the ramp and any rise on the way."""
+
+import sys
+
+import numpy as np
+
+from quench import waves
+
+WAVES = "ibias.txt"
+PEAK_UNTIL = 0.1
+END_FROM = 0.9
+VREF = 1.0
+CYCLES = 6
+
+
+class IbiasError(Exception):
+    pass
+
+
+def cycles(time, vs, vsw, vdd):
+    """Whole cycles, from the end of one reset pulse to the start of the next. The first pulse
+    comes out of the operating point and may leave VS well above ground, so its cycle is start-up
+    and not counted."""
+    half = vdd / 2
+    ends = waves.crossings(time, vsw, half, "fall")[1:]
+    starts = waves.crossings(time, vsw, half, "rise")
+    found = []
+    for end in ends:
+        later = starts[starts > end]
+        if len(later):
+            found.append((end, later[0]))
+    if len(found) < CYCLES:
+        raise IbiasError(f"{len(found)} whole cycles between reset pulses, {CYCLES} needed")
+    return found
+
+
+def cycle_figures(time, vs, current):
+    """Peak, end and rise of one cycle's Ibias in uA, the cycle running from one pulse's end to the next's start."""
+    peak_window = np.nonzero(vs >= PEAK_UNTIL)[0]
+    end_window = np.nonzero(vs >= END_FROM)[0]
+    vref_reached = np.nonzero(vs >= VREF)[0]
+    if not len(peak_window) or not len(end_window):
+        raise IbiasError(f"VS never reaches {END_FROM} V in the cycle from {time[0] * 1e6:.3f} us")
+    low = peak_window[0]
+    climb = current[low:(vref_reached[0] if len(vref_reached) else len(current))]
+    if low == 0 or not len(climb):
+        raise IbiasError(f"the cycle from {time[0] * 1e6:.3f} us holds no sample before VS reaches {PEAK_UNTIL} V")
+    return {"peak_ua": float(current[:low].min()),
+            "end_ua": float(current[end_window[0]:].max()),
+            "rise_ua": float(np.max(climb - np.minimum.accumulate(climb)))}
+
+
+def figures(time, vs, current, vsw, vdd):
+    """The worst of every whole cycle: the smallest peak, the largest end current and the largest rise."""
+    found = []
+    for start, stop in cycles(time, vs, vsw, vdd):
+        inside = (time >= start) & (time <= stop)
+        found.append(cycle_figures(time[inside], vs[inside], current[inside]))
+    return {"peak_ua": min(cycle["peak_ua"] for cycle in found),
+            "end_ua": max(cycle["end_ua"] for cycle in found),
+            "rise_ua": max(cycle["rise_ua"] for cycle in found)}, len(found)
+
+
+def main():
+    try:
+        folder = waves.run_folder()
+        time, columns = waves.read_wrdata(folder / WAVES, ["vs", "current", "vsw", "vdd"])
+        vdd = float(np.median(columns["vdd"]))
+        found, count = figures(time, columns["vs"], columns["current"] * 1e6, columns["vsw"], vdd)
+    except (IbiasError, waves.WaveError) as error:
+        print(f"ibias bench post script failed: {error}", file=sys.stderr)
+        return 1
+    print(f"# {count} whole cycles at {vdd:.2f} V")
+    for name, value in found.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -407,8 +407,8 @@ def test_post_script_needs_its_run_folder():
 
 # sign-off's sample 7 at tt_25, the worst of freq_trimmed_mc on the schematic
 SAMPLE = 7
-SAMPLE_CODE = 11
-SAMPLE_MHZ = 0.99113
+SAMPLE_CODE = 12
+SAMPLE_MHZ = 1.00884
 
 
 def trim_points(folder):

@@ -22,7 +22,7 @@ XSCHEM_PORTS := VDD VSS IREF VREF EN TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] IBI
 # xschem will not start without $HOME/.xschem, and CI may leave HOME unset
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/xschem/home)
 
-.PHONY: all views cotile venv test test-rust test-python layout-check signoff pending clean
+.PHONY: all views cotile venv test test-rust test-python layout-check signoff crosscheck pending clean
 
 all: views
 
@@ -61,7 +61,7 @@ $(VPY): requirements.txt
 
 venv: $(VPY)
 
-test: views venv test-rust test-python layout-check signoff pending
+test: views venv test-rust test-python layout-check signoff crosscheck pending
 
 test-rust:
 	$(CARGO) test --release --locked
@@ -78,6 +78,10 @@ layout-check: views
 signoff: views
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/quench_osc.toml
+
+# sign-off empties its run folders at each run, so what compares its figures runs after it
+crosscheck: $(VPY)
+	$(VPY) -m quench.crosscheck
 
 pending:
 	@echo "signoff/pending: what is not met or not built yet"

@@ -53,7 +53,7 @@ foreach bit 16 8 4 2 1 0
     * Two whole periods, each at most the slowest period of this code. The first reset starts
     * from the operating point with the switch half on, and under mismatch it can leave more
     * than 0.5 V on CS, so that the first ramp never crosses 0.5 V: the run allows a period more.
-    let slowest = @SLOWEST@ * 46 / (46 + $trial)
+    let slowest = @SLOWEST@ * @N0@ / (@N0@ + $trial)
     let stop = 0.2u + 3.7 * slowest
     tran 2n $&stop
     meas tran ramp_first when v(vs)=0.5 rise=1
@@ -97,7 +97,7 @@ echo "search found code $found, chose code $chosen"
 * whole cycles after the first reset and a period to spare.
 alterparam code=$chosen
 reset
-let slowest = @SLOWEST@ * 46 / (46 + $chosen)
+let slowest = @SLOWEST@ * @N0@ / (@N0@ + $chosen)
 let stop = 0.2u + 5 * slowest
 tran 2n $&stop
 let last = length(time) - 1

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quench import bench, waves
+from quench import bench, hand, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = Path(__file__).with_name("calib_template.sp")
@@ -118,11 +118,18 @@ def deck_command(load_pf=0.0):
     return "python3 -m quench.calibrate deck" + (f" --load-pf {load_pf:g}" if load_pf else "")
 
 
-def deck_text(load_pf=0.0, template=TEMPLATE):
+def always_on_units(design=hand.DESIGN):
+    try:
+        return int(hand.load_design(design)["trim"]["n0"])
+    except hand.HandError as error:
+        raise CalibError(str(error)) from None
+
+
+def deck_text(load_pf=0.0, template=TEMPLATE, design=hand.DESIGN):
     if load_pf < 0:
         raise CalibError(f"a load of {load_pf:g} pF is not a load")
     text = Path(template).read_text()
-    for marker in ("@TITLE@", "@GENERATED@", "@LOAD@", "@SLOWEST@"):
+    for marker in ("@TITLE@", "@GENERATED@", "@LOAD@", "@SLOWEST@", "@N0@"):
         if marker not in text:
             raise CalibError(f"{template} has no {marker}")
     if not text.startswith("@TITLE@\n"):
@@ -140,6 +147,8 @@ def deck_text(load_pf=0.0, template=TEMPLATE):
 
     text = text.replace("@TITLE@", title).replace("@GENERATED@", generated)
     text = text.replace("@LOAD@\n", load).replace("@SLOWEST@", slowest)
+    # the slowest period of each code scales with the always-on units over the units that run
+    text = text.replace("@N0@", str(always_on_units(design)))
     if "@" in text:
         raise CalibError(f"{template} holds a marker that the generator does not know")
     return text

@@ -127,6 +127,22 @@ def test_generator_refuses_a_template_without_its_markers(tmp_path):
         calibrate.deck_text(template=template)
 
 
+def test_deck_follows_n0_of_the_design_file(tmp_path):
+    n0 = hand.load_design()["trim"]["n0"]
+    assert f"* {n0} / ({n0} + $trial)" in calibrate.deck_text()
+    design = tmp_path / "quench_osc.toml"
+    design.write_text(hand.DESIGN.read_text().replace(f"n0 = {n0}\n", f"n0 = {n0 + 4}\n", 1))
+    moved = calibrate.deck_text(design=design)
+    assert f"* {n0 + 4} / ({n0 + 4} + $trial)" in moved and f"* {n0 + 4} / ({n0 + 4} + $chosen)" in moved
+    # so the committed deck no longer matches, which `deck --check` reports
+    assert moved != calibrate.DECK.read_text()
+
+
+def test_deck_needs_the_design_file(tmp_path):
+    with pytest.raises(calibrate.CalibError, match="no design file"):
+        calibrate.deck_text(design=tmp_path / "missing.toml")
+
+
 # the deck's own search on a made-up oscillator
 
 TOY = """* a made-up quench_osc whose frequency follows a table of the trim code

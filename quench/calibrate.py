@@ -302,20 +302,10 @@ def measure_folder(folder, vdd, temp):
     return found
 
 
-def corner_value(name):
-    text = os.environ.get(name)
-    if text is None:
-        raise CalibError(f"{name} is not set; sign-off sets it for a post script")
-    try:
-        return float(text)
-    except ValueError:
-        raise CalibError(f"{name} is not a number: {text!r}") from None
-
-
 def post():
     try:
         folder = waves.run_folder()
-        found = measure_folder(folder, corner_value("SIGNOFF_VDD"), corner_value("SIGNOFF_TEMP"))
+        found = measure_folder(folder, waves.corner_value("SIGNOFF_VDD"), waves.corner_value("SIGNOFF_TEMP"))
     except (CalibError, waves.WaveError) as error:
         print(f"calib bench post script failed: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,9 @@
 """Post script of the Ibias bench: the peak after each reset, the current left at the end of the ramp and any rise on the way."""
 
+import math
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -11,6 +14,9 @@ PEAK_UNTIL = 0.1
 END_FROM = 0.9
 VREF = 1.0
 CYCLES = 6
+SUPPLY_TOLERANCE = 1e-3
+
+POINT = re.compile(r"^point code (?P<code>\S+) vdd (?P<vdd>\S+) V temp (?P<temp>\S+) C\s*$")
 
 
 class IbiasError(Exception):
@@ -61,11 +67,41 @@ def figures(time, vs, current, vsw, vdd):
             "rise_ua": max(cycle["rise_ua"] for cycle in found)}, len(found)
 
 
+def printed_supply(log):
+    """The supply that the deck's point line says the run used."""
+    log = Path(log)
+    if not log.is_file():
+        raise IbiasError(f"no bench output {log}")
+    lines = [line for line in log.read_text().splitlines() if line.startswith("point")]
+    if len(lines) != 1:
+        raise IbiasError(f"{log} holds {len(lines)} point lines, not one")
+    match = POINT.match(lines[0])
+    if not match:
+        raise IbiasError(f"{log}: the point line does not parse: {lines[0].strip()!r}")
+    try:
+        vdd = float(match["vdd"])
+    except ValueError:
+        raise IbiasError(f"{log}: vdd is not a number in {lines[0].strip()!r}") from None
+    if not math.isfinite(vdd):
+        raise IbiasError(f"{log}: vdd is {vdd} in {lines[0].strip()!r}")
+    return vdd
+
+
+def check_supply(wave, printed, asked):
+    """The waveform's supply, the deck's printed one and the run's own must agree within 1 mV,
+    because the rows sweep the supply and a run left at another would pass blind."""
+    if np.abs(wave - asked).max() > SUPPLY_TOLERANCE:
+        raise IbiasError(f"VDD runs from {wave.min():.4f} to {wave.max():.4f} V, not at the run's {asked:g} V")
+    if abs(printed - asked) > SUPPLY_TOLERANCE:
+        raise IbiasError(f"the deck printed {printed:g} V, not the run's {asked:g} V")
+    return asked
+
+
 def main():
     try:
         folder = waves.run_folder()
         time, columns = waves.read_wrdata(folder / WAVES, ["vs", "current", "vsw", "vdd"])
-        vdd = float(np.median(columns["vdd"]))
+        vdd = check_supply(columns["vdd"], printed_supply(folder / "run.log"), waves.corner_value("SIGNOFF_VDD"))
         found, count = figures(time, columns["vs"], columns["current"] * 1e6, columns["vsw"], vdd)
     except (IbiasError, waves.WaveError) as error:
         print(f"ibias bench post script failed: {error}", file=sys.stderr)

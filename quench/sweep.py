@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -188,16 +187,6 @@ def drift(folder, vdd):
     return dict(freqs=freqs, worst_code=code, freq_drift_pct=spread)
 
 
-def corner_value(name):
-    text = os.environ.get(name)
-    if text is None:
-        raise SweepError(f"{name} is not set; sign-off sets it for a post script")
-    try:
-        return float(text)
-    except ValueError:
-        raise SweepError(f"{name} is not a number: {text!r}") from None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m quench.sweep", description=__doc__)
     parser.add_argument("bench", choices=("supply", "drift"))
@@ -205,10 +194,10 @@ def main(argv=None):
     try:
         folder = waves.run_folder()
         if arguments.bench == "supply":
-            result = supply(folder, corner_value("SIGNOFF_TEMP"))
+            result = supply(folder, waves.corner_value("SIGNOFF_TEMP"))
             unit, figures = "V", ("freq_spread_pct", "idd_ua")
         else:
-            result = drift(folder, corner_value("SIGNOFF_VDD"))
+            result = drift(folder, waves.corner_value("SIGNOFF_VDD"))
             unit, figures = "C", ("freq_drift_pct",)
         for (code, level), freq in sorted(result["freqs"].items()):
             print(f"point code {code} at {level:g} {unit}: {freq * 1e-6:.5f} MHz")

@@ -17,6 +17,17 @@ def run_folder():
     return Path(folder)
 
 
+def corner_value(name):
+    """A number that sign-off sets for a post script (SIGNOFF_VDD, SIGNOFF_TEMP)."""
+    text = os.environ.get(name)
+    if text is None:
+        raise WaveError(f"{name} is not set; sign-off sets it for a post script")
+    try:
+        return float(text)
+    except ValueError:
+        raise WaveError(f"{name} is not a number: {text!r}") from None
+
+
 def read_wrdata(path, columns):
     """Time and the named columns of a wrdata file, which repeats the time before every vector."""
     path = Path(path)

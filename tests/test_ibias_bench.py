@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -131,3 +134,67 @@ def test_the_start_up_cycle_is_not_read():
     stuck = lambda since, vs: np.full_like(vs, 9.0)  # noqa: E731
     time, vs, current, vsw = waveform([stuck] + [healthy] * 7)
     assert ibias.figures(time, vs, current, vsw, VDD)[0]["end_ua"] < 0.5
+
+
+# the supply that the run used
+
+def write_run(folder, wave_vdd, printed="point code 16 vdd {vdd} V temp 25 C"):
+    time, vs, current, vsw = waveform([healthy] * 8)
+    supply = np.full_like(time, wave_vdd)
+    columns = [time, vs, time, current * 1e-6, time, vsw, time, supply]
+    np.savetxt(folder / ibias.WAVES, np.column_stack(columns))
+    (folder / "run.log").write_text("" if printed is None else printed.format(vdd=wave_vdd) + "\n")
+
+
+def post(folder, vdd):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
+    environment["SIGNOFF_DIR"] = str(folder)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, "-m", "quench.ibias"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_a_run_at_its_own_supply_passes(tmp_path):
+    write_run(tmp_path, 2.8)
+    done = post(tmp_path, "2.8")
+    assert done.returncode == 0, done.stderr
+    assert "peak_ua = " in done.stdout
+
+
+def test_a_run_left_at_3v3_fails_a_2v8_row(tmp_path):
+    write_run(tmp_path, 3.3)
+    done = post(tmp_path, "2.8")
+    assert done.returncode != 0 and "not at the run's 2.8 V" in done.stderr
+
+
+@pytest.mark.parametrize("offset, fails", [(0.0011, True), (-0.0011, True), (0.0009, False), (-0.0009, False)])
+def test_the_wave_supply_just_either_side_of_a_millivolt(tmp_path, offset, fails):
+    write_run(tmp_path, 2.8 + offset, printed="point code 16 vdd 2.8 V temp 25 C")
+    done = post(tmp_path, "2.8")
+    assert (done.returncode != 0) == fails, done.stderr
+
+
+def test_a_printed_supply_other_than_the_runs_fails(tmp_path):
+    write_run(tmp_path, 2.8, printed="point code 16 vdd 3.3 V temp 25 C")
+    done = post(tmp_path, "2.8")
+    assert done.returncode != 0 and "printed 3.3 V" in done.stderr
+
+
+@pytest.mark.parametrize("printed, says", [
+    (None, "0 point lines"),
+    ("point code 16 vdd high V temp 25 C", "not a number"),
+    ("point code 16 at 2.8 V", "does not parse"),
+    ("point code 16 vdd 2.8 V temp 25 C\npoint code 16 vdd 2.8 V temp 25 C", "2 point lines"),
+])
+def test_a_missing_or_garbled_point_line_fails(tmp_path, printed, says):
+    write_run(tmp_path, 2.8, printed=printed)
+    done = post(tmp_path, "2.8")
+    assert done.returncode != 0 and says in done.stderr
+
+
+@pytest.mark.parametrize("vdd, says", [(None, "SIGNOFF_VDD is not set"), ("high", "not a number")])
+def test_the_runs_supply_must_be_given(tmp_path, vdd, says):
+    write_run(tmp_path, 2.8)
+    done = post(tmp_path, vdd)
+    assert done.returncode != 0 and says in done.stderr

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/xschem/quench_osc.spice"
 MODELS = {"pfet": "sky130_fd_pr__pfet_g5v0d10v5", "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
           "capacitor": "sky130_fd_pr__cap_mim_m3_1", "resistor": "sky130_fd_pr__res_xhigh_po"}
+KIT = "sky130_fd_pr__"
 PORTS = ["VDD", "VSS", "IREF", "VREF", "EN", "TRIM[4]", "TRIM[3]", "TRIM[2]", "TRIM[1]", "TRIM[0]", "IBIAS", "VS"]
 
 
@@ -25,10 +26,18 @@ def parameter(words, name):
     raise NetlistError(f"no {name}= in {' '.join(words)}")
 
 
+def instance_of(words):
+    """The subcircuit that an X line instantiates: its last word that is no parameter."""
+    names = [word for word in words[1:] if "=" not in word]
+    if len(names) < 2:
+        raise NetlistError(f"an instance without nodes or subcircuit: {' '.join(words)}")
+    return names[-1].lower()
+
+
 def subcircuits(text):
     """Kit devices of each subcircuit, as a Counter of (block, model, w, l), and the port lists."""
     text = re.sub(r"\n\+", " ", text)
-    blocks, ports, current = {}, {}, None
+    blocks, ports, instances, current = {}, {}, [], None
     for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -42,14 +51,17 @@ def subcircuits(text):
         elif keyword == ".ends":
             current = None
         elif current and keyword.startswith("x"):
-            models = [word.lower() for word in words if word.lower().startswith(tuple(MODELS.values()))]
-            if not models:
+            kit = [word.lower() for word in words[1:] if word.lower().startswith(KIT)]
+            if not kit:
+                instances.append((instance_of(words), line))
                 continue
-            model, width = models[0], None
+            model, width = kit[0], None
             suffix = re.fullmatch(r"(sky130_fd_pr__res_xhigh_po)_(\d+)p(\d+)", model)
             if suffix:
                 # the width-specific resistor carries its width in its name, not in W
                 model, width = suffix[1], float(f"{suffix[2]}.{suffix[3]}")
+            if model not in MODELS.values():
+                raise NetlistError(f"kit device {model} is not one of the block's thick-oxide models: {line}")
             if any(word.lower().startswith(("m=", "mult=")) and parameter([word], word.split("=")[0].lower()) != 1
                    for word in words):
                 raise NetlistError(f"multiplier other than 1: {line}")
@@ -57,6 +69,9 @@ def subcircuits(text):
             blocks[current][(current, model, width, parameter(words, "l"))] += 1
     if current:
         raise NetlistError(f"subcircuit {current} has no .ends")
+    for name, line in instances:
+        if name not in blocks:
+            raise NetlistError(f"{name} is neither a kit model of the block nor a subcircuit of the netlist: {line}")
     return blocks, ports
 
 
@@ -125,3 +140,20 @@ def test_parser_finds_a_wrong_size_and_a_multiplier():
         subcircuits(text.replace(" W=5", ""))
     resistor = ".subckt qo_gm a b\nXR a b c sky130_fd_pr__res_xhigh_po_0p69 L=40 mult=1 m=1\n.ends\n"
     assert subcircuits(resistor)[0]["qo_gm"] == Counter({("qo_gm", MODELS["resistor"], 0.69, 40.0): 1})
+
+
+@pytest.mark.parametrize("model", ["sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__res_high_po_0p69",
+                                   "sky130_fd_pr__cap_mim_m3_2", "sky130_fd_pr__pfet_g5v0d10v5_x"])
+def test_parser_refuses_a_kit_device_that_is_not_the_blocks(model):
+    text = f".subckt qo_comp vdd vss\nXM1 a b c d {model} L=2 W=5 nf=1 mult=1 m=1\n.ends\n"
+    with pytest.raises(NetlistError, match="not one of the block's"):
+        subcircuits(text)
+
+
+def test_parser_refuses_an_instance_of_an_unknown_cell():
+    text = (".subckt quench_osc vdd vss\nxcomp vdd vss cmp qo_comp\nxodd vdd vss nokit_pfet_hv\n.ends\n"
+            ".subckt qo_comp vdd vss cmp\nXM1 cmp vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=2\n.ends\n")
+    with pytest.raises(NetlistError, match="nokit_pfet_hv is neither"):
+        subcircuits(text)
+    blocks, _ = subcircuits(text.replace("xodd vdd vss nokit_pfet_hv\n", ""))
+    assert blocks["qo_comp"] == Counter({("qo_comp", MODELS["pfet"], 2.0, 1.0): 1})

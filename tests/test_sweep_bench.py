@@ -164,6 +164,14 @@ def test_supply_current_by_hand(tmp_path):
     assert found["idd_ua"] == pytest.approx(7.5, rel=1e-6)
 
 
+@pytest.mark.parametrize("idle_ua, over", [(8.51, True), (8.49, False)])
+def test_supply_current_just_past_the_limit(tmp_path, idle_ua, over):
+    # row supply_current is max 10 uA; VS averages 0.5, so the current is idle + 1.5 uA
+    found = figures("supply", supply_folder(tmp_path, idle_ua=idle_ua, ramp_ua=3.0))
+    assert found["idd_ua"] == pytest.approx(10.01 if over else 9.99, abs=1e-6)
+    assert (found["idd_ua"] > 10) is over
+
+
 def test_mean_current_interpolates_the_window_ends():
     time = np.linspace(0, 10e-6, 1001)
     current = 1e-6 * (2 + np.sin(2 * np.pi * time / 1.37e-6))

@@ -67,6 +67,15 @@ def test_a_large_reversal_sets_the_largest_magnitude(early):
     assert figures["min_step_pct"] == pytest.approx(-3.5)
 
 
+@pytest.mark.parametrize("early", [True, False])
+@pytest.mark.parametrize("step, reversed_", [(-0.01, True), (0.01, False)])
+def test_a_step_just_either_side_of_flat(early, step, reversed_):
+    # row trim_monotonic is min 0 %, so -0.01 % is a reversal and +0.01 % is not
+    figures = trim.step_figures(frequencies_from_steps(steps_with(step, 0.5, early)))
+    assert figures["min_step_pct"] == pytest.approx(step, abs=1e-9)
+    assert (figures["min_step_pct"] < LIMITS["trim_monotonic"]["min"]) is reversed_
+
+
 @pytest.mark.parametrize("values", [[1.0] * 31, [1.0] * 33, [1.0] * 31 + [0.0], [1.0] * 31 + [float("nan")]])
 def test_a_short_or_dead_curve_fails(values):
     with pytest.raises(trim.TrimError):
@@ -130,6 +139,18 @@ def test_post_script_reads_each_codes_last_period(tmp_path):
     assert figures["max_step_pct"] == pytest.approx(2.8, abs=0.01)
     assert figures["min_step_pct"] == pytest.approx(1.5, abs=0.01)
     assert figures["freq16_mhz"] == pytest.approx(1e-6 / periods[16], rel=1e-4)
+
+
+@pytest.mark.parametrize("step, reversed_", [(-0.01, True), (0.01, False)])
+def test_post_script_reads_a_step_just_either_side_of_flat(tmp_path, step, reversed_):
+    steps = [1.5] * 31
+    steps[15] = step
+    synthetic_run(tmp_path, 1 / np.array(frequencies_from_steps(steps, start=1 / 1.3e-6)))
+    done = run_post("quench.trim", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = printed(done.stdout)
+    assert found["min_step_pct"] == pytest.approx(step, abs=1e-4)
+    assert (found["min_step_pct"] < LIMITS["trim_monotonic"]["min"]) is reversed_
 
 
 def test_a_code_window_with_no_whole_period_fails(tmp_path):
@@ -197,6 +218,19 @@ def test_dc_post_script_picks_the_worst_steps(tmp_path, early):
     assert set(figures) == {"min_step_pct", "max_step_pct"}
     assert figures["min_step_pct"] == pytest.approx(-0.6, abs=1e-3)
     assert figures["max_step_pct"] == pytest.approx(1.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("step, reversed_", [(-0.01, True), (0.01, False)])
+def test_dc_post_script_reads_a_step_just_either_side_of_flat(tmp_path, step, reversed_):
+    # row trim_monotonic_mc is min 0 %
+    steps = [1.5] * 31
+    steps[15] = step
+    dc_log(tmp_path, [f"{current:.9g}" for current in frequencies_from_steps(steps)])
+    done = run_post("quench.trim_dc", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = printed(done.stdout)
+    assert found["min_step_pct"] == pytest.approx(step, abs=1e-4)
+    assert (found["min_step_pct"] < LIMITS["trim_monotonic_mc"]["min"]) is reversed_
 
 
 def test_dc_currents_are_read_in_code_order(tmp_path):

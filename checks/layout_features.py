@@ -4,6 +4,7 @@
 import argparse
 import sys
 import tomllib
+from functools import partial
 from pathlib import Path
 
 try:
@@ -262,7 +263,7 @@ def extract(layout, cell):
     return extractor
 
 
-def check_dummies(shapes):
+def check_dummies(shapes, exempt):
     dbu = shapes.dbu
     gates = shapes.gates()
     if gates.is_empty():
@@ -277,7 +278,7 @@ def check_dummies(shapes):
     # because a pair with odd fingers and the trim array break the diffusion inside a row
     strips = list(shapes["diff"].interacting(gates).each())
     heights = sorted({(strip.bbox().bottom, strip.bbox().top) for strip in strips})
-    members = [[] for _ in heights]
+    rows = [[] for _ in heights]
     for device in devices:
         centre = device.trans.disp
         point = db.Point(round(centre.x / dbu), round(centre.y / dbu))
@@ -285,26 +286,21 @@ def check_dummies(shapes):
         if strip is None:
             return False, f"the device at {where(db.Box(point, point), dbu)} lies on no diffusion row"
         terminals = {terminal.name: device.net_for_terminal(terminal.id()) for terminal in device.device_class().terminal_definitions()}
-        members[heights.index((strip.bbox().bottom, strip.bbox().top))].append((point, terminals))
-    rows = heights
+        rows[heights.index((strip.bbox().bottom, strip.bbox().top))].append((point, terminals))
+    rows = [row for row in rows
+            if not all(terminals["G"] is not None and terminals["G"].expanded_name() in exempt for _, terminals in row)]
 
     live = []
-    exempt = getattr(shapes, "exempt", set())
-    members = [row for row in members
-               if not row or not all(terminals["G"] is not None and terminals["G"].expanded_name() in exempt for _, terminals in row)]
-    rows = members
-    for number, row in enumerate(members, 1):
-        across = True
-        row.sort(key=lambda member: member[0].x if across else member[0].y)
-        for point, terminals in row[:1] + row[1:][-1:]:
+    for number, row in enumerate(rows, 1):
+        row.sort(key=lambda member: member[0].x)
+        for point, terminals in (row[0], row[-1]) if len(row) > 1 else row:
             gate = terminals["G"]
             tied = [terminals[name] for name in ("S", "D", "B")]
             if gate is not None and any(net is not None and net.cluster_id == gate.cluster_id for net in tied):
                 continue
-            position = f"x={um(point.x, dbu)} um" if across else f"y={um(point.y, dbu)} um"
             source, drain, bulk = (net.expanded_name() if net else "open" for net in tied)
             gate_name = gate.expanded_name() if gate else "open"
-            live.append(f"row {number} ends in a live gate at {position} (gate {gate_name}, source {source}, drain {drain}, bulk {bulk})")
+            live.append(f"row {number} ends in a live gate at x={um(point.x, dbu)} um (gate {gate_name}, source {source}, drain {drain}, bulk {bulk})")
     if live:
         return False, "; ".join(live)
     return True, f"{plural(len(rows), 'row')} of {plural(len(devices), 'gate')}, every row ends in a tied-off dummy"
@@ -360,9 +356,6 @@ def check_shield(shapes):
     return True, f"{plural(capm.count(), 'capm shape')} under met5 and inside a met4 ring whose one gap lets one wire out"
 
 
-CHECKS = {"ring": check_ring, "dummies": check_dummies, "shield": check_shield}
-
-
 def jobs_from(arguments):
     if arguments.list:
         if arguments.layout or arguments.description or not arguments.gds_folder:
@@ -398,11 +391,11 @@ def main(argv=None):
     for layout, cell, features, exempt in cells:
         cell.flatten(False)
         shapes = Shapes(layout, cell)
-        shapes.exempt = exempt
+        checks = {"ring": check_ring, "dummies": partial(check_dummies, exempt=exempt), "shield": check_shield}
         if not features:
             print(f"ok   {cell.name}: present, no feature to check")
         for feature in features:
-            ok, message = CHECKS[feature](shapes)
+            ok, message = checks[feature](shapes)
             print(f"{'ok' if ok else 'MISS':4} {cell.name} {feature}: {message}")
             checked += 1
             missed += not ok

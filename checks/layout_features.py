@@ -77,15 +77,17 @@ def where(box, dbu):
 
 # reading the inputs
 
-def cells_from_description(path):
+def read_toml(path):
     try:
-        text = Path(path).read_text()
+        return tomllib.loads(Path(path).read_text())
     except OSError as error:
         raise InputError(f"{path}: {error.strerror}")
-    try:
-        description = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise InputError(f"{path}: not TOML ({error})")
+
+
+def cells_from_description(path):
+    description = read_toml(path)
     extra = set(description) - {"cell"}
     if extra:
         raise InputError(f"{path}: unknown key {', '.join(sorted(extra))}, only [[cell]] tables are read")
@@ -109,12 +111,7 @@ def cells_from_description(path):
 
 
 def cells_from_list(path):
-    try:
-        design = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise InputError(f"{path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path}: not TOML ({error})")
+    design = read_toml(path)
     cells = []
     for table, entries in design.items():
         is_table = isinstance(entries, dict) or (isinstance(entries, list) and any(isinstance(entry, dict) for entry in entries))

@@ -260,6 +260,10 @@ def extract(layout, cell):
     return extractor
 
 
+def same(net, other):
+    return net is not None and other is not None and net.cluster_id == other.cluster_id
+
+
 def check_dummies(shapes, exempt):
     dbu = shapes.dbu
     gates = shapes.gates()
@@ -291,12 +295,11 @@ def check_dummies(shapes, exempt):
     for number, row in enumerate(rows, 1):
         row.sort(key=lambda member: member[0].x)
         for point, terminals in (row[0], row[-1]) if len(row) > 1 else row:
-            gate = terminals["G"]
-            tied = [terminals[name] for name in ("S", "D", "B")]
-            if gate is not None and any(net is not None and net.cluster_id == gate.cluster_id for net in tied):
+            # a diode-connected unit has its gate on its drain, so a gate on one side only is no dummy
+            gate, source, drain, bulk = (terminals[name] for name in ("G", "S", "D", "B"))
+            if same(gate, bulk) or (same(gate, source) and same(gate, drain)):
                 continue
-            source, drain, bulk = (net.expanded_name() if net else "open" for net in tied)
-            gate_name = gate.expanded_name() if gate else "open"
+            gate_name, source, drain, bulk = (net.expanded_name() if net else "open" for net in (gate, source, drain, bulk))
             live.append(f"row {number} ends in a live gate at x={um(point.x, dbu)} um (gate {gate_name}, source {source}, drain {drain}, bulk {bulk})")
     if live:
         return False, "; ".join(live)

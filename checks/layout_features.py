@@ -309,9 +309,9 @@ def check_dummies(shapes, exempt):
 # shield
 
 def ring_verdict(plate, ring, met4, dbu):
-    """None if the met4 polygon does not hold the capm shape, else whether it is a ring with one exit."""
+    """None if the met4 does not hold the capm shape, else whether it is a ring with one exit."""
     box = ring.bbox()
-    inside = (db.Region(box) - db.Region(ring)).interacting(db.Region(plate))
+    inside = (db.Region(box) - ring).interacting(db.Region(plate))
     if inside.is_empty() or not db.Region(plate).not_inside(inside).is_empty():
         return None
 
@@ -330,7 +330,7 @@ def ring_verdict(plate, ring, met4, dbu):
         corners.insert(db.Box(corner, corner).enlarged(1))
     if not gaps.interacting(corners).is_empty():
         return None
-    wires = (met4 - db.Region(ring)).interacting(openings).count()
+    wires = (met4 - ring).interacting(openings).count()
     if wires != 1:
         return False, f"{here} has {plural(wires, 'met4 wire')} through its gap, not one"
     return True, ""
@@ -345,8 +345,10 @@ def check_shield(shapes):
     if not bare.is_empty():
         return False, f"met5 leaves {plural(bare.count(), 'piece')} of capm bare, first at {where(first_of(bare), dbu)}"
 
-    # the innermost ring that passes will do
-    rings = sorted(met4.not_overlapping(capm).each(), key=lambda polygon: polygon.bbox().area())
+    # the innermost ring that passes will do; a ring cut twice falls into pieces, so all the
+    # pieces are judged together as well
+    guard = met4.not_overlapping(capm)
+    rings = [db.Region(polygon) for polygon in sorted(guard.each(), key=lambda polygon: polygon.bbox().area())] + [guard]
     for plate in capm.each():
         verdicts = [verdict for verdict in (ring_verdict(plate, ring, met4, dbu) for ring in rings) if verdict]
         if not verdicts:

@@ -24,7 +24,7 @@ def klayout_python():
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
     python = klayout_python()
-    for name in ("nmos_w2_l1_f4", "pmirror_1to2", "ptrim_n8_w1_l1", "pair_p_w5_l2_f1"):
+    for name in ("nmos_w2_l1_f4", "inv_wp0p84_wn0p42_l0p5", "pmirror_1to2", "ptrim_n8_w1_l1", "pair_p_w5_l2_f1", "mim_u11_2x2"):
         if not (BUILT / f"{name}.gds").is_file():
             pytest.fail(f"no build/gds/{name}.gds, run make views first")
     folder = tmp_path_factory.mktemp("layout_cases")
@@ -46,8 +46,11 @@ def describe(folder, name, features):
 @pytest.mark.parametrize("layout, name, features", [
     (BUILT / "nmos_w2_l1_f4.gds", "nmos_w2_l1_f4", ["ring"]),
     (BUILT / "pmirror_1to2.gds", "pmirror_1to2", ["ring", "dummies"]),
+    (BUILT / "inv_wp0p84_wn0p42_l0p5.gds", "inv_wp0p84_wn0p42_l0p5", ["ring"]),
     (BUILT / "pair_p_w5_l2_f1.gds", "pair_p_w5_l2_f1", ["ring", "dummies"]),
+    (BUILT / "mim_u11_2x2.gds", "mim_u11_2x2", ["shield"]),
     ("mim_clean.gds", "mim_case", ["shield"]),
+    ("mim_flush.gds", "mim_case", ["shield"]),
 ])
 def test_clean_cell_passes(cases, layout, name, features):
     python, folder = cases
@@ -61,11 +64,25 @@ def test_clean_cell_passes(cases, layout, name, features):
     ("ring_gap.gds", "nmos_w2_l1_f4", "ring", "outside any closed tap ring"),
     ("met1_gap.gds", "nmos_w2_l1_f4", "ring", "met1 over the tap ring is open"),
     ("no_ring.gds", "nmos_w2_l1_f4", "ring", "outside any closed tap ring"),
-    ("mirror_no_dummy.gds", "pmirror_1to2", "dummies", "row 1 ends in a live gate"),
+    ("inv_ring_gap_lower.gds", "inv_wp0p84_wn0p42_l0p5", "ring", "1 of 2 gates outside any closed tap ring"),
+    ("inv_ring_gap_upper.gds", "inv_wp0p84_wn0p42_l0p5", "ring", "1 of 2 gates outside any closed tap ring"),
+    ("inv_met1_gap_lower.gds", "inv_wp0p84_wn0p42_l0p5", "ring", "met1 over the tap ring is open, 1 of 2 gates"),
+    ("inv_met1_gap_upper.gds", "inv_wp0p84_wn0p42_l0p5", "ring", "met1 over the tap ring is open, 1 of 2 gates"),
+    ("mirror_no_left_dummy.gds", "pmirror_1to2", "dummies", "row 1 ends in a live gate"),
+    ("mirror_no_right_dummy.gds", "pmirror_1to2", "dummies", "row 1 ends in a live gate"),
+    ("diode_right.gds", "diode_row", "dummies", "(gate IN, source VDD, drain IN, bulk VDD)"),
+    ("diode_left.gds", "diode_row", "dummies", "(gate IN, source IN, drain VDD, bulk VDD)"),
     ("mim_short.gds", "mim_case", "shield", "met5 leaves 1 piece of capm bare"),
+    ("mim_array_bare_first.gds", "mim_u11_2x2", "shield", "met5 leaves 1 piece of capm bare"),
+    ("mim_array_bare_last.gds", "mim_u11_2x2", "shield", "met5 leaves 1 piece of capm bare"),
     ("mim_closed.gds", "mim_case", "shield", "is closed"),
     ("mim_two_wires.gds", "mim_case", "shield", "2 met4 wires through its gap"),
+    ("mim_exit_short.gds", "mim_case", "shield", "0 met4 wires through its gap"),
+    ("mim_slit.gds", "mim_case", "shield", "has 2 gaps, not one"),
+    ("mim_two_gaps.gds", "mim_case", "shield", "has 2 gaps, not one"),
     ("mim_corner.gds", "mim_case", "shield", "lies inside no met4 ring"),
+    ("mim_stray_left.gds", "mim_case", "shield", "the capm at (-8.000, 0.000) um lies inside no met4 ring"),
+    ("mim_stray_right.gds", "mim_case", "shield", "the capm at (15.000, 0.000) um lies inside no met4 ring"),
 ])
 def test_fault_is_missed(cases, layout, name, feature, says):
     python, folder = cases
@@ -77,6 +94,10 @@ def test_fault_is_missed(cases, layout, name, feature, says):
 
 @pytest.mark.parametrize("case, says", [
     ("missing_gds", "no such GDS"),
+    ("garbled_gds", "garbled.gds: cannot read"),
+    ("text_gds", "text.gds: cannot read"),
+    ("gds_as_description", "not TOML"),
+    ("gds_as_list", "not TOML"),
     ("missing_cell", "no cell nmos_w9_l9_f9"),
     ("bad_toml", "not TOML"),
     ("unknown_feature", "unknown feature moat"),
@@ -87,6 +108,12 @@ def test_bad_input_fails(cases, case, says):
     nmos = BUILT / "nmos_w2_l1_f4.gds"
     if case == "missing_gds":
         result = run(python, folder / "nothing.gds", describe(folder, "nmos_w2_l1_f4", ["ring"]))
+    elif case in ("garbled_gds", "text_gds"):
+        result = run(python, folder / f"{case.removesuffix('_gds')}.gds", describe(folder, "nmos_w2_l1_f4", ["ring"]))
+    elif case == "gds_as_description":
+        result = run(python, nmos, nmos)
+    elif case == "gds_as_list":
+        result = run(python, "--list", nmos, "--gds", BUILT)
     elif case == "missing_cell":
         result = run(python, nmos, describe(folder, "nmos_w9_l9_f9", ["ring"]))
     elif case == "bad_toml":
@@ -122,3 +149,14 @@ def test_trim_rows_end_in_dummies_but_the_cascode_row_need_not(cases, tmp_path):
     broken = run(python, "--list", design, "--gds", folder / "trim_no_dummy")
     assert broken.returncode == 1, broken.stdout + broken.stderr
     assert "MISS ptrim_n8_w1_l1 dummies:" in broken.stdout and "gate PREF" in broken.stdout
+
+
+@pytest.mark.parametrize("copy, row", [("trim_no_dummy_low", "row 1"), ("trim_no_dummy_high", "row 5")])
+def test_trim_dummy_missing_from_the_lowest_or_highest_unit_row(cases, tmp_path, copy, row):
+    python, folder = cases
+    design = tmp_path / "design.toml"
+    design.write_text(TRIM_LIST)
+    result = run(python, "--list", design, "--gds", folder / copy)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "MISS ptrim_n8_w1_l1 dummies:" in result.stdout
+    assert result.stdout.count("ends in a live gate") == 1 and f"{row} ends in a live gate" in result.stdout

@@ -21,20 +21,27 @@ Feature   Confirmed when
 ring      every gate (poly over diff) and every poly resistor body (poly under 66/13) lies
           in the hole of a closed tap ring, and the met1 over that ring is closed as well
 dummies   in every row of gates (every diffusion strip at one height), the gate at each end
-          has its gate on its own source, drain or bulk net
+          has its gate on its own bulk net, or on both its source and its drain
 shield    every capm shape is covered by met5 and lies in a met4 ring that is closed except
           for exactly one gap, through which exactly one met4 wire (the top plate's exit) leaves
 ========= ===============================================================================
 
-A ring is closed when the merged tap has a hole, so a gap of a single 5 nm grid step opens it. The
-dummies are judged on a netlist that KLayout extracts with a MOS4 device on every gate and the
+A ring is closed when the merged tap has a hole, so a gap of a single 5 nm grid step opens it.
+
+The dummies are judged on a netlist that KLayout extracts with a MOS4 device on every gate and the
 kit's connectivity from poly and diffusion through licon, li, mcon and the metals up to met5. The
 bulk of an nMOS is the substrate, one net with every p-tap, and the bulk of a pMOS is its n-well,
-tied by its n-tap. A row spans breaks in the diffusion, because a pair with odd finger counts and the trim array cut
-it between units. In --list mode the trim array's cascode row (every gate on PCAS) is not a
-mirror row and needs no dummies. A description file names no table, so there every row counts.
-For the shield, a gap is where the space inside the met4 ring reaches the ring's
-own bounding box. An opening at a corner of that box means an L or a bar rather than a ring.
+tied by its n-tap. A gate tied to only one side of its channel is no dummy, because the
+diode-connected unit of a mirror has its gate on its drain and would otherwise pass for one when it
+ends a row. A row spans breaks in the diffusion, because a pair with odd finger counts and the trim
+array cut it between units. In --list mode the trim array's cascode row (every gate on PCAS) is not
+a mirror row and needs no dummies. A description file names no table, so there every row counts.
+
+For the shield, a gap is where the space inside the met4 ring reaches the ring's own bounding box.
+An opening at a corner of that box means an L or a bar rather than a ring. A ring cut twice falls
+into two pieces, neither of which holds the capm, so the met4 pieces are also judged together and
+the check then reports the number of gaps. The exit wire must reach the ring's outer edge, and one
+that stops a grid step short leaves through no gap.
 
 Running it
 ----------
@@ -69,18 +76,34 @@ features that each must have. Only the cells listed are checked::
     name = "pmirror_1to2"
     features = ["ring", "dummies"]
 
-A missing GDS, a cell that the GDS does not hold, an unknown feature or table, and a description
-that is not TOML are reported on stderr with exit code 2, before any cell is checked.
+A missing GDS, a GDS that KLayout cannot read (a truncated file, or a file of no layout format), a
+cell that the GDS does not hold, an unknown feature or table, and a description or design list that
+is not TOML text are reported on stderr with exit code 2, before any cell is checked.
 
 Tests and the planted fault
 ---------------------------
 
 ``tests/test_layout_features.py`` runs the check on edited copies of built cells, which
-``tests/cases/layout_cases.py`` writes into a temporary folder, and on a small MiM-like cell. The
-copies have a tap or met1 ring cut by one grid step, no tap at all, or the left dummy of
-pmirror_1to2 removed. The MiM cell comes clean, with met5 one grid step short of the capm, with a
-closed ring, with two wires through the gap, and with an L in place of the ring. The clean cells
-must pass and every edited one must be missed.
+``tests/cases/layout_cases.py`` writes into a temporary folder, and on two small cells of its own.
+The clean cells must pass and every edited one must be missed. Where the check looks at several
+rings, rows or plates, the fault is placed in the first and in the last of them.
+
+====================== ====================================================================================
+Cell                   Copies
+====================== ====================================================================================
+nmos_w2_l1_f4          tap or met1 ring cut by one grid step, no tap at all
+inv_wp0p84_wn0p42_l0p5 tap or met1 cut by one grid step in its lower ring, and in its upper ring
+pmirror_1to2           left dummy removed, right dummy removed
+ptrim_n8_w1_l1         either dummy of the lowest unit row removed, the right dummy of the highest
+diode row              a row of our own that ends in its diode-connected unit, on the right and on the left
+mim_u11_2x2            met5 notched by one grid step over the first plate, and over the last
+MiM-like cell          clean, exit wire flush with the ring, met5 one grid step short of the capm, a closed
+                       ring, two wires through the gap, an exit wire one grid step short of the ring's
+                       edge, a second gap of one grid step, a second gap in another side, an L in place
+                       of the ring, a stray capm outside the ring on the left and on the right
+garbled input          the first half of a built GDS, a text file named .gds, and a GDS given in place
+                       of the description or the design list
+====================== ====================================================================================
 
 Sign-off plants ``tests/faults/guard_ring_deleted.patch``, which draws the single MOS cells without
 their guard ring, and expects ``make layout-check`` to fail and print "outside any closed tap ring".

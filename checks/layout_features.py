@@ -4,6 +4,7 @@
 import argparse
 import sys
 import tomllib
+from functools import partial
 from pathlib import Path
 
 try:
@@ -76,15 +77,17 @@ def where(box, dbu):
 
 # reading the inputs
 
-def cells_from_description(path):
+def read_toml(path):
     try:
-        text = Path(path).read_text()
+        return tomllib.loads(Path(path).read_text())
     except OSError as error:
         raise InputError(f"{path}: {error.strerror}")
-    try:
-        description = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise InputError(f"{path}: not TOML ({error})")
+
+
+def cells_from_description(path):
+    description = read_toml(path)
     extra = set(description) - {"cell"}
     if extra:
         raise InputError(f"{path}: unknown key {', '.join(sorted(extra))}, only [[cell]] tables are read")
@@ -108,12 +111,7 @@ def cells_from_description(path):
 
 
 def cells_from_list(path):
-    try:
-        design = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise InputError(f"{path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path}: not TOML ({error})")
+    design = read_toml(path)
     cells = []
     for table, entries in design.items():
         is_table = isinstance(entries, dict) or (isinstance(entries, list) and any(isinstance(entry, dict) for entry in entries))
@@ -262,7 +260,11 @@ def extract(layout, cell):
     return extractor
 
 
-def check_dummies(shapes):
+def same(net, other):
+    return net is not None and other is not None and net.cluster_id == other.cluster_id
+
+
+def check_dummies(shapes, exempt):
     dbu = shapes.dbu
     gates = shapes.gates()
     if gates.is_empty():
@@ -277,7 +279,7 @@ def check_dummies(shapes):
     # because a pair with odd fingers and the trim array break the diffusion inside a row
     strips = list(shapes["diff"].interacting(gates).each())
     heights = sorted({(strip.bbox().bottom, strip.bbox().top) for strip in strips})
-    members = [[] for _ in heights]
+    rows = [[] for _ in heights]
     for device in devices:
         centre = device.trans.disp
         point = db.Point(round(centre.x / dbu), round(centre.y / dbu))
@@ -285,26 +287,20 @@ def check_dummies(shapes):
         if strip is None:
             return False, f"the device at {where(db.Box(point, point), dbu)} lies on no diffusion row"
         terminals = {terminal.name: device.net_for_terminal(terminal.id()) for terminal in device.device_class().terminal_definitions()}
-        members[heights.index((strip.bbox().bottom, strip.bbox().top))].append((point, terminals))
-    rows = heights
+        rows[heights.index((strip.bbox().bottom, strip.bbox().top))].append((point, terminals))
+    rows = [row for row in rows
+            if not all(terminals["G"] is not None and terminals["G"].expanded_name() in exempt for _, terminals in row)]
 
     live = []
-    exempt = getattr(shapes, "exempt", set())
-    members = [row for row in members
-               if not row or not all(terminals["G"] is not None and terminals["G"].expanded_name() in exempt for _, terminals in row)]
-    rows = members
-    for number, row in enumerate(members, 1):
-        across = True
-        row.sort(key=lambda member: member[0].x if across else member[0].y)
-        for point, terminals in row[:1] + row[1:][-1:]:
-            gate = terminals["G"]
-            tied = [terminals[name] for name in ("S", "D", "B")]
-            if gate is not None and any(net is not None and net.cluster_id == gate.cluster_id for net in tied):
+    for number, row in enumerate(rows, 1):
+        row.sort(key=lambda member: member[0].x)
+        for point, terminals in (row[0], row[-1]) if len(row) > 1 else row:
+            # a diode-connected unit has its gate on its drain, so a gate on one side only is no dummy
+            gate, source, drain, bulk = (terminals[name] for name in ("G", "S", "D", "B"))
+            if same(gate, bulk) or (same(gate, source) and same(gate, drain)):
                 continue
-            position = f"x={um(point.x, dbu)} um" if across else f"y={um(point.y, dbu)} um"
-            source, drain, bulk = (net.expanded_name() if net else "open" for net in tied)
-            gate_name = gate.expanded_name() if gate else "open"
-            live.append(f"row {number} ends in a live gate at {position} (gate {gate_name}, source {source}, drain {drain}, bulk {bulk})")
+            gate_name, source, drain, bulk = (net.expanded_name() if net else "open" for net in (gate, source, drain, bulk))
+            live.append(f"row {number} ends in a live gate at x={um(point.x, dbu)} um (gate {gate_name}, source {source}, drain {drain}, bulk {bulk})")
     if live:
         return False, "; ".join(live)
     return True, f"{plural(len(rows), 'row')} of {plural(len(devices), 'gate')}, every row ends in a tied-off dummy"
@@ -313,9 +309,9 @@ def check_dummies(shapes):
 # shield
 
 def ring_verdict(plate, ring, met4, dbu):
-    """None if the met4 polygon does not hold the capm shape, else whether it is a ring with one exit."""
+    """None if the met4 does not hold the capm shape, else whether it is a ring with one exit."""
     box = ring.bbox()
-    inside = (db.Region(box) - db.Region(ring)).interacting(db.Region(plate))
+    inside = (db.Region(box) - ring).interacting(db.Region(plate))
     if inside.is_empty() or not db.Region(plate).not_inside(inside).is_empty():
         return None
 
@@ -334,7 +330,7 @@ def ring_verdict(plate, ring, met4, dbu):
         corners.insert(db.Box(corner, corner).enlarged(1))
     if not gaps.interacting(corners).is_empty():
         return None
-    wires = (met4 - db.Region(ring)).interacting(openings).count()
+    wires = (met4 - ring).interacting(openings).count()
     if wires != 1:
         return False, f"{here} has {plural(wires, 'met4 wire')} through its gap, not one"
     return True, ""
@@ -349,8 +345,10 @@ def check_shield(shapes):
     if not bare.is_empty():
         return False, f"met5 leaves {plural(bare.count(), 'piece')} of capm bare, first at {where(first_of(bare), dbu)}"
 
-    # the innermost ring that passes will do
-    rings = sorted(met4.not_overlapping(capm).each(), key=lambda polygon: polygon.bbox().area())
+    # the innermost ring that passes will do; a ring cut twice falls into pieces, so all the
+    # pieces are judged together as well
+    guard = met4.not_overlapping(capm)
+    rings = [db.Region(polygon) for polygon in sorted(guard.each(), key=lambda polygon: polygon.bbox().area())] + [guard]
     for plate in capm.each():
         verdicts = [verdict for verdict in (ring_verdict(plate, ring, met4, dbu) for ring in rings) if verdict]
         if not verdicts:
@@ -358,9 +356,6 @@ def check_shield(shapes):
         if not any(ok for ok, _ in verdicts):
             return verdicts[0]
     return True, f"{plural(capm.count(), 'capm shape')} under met5 and inside a met4 ring whose one gap lets one wire out"
-
-
-CHECKS = {"ring": check_ring, "dummies": check_dummies, "shield": check_shield}
 
 
 def jobs_from(arguments):
@@ -398,11 +393,11 @@ def main(argv=None):
     for layout, cell, features, exempt in cells:
         cell.flatten(False)
         shapes = Shapes(layout, cell)
-        shapes.exempt = exempt
+        checks = {"ring": check_ring, "dummies": partial(check_dummies, exempt=exempt), "shield": check_shield}
         if not features:
             print(f"ok   {cell.name}: present, no feature to check")
         for feature in features:
-            ok, message = CHECKS[feature](shapes)
+            ok, message = checks[feature](shapes)
             print(f"{'ok' if ok else 'MISS':4} {cell.name} {feature}: {message}")
             checked += 1
             missed += not ok

@@ -7,7 +7,7 @@
 //! and every other net with more than one column gets a met2 track between the diffusion and the
 //! source bar. A break in place of a gate cuts the diffusion and keeps the column pitch.
 
-use crate::geom::{cut_positions, snap_down, Nm, Rect};
+use crate::geom::{cut_positions, snap_down, snap_up, Nm, Rect, GRID};
 use crate::layout::Layout;
 use crate::netlist::{Circuit, MosKind, NetId};
 use crate::tech::rules::*;
@@ -121,22 +121,11 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
     }
 
     // source/drain contacts and li columns
-    let cuts = cut_positions(LICON_5C.value, w - LICON_5C.value, LICON_1.value, LICON_1.value + LICON_2.value);
-    let c0 = cuts[0];
-    let c1 = *cuts.last().unwrap() + LICON_1.value;
-    let li_top = c1 + LI_5.value;
-    let min_li = LI_6.value / LI_1.value + 5;
-    let li_bottom = (c0 - LI_5.value).min(li_top - min_li);
+    let contacts = ContactColumn::new(w);
+    let (li_bottom, li_top) = (contacts.li_bottom, contacts.li_top);
     let column_x = |j: usize| SD / 2 + j as Nm * pitch;
     for (j, net) in spec.columns.iter().enumerate() {
-        let x = column_x(j);
-        for y in &cuts {
-            lay.add(Layer::Licon, Rect::new(x - 85, *y, x + 85, y + LICON_1.value), None);
-        }
-        lay.wire(Layer::Li, Rect::new(x - 85, li_bottom, x + 85, li_top), *net);
-        for y in cut_positions(li_bottom + M1_5.value, li_top - M1_5.value, CT_1.value, CT_1.value + CT_2.value) {
-            lay.add(Layer::Mcon, Rect::new(x - 85, y, x + 85, y + CT_1.value), None);
-        }
+        contacts.draw(&mut lay, column_x(j), *net);
     }
 
     // gate contacts, li and met1 bars
@@ -155,18 +144,10 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
         let on_bar: Vec<usize> = (0..n_gates)
             .filter(|i| if upper { spec.gates[*i] == Gate::Upper } else { lower_net(spec.gates[*i]).is_some() })
             .collect();
-        for i in &on_bar {
-            let x0 = gate_x(*i);
-            let lx0 = x0 + snap_down((l - LICON_1.value) / 2);
-            let contact = Rect::new(lx0, y0, lx0 + LICON_1.value, y1);
-            lay.add(Layer::Poly, Rect::new(x0, -POLY_8.value, x0 + l, y1 + LICON_8A.value), None);
-            lay.add(Layer::Licon, contact, None);
-            lay.add(Layer::Mcon, contact, None);
-        }
+        let starts: Vec<Nm> = on_bar.iter().map(|i| gate_x(*i)).collect();
+        draw_gate_contacts(&mut lay, &starts, l, y0);
         let (Some(first), Some(last)) = (on_bar.first(), on_bar.last()) else { continue };
-        let pad = snap_down((l - LICON_1.value) / 2);
         let (x0, x1) = (gate_x(*first), gate_x(*last) + l);
-        lay.add(Layer::Npc, Rect::new(x0 + pad - LICON_15.value, y0 - LICON_15.value, x1 - pad + LICON_15.value, y1 + LICON_15.value), None);
         if upper {
             let net = spec.upper_gate_net.expect("checked above");
             lay.wire(Layer::Li, Rect::new(x0, y0, x1, y1), net);
@@ -207,10 +188,10 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
         let t = track_y(k);
         let xs: Vec<Nm> = (0..spec.columns.len()).filter(|j| spec.columns[*j] == *net).map(column_x).collect();
         for x in &xs {
-            lay.add(Layer::Via, Rect::new(x - 75, t + VIA_4A.value, x + 75, t + VIA_4A.value + VIA_1A.value), None);
+            lay.add(Layer::Via, track_via(*x, t), None);
         }
-        let x0 = xs[0] - 75 - M2_5.value;
-        let x1 = xs[xs.len() - 1] + 75 + M2_5.value;
+        let x0 = xs[0] - VIA_1A.value / 2 - M2_5.value;
+        let x1 = xs[xs.len() - 1] + VIA_1A.value / 2 + M2_5.value;
         let rect = Rect::new(x0, t, x1, t + TRACK);
         lay.wire(Layer::Met2, rect, *net);
         tracks.push((*net, rect));
@@ -246,19 +227,82 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
 
     // dummy gates, tied down to the source bar
     for (i, gate) in spec.gates.iter().enumerate() {
-        if *gate != Gate::Dummy {
-            continue;
+        if *gate == Gate::Dummy {
+            draw_dummy_tie(&mut lay, gate_x(i), l, w, sb0 + M1_5.value, spec.source_net);
         }
-        let x0 = gate_x(i);
-        let lx0 = x0 + snap_down((l - LICON_1.value) / 2);
-        let dy0 = sb0 + M1_5.value;
-        let contact = Rect::new(lx0, dy0, lx0 + LICON_1.value, dy0 + LICON_1.value);
-        lay.add(Layer::Poly, Rect::new(x0, dy0 - LICON_8A.value, x0 + l, w + POLY_8.value), None);
-        lay.add(Layer::Licon, contact, None);
-        lay.add(Layer::Mcon, contact, None);
-        lay.add(Layer::Npc, contact.grow(LICON_15.value), None);
-        lay.wire(Layer::Li, Rect::new(x0, dy0, x0 + l, dy0 + LICON_1.value), spec.source_net);
     }
 
     Row { layout: lay, diff, source_bar, gate_bar, gate_bars, upper_bar, columns, tracks }
+}
+
+/// The source/drain contacts of one column on a diffusion W high, and the li over them.
+#[derive(Clone, Debug)]
+pub struct ContactColumn {
+    cuts: Vec<Nm>,
+    pub li_bottom: Nm,
+    pub li_top: Nm,
+}
+
+impl ContactColumn {
+    pub fn new(w: Nm) -> ContactColumn {
+        let cuts = cut_positions(LICON_5C.value, w - LICON_5C.value, LICON_1.value, LICON_1.value + LICON_2.value);
+        let li_top = cuts[cuts.len() - 1] + LICON_1.value + LI_5.value;
+
+        // a narrow diffusion has one contact, so the li runs down far enough for li.6, one grid
+        // step over its exact area
+        let min_li = snap_up(LI_6.value / LI_1.value) + GRID;
+        let li_bottom = (cuts[0] - LI_5.value).min(li_top - min_li);
+        ContactColumn { cuts, li_bottom, li_top }
+    }
+
+    /// Draws the column centred on x.
+    pub fn draw(&self, lay: &mut Layout, x: Nm, net: NetId) {
+        for y in &self.cuts {
+            lay.add(Layer::Licon, Rect::new(x - LICON_1.value / 2, *y, x + LICON_1.value / 2, y + LICON_1.value), None);
+        }
+        lay.wire(Layer::Li, Rect::new(x - LI_1.value / 2, self.li_bottom, x + LI_1.value / 2, self.li_top), net);
+        for y in cut_positions(self.li_bottom + M1_5.value, self.li_top - M1_5.value, CT_1.value, CT_1.value + CT_2.value) {
+            lay.add(Layer::Mcon, Rect::new(x - CT_1.value / 2, y, x + CT_1.value / 2, y + CT_1.value), None);
+        }
+    }
+}
+
+/// The via from a met1 column centred on x to a met2 track whose bottom is at `track`
+pub fn track_via(x: Nm, track: Nm) -> Rect {
+    let y0 = track + VIA_4A.value;
+    Rect::new(x - VIA_1A.value / 2, y0, x + VIA_1A.value / 2, y0 + VIA_1A.value)
+}
+
+/// Left edge of the contact on a gate that starts at x0 and is L long
+fn contact_x(x0: Nm, l: Nm) -> Nm {
+    x0 + snap_down((l - LICON_1.value) / 2)
+}
+
+/// A contact at y0 on each gate that starts at one of `starts`, with the gate's poly from under
+/// the diffusion up over it, and one npc over all the contacts.
+pub fn draw_gate_contacts(lay: &mut Layout, starts: &[Nm], l: Nm, y0: Nm) {
+    let y1 = y0 + LICON_1.value;
+    for x0 in starts {
+        let lx0 = contact_x(*x0, l);
+        let contact = Rect::new(lx0, y0, lx0 + LICON_1.value, y1);
+        lay.add(Layer::Poly, Rect::new(*x0, -POLY_8.value, x0 + l, y1 + LICON_8A.value), None);
+        lay.add(Layer::Licon, contact, None);
+        lay.add(Layer::Mcon, contact, None);
+    }
+    let (Some(first), Some(last)) = (starts.first(), starts.last()) else { return };
+    let pad = contact_x(0, l);
+    let npc = Rect::new(first + pad, y0, last + l - pad, y1).grow(LICON_15.value);
+    lay.add(Layer::Npc, npc, None);
+}
+
+/// A dummy gate that starts at x0, run down from a diffusion W high to a contact at y0 and
+/// tied there on li to `net`.
+pub fn draw_dummy_tie(lay: &mut Layout, x0: Nm, l: Nm, w: Nm, y0: Nm, net: NetId) {
+    let lx0 = contact_x(x0, l);
+    let contact = Rect::new(lx0, y0, lx0 + LICON_1.value, y0 + LICON_1.value);
+    lay.add(Layer::Poly, Rect::new(x0, y0 - LICON_8A.value, x0 + l, w + POLY_8.value), None);
+    lay.add(Layer::Licon, contact, None);
+    lay.add(Layer::Mcon, contact, None);
+    lay.add(Layer::Npc, contact.grow(LICON_15.value), None);
+    lay.wire(Layer::Li, Rect::new(x0, y0, x0 + l, y0 + LICON_1.value), net);
 }

@@ -4,7 +4,9 @@ use crate::layout::Layout;
 use crate::netlist::{Circuit, MosKind, NetId};
 use crate::primitives::mos::Mos;
 use crate::primitives::ring::{draw_ring, ring_inner_around, RingKind, RING};
-use crate::primitives::row::{draw_row, gate_contact_gap, Gate, RowSpec, BAR, COLUMN_M1, SD, TRACK};
+use crate::primitives::row::{
+    draw_dummy_tie, draw_gate_contacts, draw_row, gate_contact_gap, track_via, ContactColumn, Gate, RowSpec, BAR, COLUMN_M1, SD, TRACK,
+};
 use crate::tech::rules::*;
 use crate::tech::Layer;
 use crate::Cell;
@@ -240,37 +242,19 @@ impl TrimArray {
         lay.add(Layer::Psdm, Rect::new(0, 0, width, w).grow(NSDM_5A.value), None);
 
         // source/drain contacts and li columns
-        let cuts = cut_positions(LICON_5C.value, w - LICON_5C.value, LICON_1.value, LICON_1.value + LICON_2.value);
-        let c0 = cuts[0];
-        let c1 = *cuts.last().unwrap() + LICON_1.value;
-        let li_top = c1 + LI_5.value;
-        let min_li = LI_6.value / LI_1.value + 5;
-        let li_bottom = (c0 - LI_5.value).min(li_top - min_li);
+        let contacts = ContactColumn::new(w);
+        let (li_bottom, li_top) = (contacts.li_bottom, contacts.li_top);
         for (x, net, _) in &columns {
-            for y in &cuts {
-                lay.add(Layer::Licon, Rect::new(x - 85, *y, x + 85, y + LICON_1.value), None);
-            }
-            lay.wire(Layer::Li, Rect::new(x - 85, li_bottom, x + 85, li_top), *net);
-            for y in cut_positions(li_bottom + M1_5.value, li_top - M1_5.value, CT_1.value, CT_1.value + CT_2.value) {
-                lay.add(Layer::Mcon, Rect::new(x - 85, y, x + 85, y + CT_1.value), None);
-            }
+            contacts.draw(&mut lay, *x, *net);
         }
 
         // gate contacts, li and met1 bar
         let gy0 = w + gap;
         let gy1 = gy0 + LICON_1.value;
-        let pad = snap_down((l - LICON_1.value) / 2);
-        let active: Vec<usize> = (0..slots.len()).filter(|i| slots[*i] != Slot::Dummy).collect();
-        for i in &active {
-            let x0 = gate_x(*i);
-            let contact = Rect::new(x0 + pad, gy0, x0 + pad + LICON_1.value, gy1);
-            lay.add(Layer::Poly, Rect::new(x0, -POLY_8.value, x0 + l, gy1 + LICON_8A.value), None);
-            lay.add(Layer::Licon, contact, None);
-            lay.add(Layer::Mcon, contact, None);
-        }
-        let first = gate_x(*active.first().expect("a row holds at least one unit"));
-        let last = gate_x(*active.last().unwrap()) + l;
-        lay.add(Layer::Npc, Rect::new(first + pad - LICON_15.value, gy0 - LICON_15.value, last - pad + LICON_15.value, gy1 + LICON_15.value), None);
+        let active: Vec<Nm> = (0..slots.len()).filter(|i| slots[*i] != Slot::Dummy).map(gate_x).collect();
+        draw_gate_contacts(&mut lay, &active, l, gy0);
+        let first = *active.first().expect("a row holds at least one unit");
+        let last = active[active.len() - 1] + l;
         lay.wire(Layer::Li, Rect::new(first, gy0, last, gy1), nets.pref);
         let gate_bar = Rect::new(first, gy0 - M1_4.value, last, gy1 + M1_4.value);
 
@@ -285,8 +269,7 @@ impl TrimArray {
             }
             let t = track_y(k);
             for x in &xs {
-                let v = VIA_1A.value / 2;
-                lay.add(Layer::Via, Rect::new(x - v, t + VIA_4A.value, x + v, t + VIA_4A.value + VIA_1A.value), None);
+                lay.add(Layer::Via, track_via(*x, t), None);
             }
             let x1 = xs[xs.len() - 1] + VIA_1A.value / 2 + M2_5.value;
             tracks.push((k, Rect::new(xs[0], t, x1, t + TRACK)));
@@ -304,16 +287,9 @@ impl TrimArray {
         // dummy gates, tied down to the source bar
         let dy0 = sb0 + M1_5.value;
         for (i, slot) in slots.iter().enumerate() {
-            if *slot != Slot::Dummy {
-                continue;
+            if *slot == Slot::Dummy {
+                draw_dummy_tie(&mut lay, gate_x(i), l, w, dy0, nets.vdd);
             }
-            let x0 = gate_x(i);
-            let contact = Rect::new(x0 + pad, dy0, x0 + pad + LICON_1.value, dy0 + LICON_1.value);
-            lay.add(Layer::Poly, Rect::new(x0, dy0 - LICON_8A.value, x0 + l, w + POLY_8.value), None);
-            lay.add(Layer::Licon, contact, None);
-            lay.add(Layer::Mcon, contact, None);
-            lay.add(Layer::Npc, contact.grow(LICON_15.value), None);
-            lay.wire(Layer::Li, Rect::new(x0, dy0, x0 + l, dy0 + LICON_1.value), nets.vdd);
         }
 
         // the tap keeps li.3 from the dummy ties and its implant off their poly

@@ -19,11 +19,11 @@ pub const KIT: &str = "sky130";
 struct ListFile {
     kit: String,
     #[serde(default)]
-    mos: Vec<MosEntry>,
+    mos: Vec<DeviceEntry>,
     #[serde(default)]
     mirror: Vec<MirrorEntry>,
     #[serde(default)]
-    pair: Vec<PairEntry>,
+    pair: Vec<DeviceEntry>,
     #[serde(default)]
     ring: Vec<RingEntry>,
     #[serde(default)]
@@ -38,9 +38,10 @@ struct ListFile {
     trim_array: Vec<TrimEntry>,
 }
 
+/// A [[mos]] or a [[pair]] entry
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
-struct MosEntry {
+struct DeviceEntry {
     name: String,
     #[serde(rename = "type")]
     kind: String,
@@ -59,17 +60,6 @@ struct MirrorEntry {
     l: f64,
     fingers: u32,
     ratio: String,
-}
-
-#[derive(Debug, Deserialize)]
-#[serde(deny_unknown_fields)]
-struct PairEntry {
-    name: String,
-    #[serde(rename = "type")]
-    kind: String,
-    w: f64,
-    l: f64,
-    fingers: u32,
 }
 
 #[derive(Debug, Deserialize)]
@@ -135,20 +125,17 @@ struct TrimEntry {
     cascode_fingers: u32,
 }
 
-fn mos_kind(text: &str) -> Result<MosKind> {
+/// The value of `text` among two named choices, or an error that names both.
+fn either<T: Copy>(what: &str, text: &str, [(a, first), (b, second)]: [(&str, T); 2]) -> Result<T> {
     match text {
-        "nfet" => Ok(MosKind::N),
-        "pfet" => Ok(MosKind::P),
-        other => Err(Error::Input(format!("device type '{other}' is neither nfet nor pfet"))),
+        t if t == a => Ok(first),
+        t if t == b => Ok(second),
+        other => Err(Error::Input(format!("{what} '{other}' is neither {a} nor {b}"))),
     }
 }
 
-fn ring_kind(text: &str) -> Result<RingKind> {
-    match text {
-        "ptap" => Ok(RingKind::PTap),
-        "nwell" => Ok(RingKind::NWell),
-        other => Err(Error::Input(format!("ring type '{other}' is neither ptap nor nwell"))),
-    }
+fn mos_kind(text: &str) -> Result<MosKind> {
+    either("device type", text, [("nfet", MosKind::N), ("pfet", MosKind::P)])
 }
 
 fn strap_layer(text: &str) -> Result<Layer> {
@@ -157,14 +144,6 @@ fn strap_layer(text: &str) -> Result<Layer> {
         .copied()
         .find(|l| l.lef_name() == Some(text))
         .ok_or_else(|| Error::Input(format!("strap layer '{text}' is not one of met1, met2, met3 and met4")))
-}
-
-fn function(text: &str) -> Result<Function> {
-    match text {
-        "inv" => Ok(Function::Inv),
-        "nand2" => Ok(Function::Nand2),
-        other => Err(Error::Input(format!("function '{other}' is neither inv nor nand2"))),
-    }
 }
 
 fn trim_kind(text: &str) -> Result<MosKind> {
@@ -198,6 +177,15 @@ fn in_cell(name: &str) -> impl Fn(Error) -> Error + '_ {
     }
 }
 
+/// Draws the cell of every entry of one table, each error prefixed with the entry's name.
+fn draw<E>(cells: &mut Vec<Cell>, entries: &[E], name: fn(&E) -> &str, cell: impl Fn(&E) -> Result<Cell>) -> Result<()> {
+    for e in entries {
+        check_name(name(e))?;
+        cells.push(cell(e).map_err(in_cell(name(e)))?);
+    }
+    Ok(())
+}
+
 /// Reads a cell list and draws every cell in it. Nothing is returned unless every cell is legal.
 pub fn parse(text: &str) -> Result<Vec<Cell>> {
     let file: ListFile = toml::from_str(text).map_err(|e| Error::Input(e.to_string()))?;
@@ -208,59 +196,33 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
         )));
     }
     let mut cells = Vec::new();
-    for e in &file.mos {
-        check_name(&e.name)?;
-        let mos = Mos::new(mos_kind(&e.kind).map_err(in_cell(&e.name))?, e.w, e.l, e.fingers).map_err(in_cell(&e.name))?;
-        cells.push(mos.cell(&e.name));
-    }
-    for e in &file.mirror {
-        check_name(&e.name)?;
-        let kind = mos_kind(&e.kind).map_err(in_cell(&e.name))?;
-        let (a, b) = ratio(&e.ratio).map_err(in_cell(&e.name))?;
-        let unit = Mos::new(kind, e.w, e.l, e.fingers).map_err(in_cell(&e.name))?;
-        cells.push(Mirror::new(unit, a, b).map_err(in_cell(&e.name))?.cell(&e.name));
-    }
-    for e in &file.pair {
-        check_name(&e.name)?;
-        let kind = mos_kind(&e.kind).map_err(in_cell(&e.name))?;
-        cells.push(Pair::new(kind, e.w, e.l, e.fingers).map_err(in_cell(&e.name))?.cell(&e.name));
-    }
-    for e in &file.ring {
-        check_name(&e.name)?;
-        let ring = GuardRing::new(ring_kind(&e.kind).map_err(in_cell(&e.name))?, e.width, e.height).map_err(in_cell(&e.name))?;
-        cells.push(ring.cell(&e.name));
-    }
-    for e in &file.mim {
-        check_name(&e.name)?;
-        cells.push(Mim::new(e.unit, e.rows, e.cols).map_err(in_cell(&e.name))?.cell(&e.name));
-    }
-    for e in &file.strap {
-        check_name(&e.name)?;
-        let layer = strap_layer(&e.layer).map_err(in_cell(&e.name))?;
-        cells.push(Strap::new(layer, e.width, e.from, e.to).map_err(in_cell(&e.name))?.cell(&e.name));
-    }
-    for e in &file.resistor {
-        check_name(&e.name)?;
-        cells.push(PolyResistor::new(e.w, e.l).map_err(in_cell(&e.name))?.cell(&e.name));
-    }
-    for e in &file.gate {
-        check_name(&e.name)?;
-        let f = function(&e.function).map_err(in_cell(&e.name))?;
-        cells.push(Gate::new(f, e.wn, e.ln, e.wp, e.lp).map_err(in_cell(&e.name))?.cell(&e.name));
-    }
-    for e in &file.trim_array {
-        check_name(&e.name)?;
-        let kind = trim_kind(&e.kind).map_err(in_cell(&e.name))?;
-        let unit = Mos::new(kind, e.w, e.l, 1).map_err(in_cell(&e.name))?;
-        let cascode = Mos::new(kind, e.cascode_w, e.cascode_l, e.cascode_fingers)
-            .map_err(|e| match e {
-                Error::Illegal(m) => Error::Illegal(m.replacen("illegal size: ", "illegal size: cascode ", 1)),
-                other => other,
-            })
-            .map_err(in_cell(&e.name))?;
-        let trim = TrimArray::new(unit, e.n0, e.units_per_row, cascode).map_err(in_cell(&e.name))?;
-        cells.push(trim.cell(&e.name));
-    }
+    draw(&mut cells, &file.mos, |e| &e.name, |e| Ok(Mos::new(mos_kind(&e.kind)?, e.w, e.l, e.fingers)?.cell(&e.name)))?;
+    draw(&mut cells, &file.mirror, |e| &e.name, |e| {
+        let (a, b) = ratio(&e.ratio)?;
+        let unit = Mos::new(mos_kind(&e.kind)?, e.w, e.l, e.fingers)?;
+        Ok(Mirror::new(unit, a, b)?.cell(&e.name))
+    })?;
+    draw(&mut cells, &file.pair, |e| &e.name, |e| Ok(Pair::new(mos_kind(&e.kind)?, e.w, e.l, e.fingers)?.cell(&e.name)))?;
+    draw(&mut cells, &file.ring, |e| &e.name, |e| {
+        let kind = either("ring type", &e.kind, [("ptap", RingKind::PTap), ("nwell", RingKind::NWell)])?;
+        Ok(GuardRing::new(kind, e.width, e.height)?.cell(&e.name))
+    })?;
+    draw(&mut cells, &file.mim, |e| &e.name, |e| Ok(Mim::new(e.unit, e.rows, e.cols)?.cell(&e.name)))?;
+    draw(&mut cells, &file.strap, |e| &e.name, |e| Ok(Strap::new(strap_layer(&e.layer)?, e.width, e.from, e.to)?.cell(&e.name)))?;
+    draw(&mut cells, &file.resistor, |e| &e.name, |e| Ok(PolyResistor::new(e.w, e.l)?.cell(&e.name)))?;
+    draw(&mut cells, &file.gate, |e| &e.name, |e| {
+        let function = either("function", &e.function, [("inv", Function::Inv), ("nand2", Function::Nand2)])?;
+        Ok(Gate::new(function, e.wn, e.ln, e.wp, e.lp)?.cell(&e.name))
+    })?;
+    draw(&mut cells, &file.trim_array, |e| &e.name, |e| {
+        let kind = trim_kind(&e.kind)?;
+        let unit = Mos::new(kind, e.w, e.l, 1)?;
+        let cascode = Mos::new(kind, e.cascode_w, e.cascode_l, e.cascode_fingers).map_err(|e| match e {
+            Error::Illegal(m) => Error::Illegal(m.replacen("illegal size: ", "illegal size: cascode ", 1)),
+            other => other,
+        })?;
+        Ok(TrimArray::new(unit, e.n0, e.units_per_row, cascode)?.cell(&e.name))
+    })?;
     let mut seen = HashSet::new();
     for c in &cells {
         if !seen.insert(c.name().to_string()) {

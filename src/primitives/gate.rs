@@ -4,7 +4,7 @@ use crate::error::{illegal, Result};
 use crate::geom::{nm_from_um, um_text, Nm, Rect};
 use crate::layout::Layout;
 use crate::netlist::{Circuit, MosKind, NetId};
-use crate::primitives::ring::{draw_ring, ring_inner_around, RingKind, RING};
+use crate::primitives::ring::{close_ring, ring_inner_around, RingKind, RING};
 use crate::primitives::row::{self, draw_row, RowSpec};
 use crate::tech::rules::*;
 use crate::tech::{Layer, Rule};
@@ -103,10 +103,7 @@ impl Gate {
 
         let mut layout = Layout::default();
         for (half, kind, supply) in [(&pull_down, RingKind::PTap, vss), (&pull_up, RingKind::NWell, vdd)] {
-            let bar = half.source_bar;
-            layout.wire(Layer::Met1, Rect::new(half.inner.x0 - RING / 2, bar.y0, half.inner.x1 + RING / 2, bar.y1), supply);
-            layout.extend(half.layout.clone());
-            draw_ring(&mut layout, kind, half.inner, supply);
+            close_ring(&mut layout, half.layout.clone(), kind, half.inner, half.source_bar, supply);
         }
         // the rings sit closer than hvi.2a allows, so one hvi covers both
         let hvi: Vec<Rect> = layout.on(Layer::Hvi).map(|s| s.rect).collect();

@@ -1,10 +1,9 @@
 use crate::error::{illegal, Result};
-use crate::geom::Rect;
 use crate::layout::Layout;
 use crate::netlist::{Circuit, MosKind};
 use crate::primitives::mos::Mos;
-use crate::primitives::ring::{draw_ring, ring_inner_around, RING};
-use crate::primitives::row::{draw_row, Gate, RowSpec};
+use crate::primitives::ring::{close_ring, ring_inner_around};
+use crate::primitives::row::{draw_row, Gate};
 use crate::tech::Layer;
 use crate::Cell;
 
@@ -73,17 +72,7 @@ impl Mirror {
         }
         gates.push(Gate::Dummy);
         columns.push(supply);
-        let spec = RowSpec {
-            kind: self.unit.kind,
-            w: self.unit.w,
-            l: self.unit.l,
-            gates,
-            columns,
-            gate_net: input,
-            upper_gate_net: None,
-            source_net: supply,
-            bulk_net: supply,
-        };
+        let spec = self.unit.row_spec(gates, columns, input, supply, supply);
         let row = draw_row(&spec, &mut circuit);
         let inner = ring_inner_around(&row.layout);
         let mut layout = Layout::default();
@@ -92,10 +81,7 @@ impl Mirror {
         layout.label(Layer::Met1, row.columns[out_column], output);
 
         // the source bar runs out into the ring, which is on the same supply
-        let bar = row.source_bar;
-        layout.wire(Layer::Met1, Rect::new(inner.x0 - RING / 2, bar.y0, inner.x1 + RING / 2, bar.y1), supply);
-        layout.extend(row.layout);
-        draw_ring(&mut layout, self.unit.ring_kind(), inner, supply);
+        close_ring(&mut layout, row.layout, self.unit.ring_kind(), inner, row.source_bar, supply);
         let mut cell = Cell { circuit, layout };
         cell.normalize();
         cell

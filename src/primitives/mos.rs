@@ -1,7 +1,7 @@
 use crate::error::{illegal, Result};
 use crate::geom::{nm_from_um, Nm};
 use crate::layout::Layout;
-use crate::netlist::{Circuit, MosKind};
+use crate::netlist::{Circuit, MosKind, NetId};
 use crate::primitives::ring::{draw_ring, ring_inner_around, RingKind};
 use crate::primitives::row::{draw_row, Gate, RowSpec};
 use crate::tech::rules::{DIFFTAP_2, POLY_13};
@@ -40,6 +40,11 @@ impl Mos {
         Ok(Mos { kind, w, l, fingers })
     }
 
+    /// A row of this device's kind, W and L, with no upper gate net.
+    pub fn row_spec(&self, gates: Vec<Gate>, columns: Vec<NetId>, gate_net: NetId, source_net: NetId, bulk_net: NetId) -> RowSpec {
+        RowSpec { kind: self.kind, w: self.w, l: self.l, gates, columns, gate_net, upper_gate_net: None, source_net, bulk_net }
+    }
+
     pub fn ring_kind(&self) -> RingKind {
         match self.kind {
             MosKind::N => RingKind::PTap,
@@ -55,17 +60,7 @@ impl Mos {
         let s = circuit.port("S");
         let b = circuit.port("B");
         let columns = (0..=self.fingers).map(|j| if j % 2 == 0 { s } else { d }).collect();
-        let spec = RowSpec {
-            kind: self.kind,
-            w: self.w,
-            l: self.l,
-            gates: vec![Gate::Active; self.fingers as usize],
-            columns,
-            gate_net: g,
-            upper_gate_net: None,
-            source_net: s,
-            bulk_net: b,
-        };
+        let spec = self.row_spec(vec![Gate::Active; self.fingers as usize], columns, g, s, b);
         let row = draw_row(&spec, &mut circuit);
         let mut layout = Layout::default();
         let inner = ring_inner_around(&row.layout);

@@ -1,9 +1,8 @@
 use crate::error::{illegal, Error, Result};
-use crate::geom::Rect;
 use crate::layout::Layout;
 use crate::netlist::{Circuit, MosKind};
 use crate::primitives::mos::{self, Mos};
-use crate::primitives::ring::{draw_ring, ring_inner_around, RingKind, RING};
+use crate::primitives::ring::{close_ring, ring_inner_around, RingKind};
 use crate::primitives::row::{draw_row, Gate, RowSpec};
 use crate::tech::Layer;
 use crate::Cell;
@@ -79,17 +78,7 @@ impl Pair {
                 Terminal::DrainB => drain_b,
             })
             .collect();
-        let spec = RowSpec {
-            kind: self.unit.kind,
-            w: self.unit.w,
-            l: self.unit.l,
-            gates,
-            columns,
-            gate_net: gate_a,
-            upper_gate_net: Some(gate_b),
-            source_net: source,
-            bulk_net: source,
-        };
+        let spec = RowSpec { upper_gate_net: Some(gate_b), ..self.unit.row_spec(gates, columns, gate_a, source, source) };
         let row = draw_row(&spec, &mut circuit);
         let inner = ring_inner_around(&row.layout);
 
@@ -101,10 +90,7 @@ impl Pair {
         }
 
         // the source bar runs out into the ring, which is on S as well
-        let bar = row.source_bar;
-        layout.wire(Layer::Met1, Rect::new(inner.x0 - RING / 2, bar.y0, inner.x1 + RING / 2, bar.y1), source);
-        layout.extend(row.layout);
-        draw_ring(&mut layout, RingKind::NWell, inner, source);
+        close_ring(&mut layout, row.layout, RingKind::NWell, inner, row.source_bar, source);
         let mut cell = Cell { circuit, layout };
         cell.normalize();
         cell

@@ -2,7 +2,7 @@ use crate::error::{illegal, Result};
 use crate::geom::{cut_positions, nm_from_um, snap_down, um_text, Nm, Rect};
 use crate::layout::Layout;
 use crate::netlist::{Circuit, MosKind, NetId};
-use crate::primitives::row::{draw_row, Gate, Row, RowSpec};
+use crate::primitives::row::{draw_row, Row, RowSpec};
 use crate::tech::rules::*;
 use crate::tech::Layer;
 use crate::Cell;
@@ -96,6 +96,14 @@ pub fn draw_ring(lay: &mut Layout, kind: RingKind, inner: Rect, net: NetId) -> R
     outer
 }
 
+/// Draws `contents` in a ring around `inner` on `net`, with the contents' source bar run out
+/// into the ring's met1 on both sides.
+pub fn close_ring(lay: &mut Layout, contents: Layout, kind: RingKind, inner: Rect, bar: Rect, net: NetId) {
+    lay.wire(Layer::Met1, Rect::new(inner.x0 - RING / 2, bar.y0, inner.x1 + RING / 2, bar.y1), net);
+    lay.extend(contents);
+    draw_ring(lay, kind, inner, net);
+}
+
 /// The clearance from a row's contents to the ring's inner edge.
 pub fn ring_inner_around(lay: &Layout) -> Rect {
     let mut inner: Option<Rect> = None;
@@ -184,15 +192,5 @@ fn probe_spec(kind: MosKind, circuit: &mut Circuit, body: &str) -> RowSpec {
     let g = circuit.port("G");
     let s = circuit.port("S");
     let b = circuit.port(body);
-    RowSpec {
-        kind,
-        w: DIFFTAP_2.value,
-        l: POLY_13.value,
-        gates: vec![Gate::Active],
-        columns: vec![s, d],
-        gate_net: g,
-        upper_gate_net: None,
-        source_net: s,
-        bulk_net: b,
-    }
+    RowSpec::probe(kind, g, s, d, b)
 }

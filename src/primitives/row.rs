@@ -40,6 +40,24 @@ pub struct RowSpec {
     pub bulk_net: NetId,
 }
 
+impl RowSpec {
+    /// One minimum thick-oxide gate with its source on the left, the device that gives LVS
+    /// something to judge in a cell that has none of its own.
+    pub fn probe(kind: MosKind, gate: NetId, source: NetId, drain: NetId, body: NetId) -> RowSpec {
+        RowSpec {
+            kind,
+            w: DIFFTAP_2.value,
+            l: POLY_13.value,
+            gates: vec![Gate::Active],
+            columns: vec![source, drain],
+            gate_net: gate,
+            upper_gate_net: None,
+            source_net: source,
+            bulk_net: body,
+        }
+    }
+}
+
 /// What the enclosing cell needs to know of a drawn row.
 #[derive(Clone, Debug)]
 pub struct Row {

@@ -2,8 +2,8 @@ use crate::error::{illegal, Result};
 use crate::geom::{cut_positions, nm_from_um, um_text, Nm, Point, Rect, GRID};
 use crate::layout::Layout;
 use crate::netlist::{Circuit, MosKind, NetId};
-use crate::primitives::ring::{draw_ring, ring_inner_around, RingKind, RING};
-use crate::primitives::row::{draw_row, Gate, RowSpec};
+use crate::primitives::ring::{close_ring, ring_inner_around, RingKind, RING};
+use crate::primitives::row::{draw_row, RowSpec};
 use crate::tech::rules::*;
 use crate::tech::{Layer, Rule};
 use crate::Cell;
@@ -159,17 +159,7 @@ impl Strap {
         draw_stack(&mut layout, Point { x: length, y: 0 }, w, self.layer, self.layer, a);
 
         // probe device with a via1 landing on its gate bar
-        let spec = RowSpec {
-            kind: MosKind::N,
-            w: DIFFTAP_2.value,
-            l: POLY_13.value,
-            gates: vec![Gate::Active],
-            columns: vec![vss, d],
-            gate_net: a,
-            upper_gate_net: None,
-            source_net: vss,
-            bulk_net: vss,
-        };
+        let spec = RowSpec::probe(MosKind::N, a, vss, d, vss);
         let mut row = draw_row(&spec, &mut circuit);
         let bar = row.gate_bar.expect("the probe gate is active");
         let side = VIA_1A.value + 2 * CUTS[0].enclosure;
@@ -187,10 +177,7 @@ impl Strap {
         let dy = -landing.center().y;
         let mut probe = Layout::default();
         probe.label(Layer::Met1, row.columns[1], d);
-        let source = row.source_bar;
-        probe.wire(Layer::Met1, Rect::new(inner.x0 - RING / 2, source.y0, inner.x1 + RING / 2, source.y1), vss);
-        probe.extend(row.layout);
-        draw_ring(&mut probe, RingKind::PTap, inner, vss);
+        close_ring(&mut probe, row.layout, RingKind::PTap, inner, row.source_bar, vss);
         probe.translate(dx, dy);
         layout.extend(probe);
 

@@ -5,7 +5,7 @@ use crate::netlist::{Circuit, MosKind, NetId};
 use crate::primitives::mos::Mos;
 use crate::primitives::ring::{draw_ring, ring_inner_around, RingKind, RING};
 use crate::primitives::row::{
-    draw_dummy_tie, draw_gate_contacts, draw_row, gate_contact_gap, track_via, ContactColumn, Gate, RowSpec, BAR, COLUMN_M1, SD, TRACK,
+    draw_dummy_tie, draw_gate_contacts, draw_row, gate_contact_gap, track_via, ContactColumn, Gate, BAR, COLUMN_M1, SD, TRACK,
 };
 use crate::tech::rules::*;
 use crate::tech::Layer;
@@ -90,17 +90,9 @@ impl TrimArray {
 
         // unit rows and the cascode below them
         let mut rows: Vec<UnitRow> = self.placement().iter().map(|slots| self.draw_unit_row(slots, &nets, &mut circuit)).collect();
-        let cascode_spec = RowSpec {
-            kind: MosKind::P,
-            w: self.cascode.w,
-            l: self.cascode.l,
-            gates: vec![Gate::Active; self.cascode.fingers as usize],
-            columns: (0..=self.cascode.fingers).map(|j| if j % 2 == 0 { sum } else { out }).collect(),
-            gate_net: pcas,
-            upper_gate_net: None,
-            source_net: sum,
-            bulk_net: vdd,
-        };
+        let gates = vec![Gate::Active; self.cascode.fingers as usize];
+        let columns = (0..=self.cascode.fingers).map(|j| if j % 2 == 0 { sum } else { out }).collect();
+        let cascode_spec = self.cascode.row_spec(gates, columns, pcas, sum, vdd);
         let cascode = draw_row(&cascode_spec, &mut circuit);
         let cascode_top = self.cascode.w + gate_contact_gap(MosKind::P) + LICON_1.value;
 

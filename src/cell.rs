@@ -9,6 +9,7 @@ use lef21::{
 
 use crate::error::{Error, Result};
 use crate::geom::{Nm, Rect};
+use crate::latchup;
 use crate::layout::Layout;
 use crate::netlist::{Circuit, NetId};
 use crate::tech::Layer;
@@ -23,6 +24,15 @@ pub struct Cell {
 impl Cell {
     pub fn name(&self) -> &str {
         &self.circuit.name
+    }
+
+    /// The cell of a drawn circuit and layout, moved to the origin. A layout that keeps some
+    /// diffusion beyond the latch-up distance of its taps (LU.2 or LU.3) is refused.
+    pub fn new(circuit: Circuit, layout: Layout) -> Result<Cell> {
+        let mut cell = Cell { circuit, layout };
+        cell.normalize();
+        latchup::check(&cell.layout)?;
+        Ok(cell)
     }
 
     /// Moves the layout so that its bounding box starts at the origin.

@@ -106,6 +106,28 @@ impl Rect {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
 
+    /// The parts of this rectangle outside `other`, as up to four rectangles.
+    pub fn minus(&self, other: &Rect) -> Vec<Rect> {
+        if !self.overlaps(other) {
+            return vec![*self];
+        }
+        let mut parts = Vec::new();
+        if other.y0 > self.y0 {
+            parts.push(Rect::new(self.x0, self.y0, self.x1, other.y0));
+        }
+        if other.y1 < self.y1 {
+            parts.push(Rect::new(self.x0, other.y1, self.x1, self.y1));
+        }
+        let (y0, y1) = (self.y0.max(other.y0), self.y1.min(other.y1));
+        if other.x0 > self.x0 {
+            parts.push(Rect::new(self.x0, y0, other.x0, y1));
+        }
+        if other.x1 < self.x1 {
+            parts.push(Rect::new(other.x1, y0, self.x1, y1));
+        }
+        parts
+    }
+
     pub fn on_grid(&self) -> bool {
         [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v % GRID == 0)
     }
@@ -143,6 +165,21 @@ mod tests {
         assert_eq!(um_text(420), "0.42");
         assert_eq!(um_text(-5), "-0.005");
         assert_eq!(um_text(2000), "2");
+    }
+
+    #[test]
+    fn minus_leaves_what_is_outside() {
+        let a = Rect::new(0, 0, 100, 50);
+        assert_eq!(a.minus(&Rect::new(200, 0, 300, 50)), vec![a]);
+        assert_eq!(a.minus(&Rect::new(100, 0, 300, 50)), vec![a], "touching edges take nothing");
+        assert!(a.minus(&a.grow(5)).is_empty());
+        let parts = a.minus(&Rect::new(40, 10, 60, 20));
+        assert_eq!(parts.iter().map(|r| r.area()).sum::<i128>(), a.area() - 200);
+        for (i, p) in parts.iter().enumerate() {
+            assert!(a.contains(p) && !p.overlaps(&Rect::new(40, 10, 60, 20)));
+            assert!(parts[i + 1..].iter().all(|q| !p.overlaps(q)));
+        }
+        assert_eq!(a.minus(&Rect::new(-10, -10, 50, 60)), vec![Rect::new(50, 0, 100, 50)]);
     }
 
     #[test]

@@ -4,6 +4,7 @@
 pub mod cell;
 pub mod error;
 pub mod geom;
+pub mod latchup;
 pub mod layout;
 pub mod list;
 pub mod netlist;

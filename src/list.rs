@@ -196,23 +196,23 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
         )));
     }
     let mut cells = Vec::new();
-    draw(&mut cells, &file.mos, |e| &e.name, |e| Ok(Mos::new(mos_kind(&e.kind)?, e.w, e.l, e.fingers)?.cell(&e.name)))?;
+    draw(&mut cells, &file.mos, |e| &e.name, |e| Mos::new(mos_kind(&e.kind)?, e.w, e.l, e.fingers)?.cell(&e.name))?;
     draw(&mut cells, &file.mirror, |e| &e.name, |e| {
         let (a, b) = ratio(&e.ratio)?;
         let unit = Mos::new(mos_kind(&e.kind)?, e.w, e.l, e.fingers)?;
-        Ok(Mirror::new(unit, a, b)?.cell(&e.name))
+        Mirror::new(unit, a, b)?.cell(&e.name)
     })?;
-    draw(&mut cells, &file.pair, |e| &e.name, |e| Ok(Pair::new(mos_kind(&e.kind)?, e.w, e.l, e.fingers)?.cell(&e.name)))?;
+    draw(&mut cells, &file.pair, |e| &e.name, |e| Pair::new(mos_kind(&e.kind)?, e.w, e.l, e.fingers)?.cell(&e.name))?;
     draw(&mut cells, &file.ring, |e| &e.name, |e| {
         let kind = either("ring type", &e.kind, [("ptap", RingKind::PTap), ("nwell", RingKind::NWell)])?;
-        Ok(GuardRing::new(kind, e.width, e.height)?.cell(&e.name))
+        GuardRing::new(kind, e.width, e.height)?.cell(&e.name)
     })?;
-    draw(&mut cells, &file.mim, |e| &e.name, |e| Ok(Mim::new(e.unit, e.rows, e.cols)?.cell(&e.name)))?;
-    draw(&mut cells, &file.strap, |e| &e.name, |e| Ok(Strap::new(strap_layer(&e.layer)?, e.width, e.from, e.to)?.cell(&e.name)))?;
-    draw(&mut cells, &file.resistor, |e| &e.name, |e| Ok(PolyResistor::new(e.w, e.l)?.cell(&e.name)))?;
+    draw(&mut cells, &file.mim, |e| &e.name, |e| Mim::new(e.unit, e.rows, e.cols)?.cell(&e.name))?;
+    draw(&mut cells, &file.strap, |e| &e.name, |e| Strap::new(strap_layer(&e.layer)?, e.width, e.from, e.to)?.cell(&e.name))?;
+    draw(&mut cells, &file.resistor, |e| &e.name, |e| PolyResistor::new(e.w, e.l)?.cell(&e.name))?;
     draw(&mut cells, &file.gate, |e| &e.name, |e| {
         let function = either("function", &e.function, [("inv", Function::Inv), ("nand2", Function::Nand2)])?;
-        Ok(Gate::new(function, e.wn, e.ln, e.wp, e.lp)?.cell(&e.name))
+        Gate::new(function, e.wn, e.ln, e.wp, e.lp)?.cell(&e.name)
     })?;
     draw(&mut cells, &file.trim_array, |e| &e.name, |e| {
         let kind = trim_kind(&e.kind)?;
@@ -221,7 +221,7 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
             Error::Illegal(m) => Error::Illegal(m.replacen("illegal size: ", "illegal size: cascode ", 1)),
             other => other,
         })?;
-        Ok(TrimArray::new(unit, e.n0, e.units_per_row, cascode)?.cell(&e.name))
+        TrimArray::new(unit, e.n0, e.units_per_row, cascode)?.cell(&e.name)
     })?;
     let mut seen = HashSet::new();
     for c in &cells {

@@ -268,6 +268,11 @@ pub mod rules {
     /// hvi around MV diffusion and tap (Magic's thkox_area)
     pub const HVI_ENC: Rule = rule("hvi.thkox_area", 185);
 
+    // latch-up, which only Magic's deck checks: every point of a source/drain diffusion lies
+    // within this distance of the centre of a tap contact, measured along x and y apart
+    pub const LU_2: Rule = rule("LU.2", 15_000); // N-diffusion to p-tap
+    pub const LU_3: Rule = rule("LU.3", 15_000); // P-diffusion to n-tap, inside the n-well
+
     // precision poly resistor; the kit holds urpm to the rpm rules
     pub const RPM_1B: Rule = rule("rpm.1b", 350); // the five body widths
     pub const RPM_1C: Rule = rule("rpm.1c", 690);

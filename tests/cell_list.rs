@@ -156,3 +156,11 @@ fn bad_trim_arrays_are_refused() {
     assert!(cascode.contains("illegal size: cascode L = 0.3"), "{cascode}");
     assert!(input_error(&ONE_TRIM.replace("cascode_fingers = 5", "cascode_fingers = 0")).contains("cascode 0 fingers"));
 }
+
+#[test]
+fn a_cell_beyond_the_latch_up_distance_names_itself() {
+    let list = "kit = \"sky130\"\n[[mirror]]\nname = \"wide\"\ntype = \"nfet\"\nw = 28.17\nl = 4.0\nfingers = 2\nratio = \"1:8\"\n";
+    let m = input_error(list);
+    assert!(m.starts_with("wide: illegal size: a point of N-diffusion") && m.contains("LU.2"), "{m}");
+    assert!(parse(&list.replace("28.17", "28.165")).is_ok());
+}

@@ -79,7 +79,7 @@ fn spice_devices(cell: &Cell) -> Vec<Vec<String>> {
 
 #[test]
 fn nmos_spice_holds_each_finger() {
-    let cell = Mos::new(MosKind::N, 2.0, 1.0, 4).unwrap().cell("n4");
+    let cell = Mos::new(MosKind::N, 2.0, 1.0, 4).unwrap().cell("n4").unwrap();
     let spice = cell.spice();
     assert!(spice.contains(".subckt n4 D G S B\n"), "{spice}");
     let devices = spice_devices(&cell);
@@ -97,7 +97,7 @@ fn nmos_spice_holds_each_finger() {
 
 #[test]
 fn pmos_spice_and_well() {
-    let cell = Mos::new(MosKind::P, 0.42, 0.5, 1).unwrap().cell("p1");
+    let cell = Mos::new(MosKind::P, 0.42, 0.5, 1).unwrap().cell("p1").unwrap();
     let devices = spice_devices(&cell);
     assert_eq!(devices.len(), 1);
     assert_eq!(devices[0][5], "sky130_fd_pr__pfet_g5v0d10v5");
@@ -112,7 +112,7 @@ fn pmos_spice_and_well() {
 
 #[test]
 fn nmos_layers_and_thick_oxide() {
-    let cell = Mos::new(MosKind::N, 0.42, 0.5, 1).unwrap().cell("n1");
+    let cell = Mos::new(MosKind::N, 0.42, 0.5, 1).unwrap().cell("n1").unwrap();
     let gds = read_back(&cell);
     for layer in [Layer::Diff, Layer::Tap, Layer::Poly, Layer::Licon, Layer::Li, Layer::Mcon, Layer::Met1, Layer::Nsdm, Layer::Psdm, Layer::Npc, Layer::Hvi, Layer::Hvntm] {
         assert!(gds.shapes.contains_key(&layer), "{layer:?} missing");
@@ -134,7 +134,7 @@ fn nmos_layers_and_thick_oxide() {
 
 #[test]
 fn multi_finger_gates_share_diffusion() {
-    let cell = Mos::new(MosKind::P, 2.0, 1.0, 3).unwrap().cell("p3");
+    let cell = Mos::new(MosKind::P, 2.0, 1.0, 3).unwrap().cell("p3").unwrap();
     let gds = read_back(&cell);
     assert_eq!(gds.shapes[&Layer::Diff].len(), 1);
     let poly = &gds.shapes[&Layer::Poly];
@@ -145,7 +145,7 @@ fn multi_finger_gates_share_diffusion() {
 #[test]
 fn mirror_ratio_and_dummies() {
     let unit = Mos::new(MosKind::N, 2.0, 4.0, 2).unwrap();
-    let cell = Mirror::new(unit, 1, 4).unwrap().cell("m14");
+    let cell = Mirror::new(unit, 1, 4).unwrap().cell("m14").unwrap();
     assert!(cell.spice().contains(".subckt m14 IN OUT VSS\n"));
     let devices = spice_devices(&cell);
     assert_eq!(devices.len(), 2 * 5 + 2);
@@ -183,7 +183,7 @@ fn mirror_pattern_spreads_the_input() {
 
 #[test]
 fn pair_spice_holds_both_sides_and_dummies() {
-    let cell = Pair::new(MosKind::P, 2.0, 1.0, 2).unwrap().cell("pair");
+    let cell = Pair::new(MosKind::P, 2.0, 1.0, 2).unwrap().cell("pair").unwrap();
     let spice = cell.spice();
     assert!(spice.contains(".subckt pair DA GA DB GB S\n"), "{spice}");
     assert!(!spice.to_lowercase().contains("m="));
@@ -212,7 +212,7 @@ fn gate_order(gds: &Gds) -> String {
 #[test]
 fn pair_layout_is_abba_in_a_closed_well_ring() {
     for (fingers, order, islands) in [(1, "dABBAd", 3), (2, "dAABBBBAAd", 1)] {
-        let cell = Pair::new(MosKind::P, 5.0, 2.0, fingers).unwrap().cell("pair");
+        let cell = Pair::new(MosKind::P, 5.0, 2.0, fingers).unwrap().cell("pair").unwrap();
         let gds = read_back(&cell);
         assert_eq!(gate_order(&gds), order);
         assert_eq!(gds.shapes[&Layer::Diff].len(), islands, "{fingers} fingers");
@@ -237,7 +237,7 @@ fn pair_layout_is_abba_in_a_closed_well_ring() {
 fn rings_are_closed() {
     for kind in [RingKind::PTap, RingKind::NWell] {
         for (w, h) in [(5.0, 5.0), (12.0, 3.0)] {
-            let cell = GuardRing::new(kind, w, h).unwrap().cell("ring");
+            let cell = GuardRing::new(kind, w, h).unwrap().cell("ring").unwrap();
             let gds = read_back(&cell);
             for layer in [Layer::Tap, Layer::Li, Layer::Met1] {
                 let outer: Vec<Rect> = gds.shapes[&layer].iter().copied().filter(|r| r.width() > 2000 || r.height() > 2000).collect();
@@ -252,7 +252,7 @@ fn rings_are_closed() {
 
 #[test]
 fn ring_gap_is_found() {
-    let cell = GuardRing::new(RingKind::PTap, 5.0, 5.0).unwrap().cell("ring");
+    let cell = GuardRing::new(RingKind::PTap, 5.0, 5.0).unwrap().cell("ring").unwrap();
     let mut taps = read_back(&cell).shapes[&Layer::Tap].clone();
     let left = taps.iter().position(|r| r.height() > r.width()).unwrap();
     let cut = taps.remove(left);
@@ -263,7 +263,7 @@ fn ring_gap_is_found() {
 
 #[test]
 fn lef_matches_layout() {
-    let cell = Mos::new(MosKind::N, 5.0, 4.0, 2).unwrap().cell("n2");
+    let cell = Mos::new(MosKind::N, 5.0, 4.0, 2).unwrap().cell("n2").unwrap();
     let lef = cell.lef();
     let mac = &lef.macros[0];
     let pins: Vec<&str> = mac.pins.iter().map(|p| p.name.as_str()).collect();
@@ -327,7 +327,7 @@ fn illegal_sizes_are_refused() {
 
 #[test]
 fn mim_spice_has_one_line_per_unit() {
-    let cell = Mim::new(11.0, 2, 2).unwrap().cell("c4");
+    let cell = Mim::new(11.0, 2, 2).unwrap().cell("c4").unwrap();
     let spice = cell.spice();
     assert!(spice.contains(".subckt c4 C VSS\n"), "{spice}");
     assert!(!spice.to_lowercase().contains(" m="), "{spice}");
@@ -338,8 +338,8 @@ fn mim_spice_has_one_line_per_unit() {
     }
     assert_eq!(cell.circuit.mim_caps().count(), 4);
     assert_eq!(cell.circuit.mosfets().count(), 0);
-    assert_eq!(spice_devices(&Mim::new(3.0, 4, 4).unwrap().cell("c16")).len(), 16);
-    assert_eq!(spice_devices(&Mim::new(2.5, 1, 3).unwrap().cell("c3"))[0][4..], ["w=2.5", "l=2.5"]);
+    assert_eq!(spice_devices(&Mim::new(3.0, 4, 4).unwrap().cell("c16").unwrap()).len(), 16);
+    assert_eq!(spice_devices(&Mim::new(2.5, 1, 3).unwrap().cell("c3").unwrap())[0][4..], ["w=2.5", "l=2.5"]);
 }
 
 /// Sorted distinct values, and the steps between them.
@@ -357,7 +357,7 @@ fn touches(a: &Rect, b: &Rect) -> bool {
 fn mim_units_sit_at_the_capm_spacing() {
     for (unit, rows, cols) in [(5.0, 1, 1), (11.0, 2, 2), (3.0, 4, 4), (1.0, 2, 3)] {
         let mim = Mim::new(unit, rows, cols).unwrap();
-        let gds = read_back(&mim.cell("c"));
+        let gds = read_back(&mim.cell("c").unwrap());
         let capm = &gds.shapes[&Layer::Capm];
         assert_eq!(capm.len(), (rows * cols) as usize);
         assert!(capm.iter().all(|c| c.width() == mim.unit && c.height() == mim.unit));
@@ -379,7 +379,7 @@ fn mim_units_sit_at_the_capm_spacing() {
 #[test]
 fn mim_bottom_plate_and_shield() {
     for (unit, rows, cols) in [(5.0, 1, 1), (11.0, 2, 2), (3.0, 4, 4), (1.0, 1, 1)] {
-        let cell = Mim::new(unit, rows, cols).unwrap().cell("c");
+        let cell = Mim::new(unit, rows, cols).unwrap().cell("c").unwrap();
         let gds = read_back(&cell);
         let capm = &gds.shapes[&Layer::Capm];
         let array = bbox(capm.iter()).unwrap();
@@ -476,7 +476,7 @@ fn strap_has_a_stack_at_each_end() {
     ];
     for (what, layer, width, from, to, at_start, at_end) in cases {
         let strap = Strap::new(layer, width, from, to).unwrap();
-        let cell = strap.cell("s");
+        let cell = strap.cell("s").unwrap();
         let [(_, start), (_, end)] = strap_ends(&cell, layer, strap.width, strap.length());
         assert_eq!(start, at_start, "{what} start");
         assert_eq!(end, at_end, "{what} end");
@@ -488,7 +488,7 @@ fn strap_has_a_stack_at_each_end() {
 
 #[test]
 fn strap_spice_holds_its_probe() {
-    let cell = Strap::new(Layer::Met3, 1.0, [0.0, 0.0], [0.0, 20.0]).unwrap().cell("s3");
+    let cell = Strap::new(Layer::Met3, 1.0, [0.0, 0.0], [0.0, 20.0]).unwrap().cell("s3").unwrap();
     assert!(cell.spice().contains(".subckt s3 A VSS D\n"));
     let devices = spice_devices(&cell);
     assert_eq!(devices.len(), 1);
@@ -505,7 +505,7 @@ fn ring_pieces(gds: &Gds, layer: Layer, outer: Rect) -> Vec<Rect> {
 
 #[test]
 fn resistor_spice_and_ports() {
-    let cell = PolyResistor::new(0.69, 40.0).unwrap().cell("r40");
+    let cell = PolyResistor::new(0.69, 40.0).unwrap().cell("r40").unwrap();
     let spice = cell.spice();
     assert!(spice.contains(".subckt r40 A B VSS\n"), "{spice}");
     let devices = spice_devices(&cell);
@@ -513,7 +513,7 @@ fn resistor_spice_and_ports() {
     assert_eq!(devices[0], ["XR0", "A", "B", "VSS", "sky130_fd_pr__res_xhigh_po_0p69", "W=0.69", "L=40"]);
     assert!(!spice.contains("m="), "no multiplier");
     for (w, model) in [(0.35, "0p35"), (1.41, "1p41"), (2.85, "2p85"), (5.73, "5p73")] {
-        let cell = PolyResistor::new(w, 5.0).unwrap().cell("r");
+        let cell = PolyResistor::new(w, 5.0).unwrap().cell("r").unwrap();
         assert!(cell.spice().contains(&format!("sky130_fd_pr__res_xhigh_po_{model} W={w} L=5\n")));
     }
 }
@@ -522,7 +522,7 @@ fn resistor_spice_and_ports() {
 fn resistor_layers_and_body() {
     for (w, l) in [(0.69, 40.0), (0.35, 2.0), (1.41, 10.0), (5.73, 0.51)] {
         let (w_nm, l_nm) = ((w * 1000.0_f64).round() as i64, (l * 1000.0_f64).round() as i64);
-        let cell = PolyResistor::new(w, l).unwrap().cell("r");
+        let cell = PolyResistor::new(w, l).unwrap().cell("r").unwrap();
         let gds = read_back(&cell);
         for layer in [Layer::Poly, Layer::PolyRes, Layer::Urpm, Layer::Psdm, Layer::Npc, Layer::Licon, Layer::Li, Layer::Mcon, Layer::Met1, Layer::Tap, Layer::Hvi] {
             assert!(gds.shapes.contains_key(&layer), "{w}x{l}: {layer:?} missing");
@@ -592,7 +592,7 @@ const PFET: &str = "sky130_fd_pr__pfet_g5v0d10v5";
 
 #[test]
 fn inverter_spice() {
-    let cell = Gate::new(Function::Inv, 1.0, 0.5, 0.42, 2.0).unwrap().cell("inv");
+    let cell = Gate::new(Function::Inv, 1.0, 0.5, 0.42, 2.0).unwrap().cell("inv").unwrap();
     assert!(cell.spice().contains(".subckt inv A Y VDD VSS\n"));
     assert!(!cell.spice().contains("m="));
     let devices = gate_devices(&cell);
@@ -603,7 +603,7 @@ fn inverter_spice() {
 
 #[test]
 fn nand_spice() {
-    let cell = Gate::new(Function::Nand2, 1.0, 0.5, 1.0, 0.5).unwrap().cell("nand");
+    let cell = Gate::new(Function::Nand2, 1.0, 0.5, 1.0, 0.5).unwrap().cell("nand").unwrap();
     assert!(cell.spice().contains(".subckt nand A B Y VDD VSS\n"));
     let devices = gate_devices(&cell);
     assert_eq!(devices.len(), 4);
@@ -641,7 +641,7 @@ fn gate_layout_rings_and_devices() {
     ];
     for (function, wn, ln, wp, lp) in cases {
         let gate = Gate::new(function, wn, ln, wp, lp).unwrap();
-        let cell = gate.cell("g");
+        let cell = gate.cell("g").unwrap();
         let gds = read_back(&cell);
         let well = gds.shapes[&Layer::Nwell][0];
 
@@ -715,7 +715,7 @@ fn small_trim(always: u32, per_row: u32) -> TrimArray {
 #[test]
 fn trim_spice_counts_every_unit() {
     let trim = oscillator_trim();
-    let cell = trim.cell("trim");
+    let cell = trim.cell("trim").unwrap();
     let spice = cell.spice();
     assert!(spice.contains(".subckt trim VDD PREF D0 D1 D2 D3 D4 SUM PCAS OUT\n"), "{spice}");
     assert!(!spice.to_lowercase().contains("m="), "no multiplier on any line");
@@ -804,7 +804,7 @@ fn traced_units(gds: &Gds) -> Vec<(Rect, Rect, String)> {
 #[test]
 fn trim_gds_centroids_from_poly() {
     for (trim, always) in [(oscillator_trim(), 46), (small_trim(56, 10), 56), (small_trim(5, 6), 5)] {
-        let gds = read_back(&trim.cell("trim"));
+        let gds = read_back(&trim.cell("trim").unwrap());
         let units = traced_units(&gds);
         let pairs: Vec<Rect> = gds.shapes[&Layer::Diff].iter().copied().filter(|d| gds.shapes[&Layer::Poly].iter().filter(|p| p.overlaps(d)).count() == 2).collect();
         let array = cotile::geom::bbox(pairs.iter()).unwrap();
@@ -832,7 +832,7 @@ fn trim_gds_centroids_from_poly() {
 #[test]
 fn trim_gds_layers_ring_and_dummies() {
     let trim = small_trim(8, 8);
-    let cell = trim.cell("trim");
+    let cell = trim.cell("trim").unwrap();
     let gds = read_back(&cell);
 
     // thick oxide, well and implants
@@ -911,4 +911,87 @@ fn trim_illegal_sizes_are_refused() {
     assert!(TrimArray::new(unit, 64, 6, cascode).is_ok());
     assert!(TrimArray::new(unit, 1, 2, cascode).is_ok());
     assert!(TrimArray::new(unit, 1, 32, cascode).is_ok());
+}
+
+/// The parts of `area` that no tap contact of the GDS reaches within `rule`, taking only the
+/// contacts that `keep` passes.
+fn out_of_reach(gds: &Gds, area: Rect, rule: cotile::tech::Rule, keep: impl Fn(&Rect) -> bool) -> Vec<Rect> {
+    let taps = &gds.shapes[&Layer::Tap];
+    let mut open = vec![area];
+    for contact in gds.shapes[&Layer::Licon].iter().filter(|c| taps.iter().any(|t| t.overlaps(c)) && keep(c)) {
+        let reached = contact.grow(cotile::latchup::reach(rule));
+        open = open.iter().flat_map(|part| part.minus(&reached)).collect();
+    }
+    open
+}
+
+#[test]
+fn large_rings_carry_tap_strips_for_latch_up() {
+    for kind in [RingKind::PTap, RingKind::NWell] {
+        let widest = kind.widest_band();
+        assert_eq!(widest, 29_710, "twice the reach of a contact 60 nm inside the ring's edge");
+        let cases = [(widest, widest, 0), (widest + 5, widest + 5, 1), (widest + 5, widest, 0), (42_505, 50_755, 1), (500_000, 120_000, 4)];
+        for (w, h, strips) in cases {
+            let ring = GuardRing::new(kind, w as f64 / 1000.0, h as f64 / 1000.0).unwrap();
+            let gds = read_back(&ring.cell("ring").unwrap());
+            let taps = &gds.shapes[&Layer::Tap];
+            assert_eq!(taps.len(), 4 + strips, "{kind:?} {w} x {h}");
+            assert_eq!(ring_gap(taps), None, "{kind:?} {w} x {h}: the ring is closed");
+
+            // every point of the inner box is in reach, and the strips are needed for that
+            let inner = bbox(taps.iter()).unwrap().grow(-290);
+            assert_eq!((inner.width(), inner.height()), (w, h));
+            assert_eq!(out_of_reach(&gds, inner, kind.latch_up(), |_| true), vec![], "{kind:?} {w} x {h}");
+            let ring_only = out_of_reach(&gds, inner, kind.latch_up(), |c| !inner.contains(c));
+            assert_eq!(ring_only.is_empty(), strips == 0, "{kind:?} {w} x {h}");
+
+            assert_eq!(ring.bands().0.len(), strips);
+        }
+    }
+}
+
+#[test]
+fn the_probe_stands_in_a_band_of_its_own() {
+    let ring = GuardRing::new(RingKind::PTap, 42.505, 50.755).unwrap();
+    let (strips, bands) = ring.bands();
+    assert_eq!(strips, vec![Rect::new(21_105, 0, 21_395, 50_755)]);
+    assert_eq!(bands, vec![Rect::new(0, 0, 21_105, 50_755), Rect::new(21_395, 0, 42_505, 50_755)]);
+    let gds = read_back(&ring.cell("ring").unwrap());
+    let inner = bbox(gds.shapes[&Layer::Tap].iter()).unwrap().grow(-290);
+    let diff = gds.shapes[&Layer::Diff][0].translate(-inner.x0, -inner.y0);
+    assert!(bands[1].grow(-380).contains(&diff), "the probe keeps difftap.15b from the strip");
+}
+
+fn latch_up_message(cell: cotile::Result<Cell>) -> String {
+    illegal_message(cell.map(|c| c.name().to_string()))
+}
+
+#[test]
+fn rows_beyond_the_latch_up_distance_are_refused() {
+    // the widest W that is drawn and the next step on the grid, for each primitive
+    let mirror = |kind, w| Mirror::new(Mos::new(kind, w, 4.0, 2).unwrap(), 1, 8).unwrap().cell("m");
+    let pair = |w| Pair::new(MosKind::P, w, 1.0, 8).unwrap().cell("p");
+    let mos = |w| Mos::new(MosKind::N, w, 1.0, 40).unwrap().cell("n");
+    let trim_unit = |w| {
+        let cascode = Mos::new(MosKind::P, 2.0, 1.0, 2).unwrap();
+        TrimArray::new(Mos::new(MosKind::P, w, 1.0, 1).unwrap(), 1, 32, cascode).unwrap().cell("t")
+    };
+    let trim_cascode = |w| {
+        let unit = Mos::new(MosKind::P, 1.0, 1.0, 1).unwrap();
+        TrimArray::new(unit, 8, 8, Mos::new(MosKind::P, w, 1.0, 60).unwrap()).unwrap().cell("t")
+    };
+    let cases: [(&str, Box<dyn Fn(f64) -> cotile::Result<Cell>>, f64, &str); 6] = [
+        ("nfet mirror", Box::new(move |w| mirror(MosKind::N, w)), 28.165, "N-diffusion"),
+        ("pfet mirror", Box::new(move |w| mirror(MosKind::P, w)), 28.165, "P-diffusion"),
+        ("pair", Box::new(pair), 27.4, "P-diffusion"),
+        ("nfet", Box::new(mos), 28.19, "N-diffusion"),
+        ("trim unit", Box::new(trim_unit), 26.13, "P-diffusion"),
+        ("trim cascode", Box::new(trim_cascode), 28.27, "P-diffusion"),
+    ];
+    for (what, draw, widest, diffusion) in cases {
+        assert!(draw(widest).is_ok(), "{what} at W = {widest} um");
+        let m = latch_up_message(draw(widest + 0.005));
+        let rule = if diffusion == "N-diffusion" { "over the 15 um of LU.2" } else { "over the 15 um of LU.3" };
+        assert!(m.starts_with("illegal size: a point of ") && m.contains(diffusion) && m.contains(rule), "{what}: {m}");
+    }
 }

@@ -60,7 +60,7 @@ impl Gate {
         })
     }
 
-    pub fn cell(&self, name: &str) -> Cell {
+    pub fn cell(&self, name: &str) -> Result<Cell> {
         let mut circuit = Circuit::new(name);
         let a = circuit.port("A");
         let b = match self.function {
@@ -144,9 +144,7 @@ impl Gate {
             layout.label(Layer::Met1, pad.rect, *net);
         }
 
-        let mut cell = Cell { circuit, layout };
-        cell.normalize();
-        cell
+        Cell::new(circuit, layout)
     }
 }
 

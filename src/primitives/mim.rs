@@ -83,7 +83,7 @@ impl Mim {
         (x0, x0 + EXIT)
     }
 
-    pub fn cell(&self, name: &str) -> Cell {
+    pub fn cell(&self, name: &str) -> Result<Cell> {
         let mut circuit = Circuit::new(name);
         let c = circuit.port("C");
         let vss = circuit.port("VSS");
@@ -156,9 +156,7 @@ impl Mim {
             }
         }
 
-        let mut cell = Cell { circuit, layout };
-        cell.normalize();
-        cell
+        Cell::new(circuit, layout)
     }
 }
 

@@ -55,7 +55,7 @@ impl Mirror {
         }
     }
 
-    pub fn cell(&self, name: &str) -> Cell {
+    pub fn cell(&self, name: &str) -> Result<Cell> {
         let mut circuit = Circuit::new(name);
         let input = circuit.port("IN");
         let output = circuit.port("OUT");
@@ -82,8 +82,6 @@ impl Mirror {
 
         // the source bar runs out into the ring, which is on the same supply
         close_ring(&mut layout, row.layout, self.unit.ring_kind(), inner, row.source_bar, supply);
-        let mut cell = Cell { circuit, layout };
-        cell.normalize();
-        cell
+        Cell::new(circuit, layout)
     }
 }

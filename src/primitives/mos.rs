@@ -53,7 +53,7 @@ impl Mos {
     }
 
     /// The device alone in its own guard ring, ports D G S B.
-    pub fn cell(&self, name: &str) -> Cell {
+    pub fn cell(&self, name: &str) -> Result<Cell> {
         let mut circuit = Circuit::new(name);
         let d = circuit.port("D");
         let g = circuit.port("G");
@@ -69,8 +69,6 @@ impl Mos {
         layout.label(Layer::Met1, row.columns[1], d);
         layout.extend(row.layout);
         draw_ring(&mut layout, self.ring_kind(), inner, b);
-        let mut cell = Cell { circuit, layout };
-        cell.normalize();
-        cell
+        Cell::new(circuit, layout)
     }
 }

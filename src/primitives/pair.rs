@@ -52,7 +52,7 @@ impl Pair {
         Ok(Pair { unit })
     }
 
-    pub fn cell(&self, name: &str) -> Cell {
+    pub fn cell(&self, name: &str) -> Result<Cell> {
         let mut circuit = Circuit::new(name);
         let drain_a = circuit.port("DA");
         let gate_a = circuit.port("GA");
@@ -91,9 +91,7 @@ impl Pair {
 
         // the source bar runs out into the ring, which is on S as well
         close_ring(&mut layout, row.layout, RingKind::NWell, inner, row.source_bar, source);
-        let mut cell = Cell { circuit, layout };
-        cell.normalize();
-        cell
+        Cell::new(circuit, layout)
     }
 }
 

@@ -48,7 +48,7 @@ impl PolyResistor {
         Ok(PolyResistor { w, l })
     }
 
-    pub fn cell(&self, name: &str) -> Cell {
+    pub fn cell(&self, name: &str) -> Result<Cell> {
         let mut circuit = Circuit::new(name);
         let a = circuit.port("A");
         let b = circuit.port("B");
@@ -95,8 +95,6 @@ impl PolyResistor {
         let inner = poly.grow(POLY_9.value);
         layout.add(Layer::Psdm, inner, None);
         draw_ring(&mut layout, RingKind::PTap, inner, vss);
-        let mut cell = Cell { circuit, layout };
-        cell.normalize();
-        cell
+        Cell::new(circuit, layout)
     }
 }

@@ -1,10 +1,11 @@
 use crate::error::{illegal, Result};
-use crate::geom::{cut_positions, nm_from_um, snap_down, um_text, Nm, Rect};
+use crate::geom::{cut_positions, nm_from_um, snap_down, um_text, Nm, Rect, GRID};
+use crate::latchup;
 use crate::layout::Layout;
 use crate::netlist::{Circuit, MosKind, NetId};
 use crate::primitives::row::{draw_row, Row, RowSpec};
 use crate::tech::rules::*;
-use crate::tech::Layer;
+use crate::tech::{Layer, Rule};
 use crate::Cell;
 
 /// Width of the ring's tap, li and met1: a contact with 60 nm of tap on either side
@@ -24,6 +25,24 @@ impl RingKind {
             RingKind::PTap => "VSS",
             RingKind::NWell => "VDD",
         }
+    }
+
+    fn implant(self) -> Layer {
+        match self {
+            RingKind::PTap => Layer::Psdm,
+            RingKind::NWell => Layer::Nsdm,
+        }
+    }
+
+    /// LU.2 for the N-diffusion in a p-tap ring, LU.3 for the P-diffusion in an n-well ring
+    pub fn latch_up(self) -> Rule {
+        latchup::rule(self == RingKind::NWell)
+    }
+
+    /// The widest inner box, or band between two tap strips, whose every point lies within the
+    /// latch-up distance of the contacts on one side or the other
+    pub fn widest_band(self) -> Nm {
+        2 * (latchup::reach(self.latch_up()) - LICON_5C.value)
     }
 }
 
@@ -70,10 +89,7 @@ pub fn draw_ring(lay: &mut Layout, kind: RingKind, inner: Rect, net: NetId) -> R
     }
 
     // implant ring, well and thick-oxide marker
-    let implant = match kind {
-        RingKind::PTap => Layer::Psdm,
-        RingKind::NWell => Layer::Nsdm,
-    };
+    let implant = kind.implant();
     let imp_out = outer.grow(NSDM_5A.value);
     let imp_in = inner.grow(-NSDM_5A.value);
     for s in [
@@ -94,6 +110,26 @@ pub fn draw_ring(lay: &mut Layout, kind: RingKind, inner: Rect, net: NetId) -> R
     }
     lay.label(Layer::Met1, strips[0], net);
     outer
+}
+
+/// Draws a tap strip across a ring's inner box, joined to the ring at both ends, with a line of
+/// contacts and its implant.
+fn draw_strip(lay: &mut Layout, kind: RingKind, strip: Rect, net: NetId) {
+    lay.add(Layer::Tap, strip, None);
+    lay.wire(Layer::Li, strip, net);
+    lay.wire(Layer::Met1, strip, net);
+    lay.add(kind.implant(), strip.grow(NSDM_5A.value), None);
+
+    // the contacts end where the ring's side strips end theirs
+    let (cut, edge) = (LICON_1.value, LICON_5C.value);
+    let upright = strip.height() > strip.width();
+    let (start, end, across) = if upright { (strip.y0, strip.y1, strip.x0 + edge) } else { (strip.x0, strip.x1, strip.y0 + edge) };
+    for (layer, space, pitch) in [(Layer::Licon, LICON_2.value, LICON_1.value + LICON_2.value), (Layer::Mcon, CT_2.value, CT_1.value + CT_2.value)] {
+        for along in cut_positions(start - edge + space, end + edge - space, cut, pitch) {
+            let at = if upright { Rect::new(across, along, across + cut, along + cut) } else { Rect::new(along, across, along + cut, across + cut) };
+            lay.add(layer, at, None);
+        }
+    }
 }
 
 /// Draws `contents` in a ring around `inner` on `net`, with the contents' source bar run out
@@ -123,6 +159,8 @@ pub fn ring_inner_around(lay: &Layout) -> Rect {
 
 /// A guard ring at a given inner size, for the primitive matrix. LVS needs a device to judge,
 /// so the ring holds a minimum thick-oxide device at its centre whose body is the ring itself.
+/// A box that is wider and taller than [`RingKind::widest_band`] gets tap strips across its
+/// shorter side, so that nothing placed inside can lie beyond the latch-up distance.
 #[derive(Clone, Debug, PartialEq)]
 pub struct GuardRing {
     pub kind: RingKind,
@@ -139,7 +177,8 @@ impl GuardRing {
         }
         let ring = GuardRing { kind, width, height };
         let (_, needed) = ring.probe();
-        if needed.width() > width || needed.height() > height {
+        let room = ring.room();
+        if needed.width() > room.width() || needed.height() > room.height() {
             return illegal(format!(
                 "ring inner box {width_um} x {height_um} um is under the {} x {} um that its probe device needs",
                 um_text(needed.width()),
@@ -156,6 +195,34 @@ impl GuardRing {
         }
     }
 
+    /// The tap strips across the inner box and the bands between them, in the box's own
+    /// coordinates, with the strips evenly spaced.
+    pub fn bands(&self) -> (Vec<Rect>, Vec<Rect>) {
+        let upright = self.width <= self.height;
+        let span = if upright { self.width } else { self.height };
+        let widest = self.kind.widest_band();
+        let count = if span <= widest { 0 } else { (span - widest - 1) / (widest + RING) + 1 };
+        let free = (span - count * RING) / GRID;
+        let start = |k: Nm| GRID * (free * k / (count + 1)) + k * RING;
+        let end = |k: Nm| start(k + 1) - RING;
+        let across = |from: Nm, to: Nm| {
+            if upright {
+                Rect::new(from, 0, to, self.height)
+            } else {
+                Rect::new(0, from, self.width, to)
+            }
+        };
+        let strips = (0..count).map(|k| across(end(k), start(k + 1))).collect();
+        let bands = (0..=count).map(|k| across(start(k), end(k))).collect();
+        (strips, bands)
+    }
+
+    /// The band that holds the probe: the middle one, or the upper or right one of two.
+    fn room(&self) -> Rect {
+        let (_, bands) = self.bands();
+        bands[bands.len() / 2]
+    }
+
     /// The probe's row in a circuit of its own, and the inner box that it needs.
     fn probe(&self) -> (Row, Rect) {
         let mut scratch = Circuit::new("probe");
@@ -165,14 +232,15 @@ impl GuardRing {
         (row, needed)
     }
 
-    pub fn cell(&self, name: &str) -> Cell {
+    pub fn cell(&self, name: &str) -> Result<Cell> {
         let mut circuit = Circuit::new(name);
         let spec = probe_spec(self.probe_kind(), &mut circuit, self.kind.net_name());
         let mut row = draw_row(&spec, &mut circuit);
         let needed = ring_inner_around(&row.layout);
         let inner = Rect::new(0, 0, self.width, self.height);
-        let dx = snap_down((inner.width() - needed.width()) / 2) - needed.x0;
-        let dy = snap_down((inner.height() - needed.height()) / 2) - needed.y0;
+        let room = self.room();
+        let dx = room.x0 + snap_down((room.width() - needed.width()) / 2) - needed.x0;
+        let dy = room.y0 + snap_down((room.height() - needed.height()) / 2) - needed.y0;
         row.layout.translate(dx, dy);
         let mut layout = Layout::default();
         let (d, g, s) = (spec.columns[1], spec.gate_net, spec.source_net);
@@ -181,9 +249,11 @@ impl GuardRing {
         layout.label(Layer::Met1, row.source_bar.translate(dx, dy), s);
         layout.extend(row.layout);
         draw_ring(&mut layout, self.kind, inner, spec.bulk_net);
-        let mut cell = Cell { circuit, layout };
-        cell.normalize();
-        cell
+        let (strips, _) = self.bands();
+        for strip in strips {
+            draw_strip(&mut layout, self.kind, strip, spec.bulk_net);
+        }
+        Cell::new(circuit, layout)
     }
 }
 

@@ -143,7 +143,7 @@ impl Strap {
     /// The strap with its stacks, and a minimum nfet_g5v0d10v5 in a p-tap ring whose gate is
     /// the strap's net, because LVS needs a device to judge. Ports A, VSS and D (the probe's
     /// drain). The strap is drawn along +x and then turned to its direction.
-    pub fn cell(&self, name: &str) -> Cell {
+    pub fn cell(&self, name: &str) -> Result<Cell> {
         let mut circuit = Circuit::new(name);
         let a = circuit.port("A");
         let vss = circuit.port("VSS");
@@ -188,9 +188,7 @@ impl Strap {
         for _ in 0..self.turns() {
             turn(&mut layout);
         }
-        let mut cell = Cell { circuit, layout };
-        cell.normalize();
-        cell
+        Cell::new(circuit, layout)
     }
 }
 

@@ -77,7 +77,7 @@ impl TrimArray {
         placement(self.always, self.per_row)
     }
 
-    pub fn cell(&self, name: &str) -> Cell {
+    pub fn cell(&self, name: &str) -> Result<Cell> {
         let mut circuit = Circuit::new(name);
         let vdd = circuit.port("VDD");
         let pref = circuit.port("PREF");
@@ -198,9 +198,7 @@ impl TrimArray {
             layout.wire(Layer::Met1, Rect::new(left, t0, inner.x1 + RING / 2, row.source_top), vdd);
         }
         draw_ring(&mut layout, RingKind::NWell, inner, vdd);
-        let mut cell = Cell { circuit, layout };
-        cell.normalize();
-        cell
+        Cell::new(circuit, layout)
     }
 
     /// One row of unit pairs, in its own coordinates: diffusion from y = 0 to W, first pair at x = 0.

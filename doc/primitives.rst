@@ -48,16 +48,6 @@ to a second bar 0.37 um higher, so the two gate bars never cross. DA and DB each
 below the diffusion, and the source columns run down to the met1 source bar, which runs out into
 the ring.
 
-Binary-weighted trim array
---------------------------
-
-The trim array is the oscillator's IS source: a pMOS mirror whose units all share the gate PREF,
-with sources and wells on VDD. The units form binary groups of 1, 2, 4, 8 and 16, each with its
-own drain net (D0 to D4), and N0 always-on units whose drains join SUM. A single cascode pMOS
-(source SUM, gate PCAS, drain OUT) takes the summed current, so the steering switches of the
-block above connect to D0 to D4 and to SUM. A unit is one finger, and every finger, dummy and
-cascode finger is its own line in the SPICE view.
-
 .. list-table::
    :header-rows: 1
 
@@ -95,6 +85,21 @@ a source and another gate on the other.
 The SPICE view has one line per finger, dummies included (all four terminals on S), and LVS
 drops the shorted dummies before it compares. Only pfet is drawn, and an nfet pair is refused.
 Each side is one device of at most 100 fingers, so a unit has 1 to 50.
+
+Binary-weighted trim array
+--------------------------
+
+The trim array is the oscillator's IS source: a pMOS mirror whose units all share the gate PREF,
+with sources and wells on VDD. The units form binary groups of 1, 2, 4, 8 and 16, each with its
+own drain net (D0 to D4), and N0 always-on units whose drains join SUM. A single cascode pMOS
+(source SUM, gate PCAS, drain OUT) takes the summed current, so the steering switches of the
+block above connect to D0 to D4 and to SUM. A unit is one finger, and every finger, dummy and
+cascode finger is its own line in the SPICE view.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
      - Layer
      - Function
    * - VDD
@@ -160,6 +165,15 @@ n-well that covers the inner box and reaches 0.33 um past the tap (difftap.19), 
 on its own in the matrix holds a minimum device at its centre whose body it contacts, because LVS
 needs a device to judge. The ports are then D, G, S and VSS (or VDD).
 
+Magic's latch-up rules want every point of a source or drain within 15 um of a tap contact's
+centre, measured along x and y apart: N-diffusion of a p-tap (LU.2) and P-diffusion of an n-tap
+in the same well (LU.3). A contact sits 0.06 um inside the tap's edge, so a box up to 29.71 um on
+its shorter side keeps every point inside within reach of the ring. A larger box gets tap strips
+across its shorter side, evenly spaced and no more than 29.71 um apart, each a 0.29 um strip of
+tap, li and met1 with its own line of contacts, joined to the ring at both ends. The
+42.505 x 50.755 um box of the matrix gets one strip down its middle, and the probe device stands
+at the centre of the right-hand band.
+
 Shielded MiM capacitor
 ----------------------
 
@@ -181,7 +195,8 @@ for one gap on its bottom side, under the middle unit of the bottom row. C leave
 through that gap on a 1 um met4 exit, 0.4 um from the ring on each side, and is labelled where
 the exit crosses the ring.
 
-===== ================================= ===================Port  Function                          Label
+===== ================================= ==========================
+Port  Function                          Label
 ===== ================================= ==========================
 C     top plate (capm, via3, met4)      met4, in the ring's gap
 VSS   bottom plate, ring and plane      met4, on the ring
@@ -218,7 +233,7 @@ A     the strap and its stacks, probe gate    the strap's layer
 VSS   probe source and body, p-tap ring       met1
 D     probe drain                             met1
 ===== ======================================= =========================
-=======
+
 Poly resistor
 -------------
 
@@ -283,12 +298,31 @@ A trim array is refused for N0 outside 1 to 64, an odd units_per_row, a row so s
 array would need more than 16 rows or so long that it holds more than every unit, and an nfet
 type. Its unit and cascode are held to the same W and L limits as a MOS.
 
+Every cell is checked against LU.2 and LU.3 as it is drawn (src/latchup.rs), the same way Magic
+measures them, and a cell with some source or drain out of reach is refused with the point, its
+distance and the rule. The gates are left out, as in Magic. A p-tap counts only where no n-well
+lies between it and the diffusion, and an n-tap only for diffusion in its own well. The rings of
+the mirror, the pair, the trim array and the single MOS carry no strips of their own, so a unit
+that is too wide for its row is refused. With the sizes of tests/primitives.rs these are the
+widest units drawn, each refused 5 nm wider:
+
+============================================== ===========
+Cell                                           widest W
+============================================== ===========
+nfet or pfet mirror 1:8, two 4 um fingers       28.165 um
+pair, eight 1 um fingers per unit               27.4 um
+nfet, forty 1 um fingers                        28.19 um
+trim array, 32 units a row, 1 um units          26.13 um
+trim array cascode, sixty 1 um fingers          28.27 um
+============================================== ===========
+
 Sign-off of the matrix
 ----------------------
 
 ``signoff run signoff/primitives.toml`` ends SIGNOFF PASS on every cell of the matrix: no DRC
 error in the KLayout deck or in Magic's full rules, LVS clean with device sizes, extraction and
-LEF clean. The MiM and strap cells keep capacitance-only extraction, because Magic's resistance
+LEF clean. The matrix holds each kind of ring at 42.505 x 50.755 um as well, a box that needs a
+tap strip. The MiM and strap cells keep capacitance-only extraction, because Magic's resistance
 extraction can fail on a cell with no MOS. The run also plants the fault
 tests/faults/mim_spacing_cut.patch in a copy of the project, which places the MiM units 50 nm
 closer than capm.2a, and DRC must catch it. Its

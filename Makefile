@@ -63,8 +63,11 @@ venv: $(VPY)
 
 test: views venv test-rust test-python layout-check signoff crosscheck pending
 
+# a fault copy may have built its patched crate into the same target folder since, so the
+# crate is touched first, as for the binary
 test-rust:
-	$(CARGO) test --release --locked
+	mkdir -p $(CARGO_TARGET_DIR)
+	flock $(CARGO_TARGET_DIR)/.cotile.lock sh -c 'touch src/lib.rs && $(CARGO) test --release --locked'
 
 test-python: $(VPY)
 	$(VPY) -m pytest -q

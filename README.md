@@ -51,8 +51,9 @@ A guard ring on its own holds a minimum device at its centre, whose body the rin
 so that LVS has something to judge, and a strap drives the gate of one for the same reason.
 checks/layout_features.py (doc/layout_check.rst) confirms the rings, end dummies and MiM
 shields in the GDS, which LVS cannot see. Illegal sizes (W under 0.42 um, L under 0.5 um, zero
-fingers, a zero side of a ratio, anything off the grid) and any kit but sky130 are refused
-with a message, and nothing is written.
+fingers, a zero side of a ratio, anything off the grid), a diffusion more than 15 um from every
+tap of its kind (Magic's LU.2 and LU.3; large guard rings get tap strips instead) and any kit but
+sky130 are refused with a message, and nothing is written.
 
     build/bin/cotile design/primitives.toml --out build
 
@@ -66,7 +67,7 @@ writes build/gds/CELL.gds, build/lef/CELL.lef and build/spice/CELL.spice for eve
 | design/ | cell lists and sizes that the generator reads |
 | benches/ | ngspice decks |
 | checks/ | the layout check for guard rings, end dummies and the MiM shield (doc/layout_check.rst), run under `$PYTHON_EXE` |
-| quench/ | Python: bench runner, hand analysis (`python3 -m quench.hand`, doc/hand_analysis.rst) and, later, calibration |
+| quench/ | Python: bench runner, hand analysis (`python3 -m quench.hand`, doc/hand_analysis.rst), the benches' post scripts, the calibration search (`python3 -m quench.calibrate`), the comparisons made after sign-off (`python3 -m quench.crosscheck`) and the documents' tables (`python3 -m quench.doc_figures`) |
 | xschem/ | the oscillator's schematic, one sheet and symbol per block, drawn with the kit's thick-oxide symbols |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | doc/ | block description, design review and studies |

@@ -368,7 +368,7 @@ def design_tables(trim, sizes=SIZES):
         ("qo_trim", "dummy units", "pfet", unit, 2),
         ("qo_trim", "IS cascode", "pfet", sizes["cascode"], sizes["cascode_is"]),
         ("qo_trim", "dump cascode", "pfet", sizes["cascode"], sizes["cascode_dump"]),
-        ("qo_trim", "steering and enable switches", "pfet", sizes["steer"], 11),
+        ("qo_trim", "steering and enable switches", "pfet", sizes["steer"], 12),
         ("qo_trim", "bit inverters, p", "pfet", sizes["logic_p"], 5),
         ("qo_trim", "bit inverters, n", "nfet", sizes["logic_n"], 5),
         ("qo_comp", "tail", "pfet", sizes["tail"], 1),

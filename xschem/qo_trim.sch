@@ -18,6 +18,7 @@ T {bit 4, 16 units} 1560 -160 0 0 0.4 0.4 {}
 T {bit 4 inverter} 1560 440 0 0 0.3 0.3 {}
 T {cascode and enable switch} 1920 40 0 0 0.4 0.4 {}
 T {dump cascode} 2240 240 0 0 0.4 0.4 {}
+T {dump enable switch} 2360 500 0 0 0.3 0.3 {}
 N -20 -60 -40 -60 {lab=pref}
 N 20 -90 20 -110 {lab=vdd}
 N 20 -30 20 -10 {lab=sum}
@@ -136,7 +137,11 @@ N 1980 370 1980 390 {lab=vs}
 N 1980 340 2090 340 {lab=vdd}
 N 2260 340 2240 340 {lab=pcas}
 N 2300 310 2300 290 {lab=dump}
-N 2300 370 2300 390 {lab=vss}
+N 2300 370 2300 390 {lab=dumpd}
+N 2300 390 2300 410 {lab=dumpd}
+N 2260 440 2240 440 {lab=enb}
+N 2300 470 2300 490 {lab=vss}
+N 2300 440 2410 440 {lab=vdd}
 N 2300 340 2410 340 {lab=vdd}
 N 280 540 280 640 {lab=t0}
 N 280 640 280 740 {lab=t0}
@@ -665,7 +670,24 @@ C {devices/lab_pin.sym} 1980 390 0 1 {name=l83 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 2090 340 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2240 340 0 0 {name=l85 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 2300 290 0 1 {name=l86 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 2300 390 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2300 490 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2300 390 0 1 {name=l107 sig_type=std_logic lab=dumpd}
+C {devices/lab_pin.sym} 2240 440 0 0 {name=l105 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2410 440 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2280 440 0 0 {name=Mden
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
 C {devices/lab_pin.sym} 2410 340 0 1 {name=l88 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 340 40 0 1 {name=l89 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 340 640 0 1 {name=l90 sig_type=std_logic lab=tb0}

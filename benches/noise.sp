@@ -1,31 +1,46 @@
 Comparator of the quench oscillator alone at its trip point, for its input-referred noise
 
-* The comparator and its reference are the schematic's qo_comp and qo_bias, so that no reset
-* switch or other fully-on nfet_g5v0d10v5 (whose thermal noise the kit makes negative) lies in
-* the noise path. Xdut is the whole block, idle with EN low and fed from its own IREF source, so
-* that sign-off supplies the netlist that defines the two subcircuits; it reaches the
-* comparator's output through ideal sources only.
+* The comparator is qo_comp alone, so that no reset switch or other fully-on nfet_g5v0d10v5 (whose
+* thermal noise the kit makes negative) lies in the noise path. Its bias gate comes from a copy of
+* the block's reference (25 units of 1.4/20 um and the 4/1 um cascode pair on 0.5 uA), so the bench
+* needs no cell but qo_comp, and runs on its extracted netlist once the layout exists.
 Vsupply vdd 0 {vdd}
 Vref vref 0 1.0
 
-* comparator alone, the VS input swept and then held at the trip point
-Icomp icomp 0 0.5u
+* reference
+Iref iref 0 0.5u
+XMref0 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref1 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref2 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref3 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref4 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref5 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref6 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref7 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref8 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref9 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref10 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref11 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref12 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref13 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref14 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref15 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref16 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref17 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref18 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref19 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref20 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref21 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref22 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref23 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMref24 pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.4 L=20 nf=1
+XMrefc0 iref iref pref vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1
+XMrefc1 iref iref pref vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1
+
+* comparator, the VS input swept and then held at the trip point
 Vvs vin 0 dc 1.0 ac 1
 Venb enb 0 0
-Xbias vdd icomp bias qo_bias
-Xcomp vdd 0 vin vref bias enb cmp qo_comp
-
-* idle block
-Iref iref 0 0.5u
-Ven en 0 0
-Vtrim4 trim4 0 0
-Vtrim3 trim3 0 0
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
-Vibias ibias dco 0
-Xdco dco dco 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1
-Xdut vdd 0 iref vref en trim4 trim3 trim2 trim1 trim0 ibias vs quench_osc
+Xcomp vdd 0 vin vref pref enb cmp qo_comp
 
 .control
 * trip point, where the second stage's output crosses VDD/2, found coarsely and then within

@@ -1,24 +1,39 @@
-"""Post scripts of the start-up and jitter benches: Ibias with EN low, the first cycle and the period jitter."""
+"""Post scripts of the start-up and jitter benches, and their figures against the hand analysis after sign-off."""
 
 import argparse
+import functools
+import math
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from quench import waves
+from quench.crosscheck import CrossError, within
+
+ROOT = Path(__file__).resolve().parents[1]
+JITTER_DECK = ROOT / "benches/jitter.sp"
 
 STARTUP_WAVES = "startup.txt"
+RUNNING_WAVES = "running.txt"
 JITTER_WAVES = "jitter.txt"
 
-# Ibias is averaged over the microsecond that ends 50 ns before EN's 50% point
-OFF_WINDOW = 1e-6
+# Ibias is averaged over the 0.2 us that end 50 ns before EN's 50% point
+OFF_WINDOW = 0.2e-6
 OFF_GUARD = 50e-9
 
-# periods are taken between rising crossings of VS at half of VREF, where the ramp is linear
-# and interpolation between time points is exact
+# A reset pulse starts a cycle only once VS has ramped through half of VREF since the last one (or
+# since EN), so a glitch on VSW right after EN, with VS still at ground, is not a cycle.
 RAMP_LEVEL = 0.5
-SETTLE = 6e-6
+
+# EN is high from the operating point in the jitter bench, and the first period after the first
+# reset runs about 1% short, so the periods are counted from the second rising crossing of VS.
+SKIP_EDGES = 1
 PERIODS = 20
+
+# the running period is the second whole period after the operating point
+RUNNING_PERIOD = 2
 
 
 class NoiseError(Exception):
@@ -44,6 +59,19 @@ def off_current(time, current, edge, window=OFF_WINDOW, guard=OFF_GUARD):
     return np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / window
 
 
+def reset_starts(time, vsw, vs, vdd, after):
+    """Rises of VSW through VDD/2 after `after`, each counted only once VS has risen through
+    RAMP_LEVEL since the one before (or since `after`)."""
+    pulses = waves.crossings(time, vsw, vdd / 2, "rise")
+    ramps = waves.crossings(time, vs, RAMP_LEVEL, "rise")
+    found, since = [], after
+    for pulse in pulses[pulses > after]:
+        if np.any((ramps > since) & (ramps < pulse)):
+            found.append(pulse)
+            since = pulse
+    return np.array(found)
+
+
 def first_cycle(edge, pulses):
     """From the EN edge to the start of the second reset pulse after it."""
     after = np.asarray(pulses, dtype=float)
@@ -54,14 +82,21 @@ def first_cycle(edge, pulses):
     return after[1] - edge
 
 
-def periods_after(edges, start, count=PERIODS):
-    """The first count whole periods between edges at or after start."""
-    inside = np.asarray(edges, dtype=float)
-    inside = inside[inside >= start]
-    if len(inside) < count + 1:
-        raise NoiseError(f"{max(len(inside) - 1, 0)} whole periods after {start * 1e6:.3f} us, "
-                         f"the jitter needs {count}")
-    return np.diff(inside[:count + 1])
+def running_period(pulses, which=RUNNING_PERIOD):
+    """The given whole period (1 for the first) between reset pulses of a run started with EN high."""
+    pulses = np.asarray(pulses, dtype=float)
+    if len(pulses) < which + 1:
+        raise NoiseError(f"{len(pulses)} reset pulses in the running run, period {which} needs {which + 1}")
+    return pulses[which] - pulses[which - 1]
+
+
+def periods_after(edges, skip=SKIP_EDGES, count=PERIODS):
+    """The first count whole periods between edges, after the first skip edges."""
+    edges = np.asarray(edges, dtype=float)[skip:]
+    if len(edges) < count + 1:
+        raise NoiseError(f"{max(len(edges) - 1, 0)} whole periods after the first {skip} edge"
+                         f"{'' if skip == 1 else 's'}, the jitter needs {count}")
+    return np.diff(edges[:count + 1])
 
 
 def period_jitter_pct(periods, least=PERIODS):
@@ -84,31 +119,149 @@ def supply(values):
 
 # Post scripts
 
-def startup(folder):
-    time, data = waves.read_wrdata(folder / STARTUP_WAVES, ["en", "vsw", "ibias", "vdd"])
+def startup_figures(folder):
+    time, data = waves.read_wrdata(folder / STARTUP_WAVES, ["en", "vsw", "vs", "ibias", "vdd"])
     vdd = supply(data["vdd"])
     edge = enable_edge(time, data["en"], vdd)
-    pulses = waves.crossings(time, data["vsw"], vdd / 2, "rise")
+    pulses = reset_starts(time, data["vsw"], data["vs"], vdd, edge)
     cycle = first_cycle(edge, pulses)
+
+    running_time, running = waves.read_wrdata(folder / RUNNING_WAVES, ["en", "vsw"])
+    if running["en"].min() < vdd / 2:
+        raise NoiseError(f"EN falls to {running['en'].min():.3f} V in the running run, which must hold it high")
+    steady = running_period(waves.crossings(running_time, running["vsw"], vdd / 2, "rise"))
+    first = pulses[1] - pulses[0]
 
     # IBIAS sources current into the DCO's mirror, so Vibias's current is positive when it flows out
     # of the port. The row holds the magnitude, and the sign is reported apart.
     current = off_current(time, data["ibias"], edge)
-    sense = "sourced by" if current >= 0 else "sunk into"
-    print(f"# EN rises at {edge * 1e6:.4f} us; with EN low, Ibias is {abs(current) * 1e12:.4g} pA {sense} the IBIAS port")
-    print(f"first_cycle_us = {cycle * 1e6:.5g}")
-    print(f"ibias_off_na = {abs(current) * 1e9:.5g}")
+    return dict(edge=edge, current=current, first_cycle_us=cycle * 1e6, first_ramp_us=(pulses[0] - edge) * 1e6,
+                first_period_us=first * 1e6, running_period_us=steady * 1e6,
+                first_period_pct=(first / steady - 1) * 100, ibias_off_na=abs(current) * 1e9)
+
+
+def startup(folder):
+    found = startup_figures(folder)
+    sense = "sourced by" if found["current"] >= 0 else "sunk into"
+    print(f"# EN rises at {found['edge'] * 1e6:.4f} us; with EN low, Ibias is {abs(found['current']) * 1e12:.4g} pA "
+          f"{sense} the IBIAS port")
+    print("# the first cycle is the first ramp (EN to the first reset) and the first whole period")
+    for name, digits in (("first_cycle_us", 5), ("ibias_off_na", 5), ("first_ramp_us", 5), ("first_period_us", 5),
+                         ("running_period_us", 6), ("first_period_pct", 4)):
+        print(f"{name} = {found[name]:.{digits}g}")
 
 
 def jitter(folder):
-    time, data = waves.read_wrdata(folder / JITTER_WAVES, ["vs", "en", "vdd"])
-    vdd = supply(data["vdd"])
-    edge = enable_edge(time, data["en"], vdd)
+    time, data = waves.read_wrdata(folder / JITTER_WAVES, ["vs"])
     edges = waves.crossings(time, data["vs"], RAMP_LEVEL, "rise")
-    periods = periods_after(edges, edge + SETTLE)
-    print(f"# {len(periods)} periods from {(edge + SETTLE) * 1e6:.3f} us, mean {periods.mean() * 1e9:.2f} ns, "
+    periods = periods_after(edges)
+    print(f"# {len(periods)} periods from {edges[SKIP_EDGES] * 1e6:.3f} us, mean {periods.mean() * 1e9:.2f} ns, "
           f"deviation from {(periods.min() - periods.mean()) * 1e12:.0f} to {(periods.max() - periods.mean()) * 1e12:.0f} ps")
     print(f"period_jitter_pct = {period_jitter_pct(periods):.5g}")
+
+
+# Figures of sign-off's runs against the hand analysis, for `make crosscheck`
+
+FIRST_CYCLE_TOLERANCE = 0.25
+RUNNING_PERIOD_TOLERANCE = 0.10
+DENSITY_PARAM_TOLERANCE = 0.005
+NOISE_SOURCE_TOLERANCE = 0.10
+# a factor of sqrt(2) either way, so that a doubled or halved figure fails
+TWOFOLD = math.sqrt(2)
+
+
+@functools.lru_cache(maxsize=1)
+def hand_estimate():
+    from quench import hand
+
+    design = hand.load_design()
+    trim = design["trim"]
+    device = hand.characterise("tt_25", nref=trim["nref"])
+    entry = hand.corner_entry("tt_25")
+    code16 = hand.oscillator(device, entry, 16, trim["n0"], trim["iu_na"])
+    code0 = hand.oscillator(device, entry, 0, trim["n0"], trim["iu_na"])
+    jitter_figures = hand.noise_jitter(device, code16["slope"], code16["period_ns"], entry["temp"])
+    return dict(jitter_figures, period0_us=code0["period_ns"] * 1e-3, startup_us=2 * code0["period_ns"] * 1e-3)
+
+
+def deck_params(deck=JITTER_DECK):
+    """density_nv and the sample time in ns from the jitter deck's .param line."""
+    text = Path(deck).read_text()
+    density = re.search(r"(?m)^\.param\b.*\bdensity_nv=([0-9.eE+-]+)", text)
+    sample = re.search(r"(?m)^\.param\b.*\bsample=([0-9.]+)n\b", text)
+    if not density or not sample:
+        raise CrossError(f"{deck} has no .param line with density_nv and sample in ns")
+    return float(density[1]), float(sample[1])
+
+
+def relative(simulated, expected, tolerance, what, unit):
+    if not within(simulated, expected, tolerance):
+        raise CrossError(f"{what} is {simulated:.5g} {unit}, {(simulated / expected - 1) * 100:+.1f}% from "
+                         f"{expected:.5g} {unit}, outside {tolerance * 100:g}%")
+    return f"{what}: {simulated:.5g} {unit} against {expected:.5g} {unit} ({(simulated / expected - 1) * 100:+.1f}%)"
+
+
+def twofold(simulated, expected, what, unit):
+    if not (math.isfinite(simulated) and math.isfinite(expected) and expected > 0):
+        raise CrossError(f"cannot compare {simulated} with {expected}")
+    if not 1 / TWOFOLD < simulated / expected < TWOFOLD:
+        raise CrossError(f"{what} is {simulated:.5g} {unit}, {simulated / expected:.3g} times the hand analysis's "
+                         f"{expected:.5g} {unit}, outside a factor of sqrt(2)")
+    return f"{what}: {simulated:.5g} {unit} against the hand analysis's {expected:.5g} {unit} ({simulated / expected:.3g} times)"
+
+
+def check_first_cycle(figure, estimate=None):
+    estimate = estimate or hand_estimate()
+    return relative(figure("startup", "tt_25", "first_cycle_us"), estimate["startup_us"], FIRST_CYCLE_TOLERANCE,
+                    "startup first_cycle_us at tt_25 against two hand periods at code 0", "us")
+
+
+def check_running_period(figure, estimate=None):
+    estimate = estimate or hand_estimate()
+    return relative(figure("startup", "tt_25", "running_period_us"), estimate["period0_us"],
+                    RUNNING_PERIOD_TOLERANCE, "startup running_period_us at tt_25 against the hand period at code 0",
+                    "us")
+
+
+def check_jitter(figure, estimate=None):
+    estimate = estimate or hand_estimate()
+    return twofold(figure("jitter", "tt_25", "period_jitter_pct"), estimate["period_jitter_pct"],
+                   "jitter period_jitter_pct at tt_25", "%")
+
+
+def check_density(figure, estimate=None):
+    # the simulated density at 1 MHz carries some flicker noise on top of the hand's thermal noise
+    estimate = estimate or hand_estimate()
+    return twofold(figure("noise", "tt_25", "density_nv"), estimate["density_nv"],
+                   "noise density_nv at tt_25", "nV/rtHz")
+
+
+def check_rms(figure, estimate=None):
+    # both are taken over the noise bandwidth of one pole at the first stage's unity-gain frequency
+    estimate = estimate or hand_estimate()
+    lines = [twofold(figure("noise", "tt_25", "bandwidth_mhz"), estimate["bandwidth_mhz"],
+                     "noise bandwidth_mhz at tt_25", "MHz"),
+             twofold(figure("noise", "tt_25", "rms_uv"), estimate["rms_uv"], "noise rms_uv at tt_25", "uV")]
+    return "; ".join(lines)
+
+
+def check_density_param(figure, deck=JITTER_DECK):
+    density, _ = deck_params(deck)
+    return relative(density, figure("noise", "tt_25", "density_nv"), DENSITY_PARAM_TOLERANCE,
+                    f"density_nv of {Path(deck).name} against the noise bench's at tt_25", "nV/rtHz")
+
+
+def check_noise_source(figure, deck=JITTER_DECK):
+    # NA = density / sqrt(2 NT), and a linearly interpolated trnoise has 2/3 of NA^2 as its power
+    # averaged over time
+    density, sample = deck_params(deck)
+    amplitude = density * 1e-9 / math.sqrt(2 * sample * 1e-9)
+    return relative(figure("jitter", "tt_25", "noise_rms") * 1e6, amplitude * math.sqrt(2 / 3) * 1e6,
+                    NOISE_SOURCE_TOLERANCE, "jitter noise_rms at tt_25 against its trnoise source", "uV")
+
+
+CROSSCHECKS = [check_first_cycle, check_running_period, check_jitter, check_density, check_rms,
+               check_density_param, check_noise_source]
 
 
 def main(argv=None):

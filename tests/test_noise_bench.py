@@ -316,9 +316,10 @@ def made_up(**changes):
     return figure
 
 
+# the tolerances are written out, so that a looser one in the module fails here
 RELATIVE = [
-    (noise.check_first_cycle, "startup__first_cycle_us", 2.0, noise.FIRST_CYCLE_TOLERANCE),
-    (noise.check_running_period, "startup__running_period_us", 1.2, noise.RUNNING_PERIOD_TOLERANCE),
+    (noise.check_first_cycle, "startup__first_cycle_us", 2.0, 0.25),
+    (noise.check_running_period, "startup__running_period_us", 1.2, 0.10),
 ]
 TWOFOLD = [
     (noise.check_jitter, "jitter__period_jitter_pct", 0.03),

@@ -56,13 +56,16 @@ Ports
      - substrate and ground
    * - IREF
      - input
-     - reference current, sunk by the bench (0.5 uA nominal)
+     - reference current, sunk by the bench (0.5 uA nominal). It is removed only while EN is low,
+       and after it returns PREF needs 12 us to settle before EN may rise (see Enable)
    * - VREF
      - input
      - comparator threshold, 1.0 V, gate load only
    * - EN
      - input
-     - enable, VDD logic. Low holds VS at ground and turns IS, the comparator and Ibias off
+     - enable, VDD logic. Low holds VS at ground and turns IS, the comparator and Ibias off,
+       leaving only the reference running on IREF. Power-down is EN low, then IREF removed.
+       Wake-up is IREF on, 12 us for PREF to settle, then EN high
    * - TRIM[4:0]
      - input
      - trim code, VDD logic, TRIM[4] is the MSB
@@ -73,6 +76,143 @@ Ports
      - output
      - the sawtooth on CS, for observation and for the next release's exponential shaper.
        Its load may be up to 0.2 pF (the shaper's input and its wiring)
+
+Enable
+------
+
+EN low is the block's low-power hold. The reset switch clamps VS to ground, the IS cascode, the
+comparator's tail and the transconductor's bias are opened, and the reference diode keeps running
+on IREF, so PREF stays at its running value and the first ramp starts at once when EN rises.
+Removing IREF as well powers the block down to leakage. The order matters both ways: with EN high
+and no IREF the comparator's output floats near 1 V and the reset inverter draws about 23 uA, so
+EN goes low before IREF is removed, and on wake-up IREF returns and PREF settles before EN rises.
+
+The standby testbench (benches/standby.sp) holds EN low and takes the VDD current from operating
+points at every code, first with IREF flowing and then with IREF removed, because a hold lasts far
+longer than the milliseconds that the open nodes take to reach their leakage balance. It then lets
+IREF return with EN still low and times PREF from IREF's half-way point until it stays within 0.5
+mV of its hold value. That band moves IS by about 0.6%, under half a trim step (an operating point
+of the schematic at tt_25 moves PREF by 0.79 mV when IREF rises by 1%). The rows standby_current
+(at most 0.6 uA) and powerdown_current (at most 10 nA) hold the two currents at every corner, at
+3.3 and 3.6 V. The figures below come from ``signoff run signoff/quench_osc.toml --only spec`` on
+the schematic, folders CORNER_vdd_3.3 and CORNER_vdd_3.6 under
+build/signoff/quench_osc/spec/standby/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - EN low, code 0 (uA), 3.3 / 3.6 V
+     - EN low, code 31 (uA)
+     - IREF removed, worst code (nA)
+     - PREF settling (us)
+   * - tt_25
+     - 1.131 / 1.148
+     - 0.511 / 0.528
+     - 0.092 / 0.101
+     - 11.41 / 11.42
+   * - tt_45
+     - 1.125 / 1.132
+     - 0.505 / 0.512
+     - 0.160 / 0.174
+     - 11.50 / 11.50
+   * - ss_25
+     - 1.131 / 1.148
+     - 0.511 / 0.528
+     - 0.069 / 0.075
+     - 11.77 / 11.78
+   * - ss_45
+     - 1.127 / 1.136
+     - 0.507 / 0.516
+     - 0.091 / 0.099
+     - 11.86 / 11.86
+   * - ff_25
+     - 1.131 / 1.146
+     - 0.510 / 0.526
+     - 0.174 / 0.190
+     - 11.07 / 11.07
+   * - ff_45
+     - 1.122 / 1.126
+     - 0.502 / 0.505
+     - 0.388 / 0.424
+     - 11.15 / 11.15
+
+The power-down current meets its row with a margin of more than 20 at every corner. The hold
+current does not. At code 31 it is IREF and about 10 nA more, as planned, but the units of every
+clear bit are steered into the dump cascode, which EN does not open, so each of them goes on
+drawing its 20 nA. Code 0 dumps all 31 binary units and draws 1.13 uA, and the row is met only from
+code 27 up; at the codes that the schematic trims to (3 at ff, 11 at tt and 18 at ss) the hold
+draws 1.07, 0.91 and 0.77 uA at 3.3 V. The dump path must be opened with EN as the IS path is,
+and standby_current stays in signoff/pending until it is. ``tests/test_standby_bench.py`` holds the
+hold current at codes 0, 16 and 31 to IREF plus 20 nA for each dumped unit plus the power-down
+leakage, within 10%. Wake-up takes 11.1 to 11.9 us, so the port table asks for 12 us between IREF
+and EN.
+
+EN rising has a cost in the first cycle. The trim units go from triode to saturation, PREF steps
+and recovers with a time constant of about 0.7 us, and the first ramp and the first whole period
+run short. The startup testbench (benches/startup.sp, code 0) starts from the hold and measures the
+first ramp (EN to the first reset pulse), the first whole period (first to second reset pulse) and
+the first cycle, their sum, which the startup row holds to 5 us. A second run at the same code
+starts with EN high from the operating point, where PREF sits at its running value, and gives the
+running period. Figures from the same sign-off run, folders CORNER under
+build/signoff/quench_osc/spec/startup/:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First ramp (us)
+     - First period (us)
+     - Running period (us)
+     - First period against running
+     - First cycle (us)
+   * - tt_25
+     - 0.880
+     - 1.126
+     - 1.218
+     - -7.6%
+     - 2.006
+   * - tt_45
+     - 0.880
+     - 1.120
+     - 1.218
+     - -8.1%
+     - 2.000
+   * - ss_25
+     - 1.017
+     - 1.298
+     - 1.378
+     - -5.9%
+     - 2.315
+   * - ss_45
+     - 1.015
+     - 1.291
+     - 1.378
+     - -6.3%
+     - 2.306
+   * - ff_25
+     - 0.755
+     - 0.967
+     - 1.070
+     - -9.6%
+     - 1.722
+   * - ff_45
+     - 0.758
+     - 0.961
+     - 1.070
+     - -10.2%
+     - 1.719
+
+Ibias meets its rows from the second cycle after EN. In the first ramp the transconductor starts
+from its open bias, so Ibias rises from about 0.2 uA instead of falling. From the second cycle on,
+the same startup runs (their startup.txt, read with quench/ibias.py's cycle_figures) give a
+smallest peak of 4.62 uA (ss_25), a largest end current of 0.444 uA (ff_45) and a largest rise of
+0.035 uA (tt_25), at 3.3 V.
+
+A reset pulse is counted only once VS has ramped through 0.5 V since the last one (or since EN),
+so a glitch on VSW right after EN, while VS is still at ground, is never taken for the start of the
+first cycle. The frequency-lock loop of the next release counts hundreds of cycles, so a first
+period 10% short moves its count by well under 0.1%.
 
 Calibration
 -----------

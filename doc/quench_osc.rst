@@ -83,9 +83,10 @@ Enable
 EN low is the block's low-power hold. The reset switch clamps VS to ground, the IS cascode, the
 comparator's tail and the transconductor's bias are opened, and the reference diode keeps running
 on IREF, so PREF stays at its running value and the first ramp starts at once when EN rises.
-Removing IREF as well powers the block down to leakage. The order matters both ways: with EN high
-and no IREF the comparator's output floats near 1 V and the reset inverter draws about 23 uA, so
-EN goes low before IREF is removed, and on wake-up IREF returns and PREF settles before EN rises.
+Removing IREF as well powers the block down to leakage. The order matters both ways. With EN high
+and no IREF the comparator's output floats (an operating point of the schematic leaves it at 0.96 V
+and draws 23 uA at tt_25, 24.5 uA at ss_25, through the reset inverter), so EN goes low before IREF
+is removed, and on wake-up IREF returns and PREF settles before EN rises.
 
 The standby testbench (benches/standby.sp) holds EN low and takes the VDD current from operating
 points at every code, first with IREF flowing and then with IREF removed, because a hold lasts far

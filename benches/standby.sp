@@ -1,9 +1,9 @@
 Quench oscillator held with EN low, for its VDD current with and without IREF and the reference's wake-up
 
 * A hold lasts far longer than the milliseconds that the open nodes (the comparator's first stage,
-* the trim array's summing node) take to drift to their leakage balance, so both currents are taken
-* from operating points. The binary units of a clear bit keep flowing into the dump path with EN
-* low, so every code is run.
+* the trim array's summing and dump nodes) take to drift to their leakage balance, so both currents
+* are taken from operating points. Every code is run, because the code steers the binary units
+* between the two opened paths and a path left running would show at some codes only.
 Vsupply vdd 0 {vdd}
 Vmeter iref irefsink 0
 Iref irefsink 0 dc 0.5u pwl(0 0 100n 0 110n 0.5u)

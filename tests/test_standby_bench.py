@@ -231,12 +231,10 @@ def test_deck_and_script_agree_at_tt_25(run):
 
 
 def test_hold_current_matches_the_hand_analysis(run):
-    # with EN low the reference draws IREF and every unit of a clear bit flows on into the dump path
-    # at IREF / nref; the rest is leakage, which the power-down point gives
+    # with EN low only the reference runs, on IREF, whatever the code: the IS and dump cascodes are
+    # both opened. The rest is leakage, which the power-down point gives. A dump path left running
+    # would add IREF / nref for every unit of a clear bit, 0.62 uA at code 0.
     _, arranged = run
-    trim = hand.load_design()["trim"]
-    unit = standby.IREF / trim["nref"]
     for code in (0, 16, 31):
-        dumped = sum(2 ** bit for bit in range(5) if not code >> bit & 1)
-        expected = standby.IREF + dumped * unit + arranged["off", code]["idd"]
+        expected = standby.IREF + arranged["off", code]["idd"]
         assert arranged["hold", code]["idd"] == pytest.approx(expected, rel=0.1), f"code {code}"

@@ -168,6 +168,7 @@ DENSITY_PARAM_TOLERANCE = 0.005
 NOISE_SOURCE_TOLERANCE = 0.10
 # a factor of sqrt(2) either way, so that a doubled or halved figure fails
 TWOFOLD = math.sqrt(2)
+JITTER_RUNS = ("tt_25", "tt_45", "ss_25", "ss_45", "ff_25", "ff_45")
 
 
 @functools.lru_cache(maxsize=1)
@@ -224,9 +225,12 @@ def check_running_period(figure, estimate=None):
 
 
 def check_jitter(figure, estimate=None):
+    # trnoise does not repeat, and the RMS of one run's 20 periods scatters by about 16%, so a single
+    # run has read 0.65 times the estimate. The mean of the six corners' runs scatters by about 7%.
     estimate = estimate or hand_estimate()
-    return twofold(figure("jitter", "tt_25", "period_jitter_pct"), estimate["period_jitter_pct"],
-                   "jitter period_jitter_pct at tt_25", "%")
+    values = [figure("jitter", run, "period_jitter_pct") for run in JITTER_RUNS]
+    return twofold(sum(values) / len(values), estimate["period_jitter_pct"],
+                   "jitter period_jitter_pct, mean of the six corners", "%")
 
 
 def check_density(figure, estimate=None):

@@ -309,7 +309,7 @@ def made_up(**changes):
         values[bench_name, name] = value
 
     def figure(bench_name, run, name):
-        assert run == "tt_25"
+        assert run == "tt_25" or bench_name == "jitter" and run in noise.JITTER_RUNS
         if (bench_name, name) not in values:
             raise crosscheck.CrossError(f"{bench_name} at {run} printed no {name}")
         return values[bench_name, name]
@@ -350,6 +350,18 @@ def test_twofold_checks_just_either_side_of_sqrt_2(check, key, expected, factor,
     else:
         with pytest.raises(crosscheck.CrossError, match="sqrt"):
             check(figure, ESTIMATE)
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_jitter_is_judged_on_the_mean_of_the_corners(low_first):
+    # one corner at 0.6 times the estimate would fail alone; with the others it is averaged out,
+    # in either order
+    spread = [0.018, 0.042, 0.03, 0.03, 0.03, 0.03]
+    values = dict(zip(noise.JITTER_RUNS, spread if low_first else spread[::-1]))
+    assert "mean of the six corners" in noise.check_jitter(lambda bench_name, run, name: values[run], ESTIMATE)
+    values = dict(zip(noise.JITTER_RUNS, [0.02] * 6))
+    with pytest.raises(crosscheck.CrossError, match="sqrt"):
+        noise.check_jitter(lambda bench_name, run, name: values[run], ESTIMATE)
 
 
 HAND_CHECKS = [noise.check_first_cycle, noise.check_running_period, noise.check_jitter, noise.check_density,

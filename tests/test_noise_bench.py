@@ -494,9 +494,18 @@ def test_noise_stretch_limit_follows_the_jitter_limit(estimate):
     assert derived * 0.99 < row["max"] <= derived
 
 
+# A listed miss: the hand analysis takes the first cycle as two settled periods at code 0 and
+# leaves out the step that EN rising puts on PREF. Since the dump path opens with EN as well, all
+# 77 switched units leave triode at that edge, PREF dips by about 80 mV instead of 50 mV, and the
+# first cycle at tt_25 runs 27% short of the estimate (1.72 us against 2.36 us), past 25%.
+@pytest.mark.xfail(strict=True, reason="the hand analysis leaves out the EN step on PREF, which shortens the first "
+                                       "cycle by 27% at tt_25 (doc/design_review.rst, row 18)")
+def test_startup_first_cycle_against_the_hand_analysis(runs, estimate):
+    assert runs["startup"]["first_cycle_us"] == pytest.approx(estimate["startup_us"], rel=0.25)
+
+
 def test_startup_deck_and_script_agree(runs, estimate):
     found = runs["startup"]
-    assert found["first_cycle_us"] == pytest.approx(estimate["startup_us"], rel=noise.FIRST_CYCLE_TOLERANCE)
     assert found["running_period_us"] == pytest.approx(estimate["period0_us"], rel=noise.RUNNING_PERIOD_TOLERANCE)
     assert found["first_cycle_us"] == pytest.approx(found["first_ramp_us"] + found["first_period_us"], rel=1e-4)
     # the reference gate steps as EN rises, so the first period runs short of the running one

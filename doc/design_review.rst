@@ -272,12 +272,16 @@ outside the repository. The benches named in the last column will measure them a
        at 0.553 uA (0.491 uA on the second). The ibias bench starts from the settled operating
        point and does not see it.
      - medium
-     - None yet. The fix is to steer the switched mirror currents (the IS array, the
-       comparator's tail and the transconductor's bias) into a dump node when EN is low rather
-       than opening them, so the reference sees no step. That changes the enable network of the
-       architecture and needs its own review.
-     - Not covered: the rows hold Ibias on the running oscillator, at least six whole periods
-       after start-up.
+     - Accepted and stated, after the third review of the plan (row 20). Steering the switched
+       currents into a dump node removes the step but keeps 4.5 to 5.4 uA flowing with EN low and
+       makes removing IREF the only low-power state, whose wake-up misses the start-up row. The
+       hold is worth more to an implant than a clean first cycle, so the branches stay opened,
+       and the datasheet will state that Ibias meets its rows from the cycles that follow and
+       how far the first period lies from the running one. Opening the dump path too (row 25)
+       deepens the step.
+     - The startup bench prints the first ramp, the first whole period and the running period at
+       code 0 (first_period_pct, a figure without a row). The ibias rows still hold Ibias on the
+       running oscillator only.
    * - 19
      - Ibias rings after the first reset that follows EN
      - At ss_25 and code 16 the cycle after the first reset following EN rises by 0.110 uA at
@@ -285,9 +289,104 @@ outside the repository. The benches named in the last column will measure them a
        row 16). The loop's phase margin with VS at 0 V fell from 40 to 32 degrees with the wider
        replica, and the faster early ramps of row 18 push the ringing into the window.
      - low
-     - None yet. The sense node's compensation must be sized again for the fourfold replica to
-       restore at least 45 degrees, together with row 18.
+     - Accepted and stated with row 18: it lies in the first cycles after EN, whose cost the
+       plan now accepts. The compensation is sized again on the extracted node capacitances with
+       the layout (row 10), which may move it.
      - Not covered, as row 18. The settled cycles read at most 0.033 uA (benches/ibias.sp).
+   * - 20
+     - With the switched currents dumped, removing IREF is the only low-power state, and waking
+       from it misses the start-up row
+     - The plan as the third review found it dumped the switched mirror currents with EN low,
+       which drew 4.5 to 5.4 uA. IREF and EN switched on together at tt_25 and code 0 left PREF
+       (about 8 pF) 27 mV off after 7 us, and the second reset came 9.1 us after EN (8.4 us at
+       ss_25 and 2.8 V) against 5 us. With EN high and IREF removed, the comparator's output
+       floats near 1 V and the reset inverter draws 23.3 uA.
+     - high
+     - The branches are opened, not dumped, so EN low is the low-power hold at IREF and a few
+       tens of nA more. Power-down is EN low, then IREF removed, and wake-up is IREF back, PREF
+       settled (12 us), then EN, as the port table of doc/quench_osc.rst says. The rows
+       standby_current (at most 0.6 uA) and powerdown_current (at most 10 nA) hold it. On the
+       schematic as first drawn, the dump cascode stayed connected with EN low, so every unit of a
+       clear bit kept its 20 nA and code 0 drew 1.13 uA. The dump path now opens with EN through
+       its own switch, as the IS path does (row 25).
+     - benches/standby.sp at every corner, 3.3 and 3.6 V and all 32 codes (rows standby_current
+       and powerdown_current, pending until the layout); tests/test_standby_bench.py holds the
+       hold current at codes 0, 16 and 31 to IREF plus the power-down leakage within 10%.
+   * - 21
+     - Holding the comparator's output low makes an extra reset pulse at EN rising
+     - With the tail dumped, the comparator's output rose for 20 to 34 ns about 10 ns after EN,
+       and the startup post script counted it as the first reset (first_cycle_us 1.11 to
+       1.41 us, one period short).
+     - medium
+     - Falls with row 20, because the output is no longer held. The startup post script counts
+       a reset pulse only once VS has ramped through 0.5 V since EN or since the last reset.
+     - tests/test_noise_bench.py: test_a_pulse_on_vsw_after_en_is_not_the_first_reset (a 1 ns
+       pulse and one as long as a reset, right after EN) and
+       test_reset_starts_skip_pulses_without_a_ramp.
+   * - 22
+     - The layout's n-well rule contradicts the schematic's source-tied bodies
+     - Four pMOS groups have their bodies on their sources (the pair on tail, the replica on
+       upper, the transconductor on lower, the follower on lift). Drawn in VDD wells, LVS fails
+       on qo_comp and qo_gm. With the schematic changed to VDD bodies instead, Ibias at ss_25 and
+       2.8 V falls to 3.18 uA (limit 4) with a 0.10 uA rise (limit 0.05).
+     - medium
+     - Each of the four groups sits in a well of its own tapped to its net, and the wells'
+       capacitance is counted when the compensation is resized.
+     - Not built yet: LVS of qo_comp and qo_gm and the ibias rows after extraction, with the
+       layout (unbuilt:layout:quench_osc in signoff/pending).
+   * - 23
+     - The checks of committed views need sign-off output that does not exist when pytest runs
+     - The Verilog and datasheet comparisons read build/signoff/quench_osc, which sign-off
+       empties at each run and which ``make test`` reaches only after pytest, so on a clean clone
+       they fail or skip.
+     - medium
+     - Comparisons with sign-off's figures run as the make step ``make crosscheck`` after the
+       oscillator's sign-off, read that run's folders and fail on a missing file, run or figure.
+     - ``make crosscheck`` (quench/crosscheck.py, tests/test_crosscheck.py), which now also takes
+       the comparisons with the hand analysis that need a whole transient. The Verilog model and
+       the datasheet are not built yet (unbuilt:view:verilog, unbuilt:view:datasheet).
+   * - 24
+     - The noise bench never runs after extraction, and its figure reaches the jitter bench by
+       copying
+     - noise.sp instantiated qo_bias and qo_comp and no row used it, so sign-off never ran it,
+       and jitter.sp keeps 99.7 nV/rtHz from the schematic.
+     - low
+     - The noise bench holds qo_comp alone with a reference of its own, qo_comp is a cell of the
+       configuration, and the stretch row comparator_noise (at most 1240 nV/rtHz, the density at
+       which the hand analysis's jitter relation reaches the 0.5% jitter row) makes sign-off run
+       it. The jitter deck's density is compared with the noise bench's tt_25 figure.
+     - Row comparator_noise; ``make crosscheck`` (quench/noise.py, check_density_param, within
+       0.5%); tests/test_noise_bench.py.
+   * - 25
+     - Opening the dump path with EN deepens the step on PREF at EN rising
+     - With both paths opened, all 77 switched units sit in triode with EN low, and when EN rises
+       their drains swing down and pull PREF with them: at code 0 PREF dips by 78 to 89 mV
+       instead of 49 to 55 mV (six corners, 2.8 to 3.6 V), the first ramp runs about 21% shorter
+       (0.880 to 0.691 us at tt_25 and 3.3 V) and the first whole period lies 11.9 to 20.0% short
+       of the running one instead of 5.8 to 10.4%. At code 16, ff_45 and 3.6 V, the first whole
+       period now ends with 0.506 uA of Ibias (0.487 uA before). The first cycle at tt_25 comes
+       to 1.72 us, 27% under the hand analysis's two settled periods. Headroom, IS at every code,
+       the steps with and without mismatch, the hold, the power-down current, wake-up and
+       start-up (at most 2.03 us) were found sound.
+     - medium
+     - None to the circuit: the hold rows need the path opened, and the cost lies in the first
+       cycles, which rows 18 and 20 accept and the datasheet will state. The hand analysis does
+       not model the step, so its comparison with the first cycle stays in as a listed miss.
+     - The startup bench's first_period_pct; tests/test_noise_bench.py,
+       test_startup_first_cycle_against_the_hand_analysis (a strict xfail), and the same
+       comparison in ``make crosscheck``, listed as a miss.
+
+Rows 20 to 24 are findings 10 to 14 of the third review of the plan (enable, layout, CI time and
+hand-over views), made by one reviewer who had no part in the revised plan and got the
+requirements and the plan. Its figures come from its own stand-in runs on the bare xschem netlist,
+kept outside the repository. Row 25 comes from a review of the change that opens the dump path
+with EN, made by a reviewer who had no part in it and was given only the requirements and the
+change. Its runs, kept outside the repository on copies of the schematic's netlist before and
+after the change, covered every corner at 2.8, 3.3 and 3.6 V for the hold, start-up and PREF, the
+headroom at ss_25 and 2.8 V and at ff_45 and 3.6 V, the IS steps at five corner and supply cases
+and 30 mismatch samples at tt_25, and the supply bench at ss_25 and ff_45. It did not run mismatch
+on the hold current or the start-up, extracted netlists, or the calib, ibias, jitter, noise, drift
+and hand benches.
 
 The reset switch at minimum width
 ---------------------------------

@@ -3,7 +3,9 @@ Quench oscillator at code 16, for the hand analysis's period
 Vsupply vdd 0 {vdd}
 Iref iref 0 0.5u
 Vref vref 0 1.0
-Ven en 0 pwl(0 0 100n 0 110n {vdd})
+* EN is high from the operating point, which holds VS at the comparator's trip with the reset
+* switch half on, so the first reset comes at once and the periods after it are settled.
+Ven en 0 {vdd}
 Vtrim4 trim4 0 {vdd}
 Vtrim3 trim3 0 0
 Vtrim2 trim2 0 0
@@ -18,11 +20,14 @@ Xdut vdd 0 iref vref en trim4 trim3 trim2 trim1 trim0 ibias vs quench_osc
 .option trtol=1
 
 .control
-tran 2n 11u
-* periods 6 to 11, between reset edges, after the reference gate has settled from EN rising
-meas tran first when v(vs)=0.5 fall=6
-meas tran last when v(vs)=0.5 fall=11
-let freq_mhz = 5 / (last - first) / 1e6
+save v(vs)
+* Two whole periods between reset edges after the reset out of the operating point. The fourth
+* edge comes three periods after that reset, each at most the period of code 16 at ss with cap
+* high and the layout's wiring (1.08 us), and a tenth more covers the delay.
+tran 2n 3.75u
+meas tran first when v(vs)=0.5 fall=2
+meas tran last when v(vs)=0.5 fall=4
+let freq_mhz = 2 / (last - first) / 1e6
 echo "freq_mhz = $&freq_mhz"
 .endc
 .end

@@ -34,9 +34,9 @@ foreach code 0 16 31
     alterparam vdd=$supply
     reset
 
-    * three whole periods after the first reset at the slowest corner (ss, 2.8 V), with 12% to
-    * spare for the extracted load on VS
-    let stop = 0.2u + 4 * (0.1u + 1.45u * 46 / (46 + $code))
+    * One whole period after the reset out of the operating point, so two periods at the slowest
+    * corner (ss, 2.8 V); 0.1 us of each covers the delay, which does not scale with the code
+    let stop = 0.2u + 2 * (0.1u + 1.45u * 46 / (46 + $code))
     tran 2n $&stop
 
     * what the circuit ran at, read back at the last time point

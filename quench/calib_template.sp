@@ -50,15 +50,18 @@ foreach bit 16 8 4 2 1 0
     alterparam code=$trial
     reset
 
-    * Two whole periods, each at most the slowest period of this code. The first reset starts
-    * from the operating point with the switch half on, and under mismatch it can leave more
-    * than 0.5 V on CS, so that the first ramp never crosses 0.5 V: the run allows a period more.
+    * One whole period between reset edges after the reset out of the operating point, which
+    * ends two periods in, each at most the slowest period of this code and a tenth more for the
+    * delay, which does not scale with the code. That first reset starts with the switch half on,
+    * and under mismatch it can leave more than 0.5 V on CS, so that VS does not fall through
+    * 0.5 V there; the next reset then comes within half a period and the measured period starts
+    * there instead, ending within two and a half periods: the run allows for that.
     let slowest = @SLOWEST@ * @N0@ / (@N0@ + $trial)
-    let stop = 0.2u + 3.7 * slowest
+    let stop = 0.2u + 2.6 * slowest
     tran 2n $&stop
-    meas tran ramp_first when v(vs)=0.5 rise=1
-    meas tran ramp_last when v(vs)=0.5 rise=3
-    let point_mhz = 2 / (ramp_last - ramp_first) / 1e6
+    meas tran reset_first when v(vs)=0.5 fall=2
+    meas tran reset_last when v(vs)=0.5 fall=3
+    let point_mhz = 1 / (reset_last - reset_first) / 1e6
 
     * what the circuit ran at, read back at the last time point
     let last = length(time) - 1

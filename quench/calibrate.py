@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quench import bench, hand, waves
+from quench import bench, crosscheck, hand, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = Path(__file__).with_name("calib_template.sp")
@@ -423,6 +423,78 @@ def seed_list(text):
     if any(seed < 1 for seed in seeds):
         raise argparse.ArgumentTypeError("seeds start at 1")
     return seeds
+
+
+# Comparisons with a second simulation, after sign-off
+
+CROSS_CORNER = "tt_25"
+
+
+def trim_curve(figure, run=CROSS_CORNER):
+    return [figure("trim", run, f"freq_code{code}_mhz") for code in range(TOP_CODE + 1)]
+
+
+def check_code_on_the_trim_curve(figure):
+    """The calib code is the trim sweep's nearest code to the target, and runs at the sweep's frequency there."""
+    code = figure("calib", CROSS_CORNER, "code")
+    curve = trim_curve(figure)
+    nearest = min(range(len(curve)), key=lambda index: abs(curve[index] - TARGET_MHZ))
+    if code != nearest:
+        raise crosscheck.CrossError(f"calib at {CROSS_CORNER} chose code {code:g}, the trim sweep's nearest code to "
+                                    f"{TARGET_MHZ:g} MHz is {nearest} ({curve[nearest]:.5f} MHz)")
+    # the trim bench measures the last period of each code's window, this one two whole periods
+    return crosscheck.compare(f"calib code {nearest} at {CROSS_CORNER} against the trim sweep",
+                              figure("calib", CROSS_CORNER, "freq_mhz"), curve[nearest], 0.003)
+
+
+def check_reset_floor_on_a_fine_step_run(figure):
+    """The reset floor against the dip of a run at the same code with a 0.05 ns step."""
+    code = figure("calib", CROSS_CORNER, "code")
+    netlist = figure.netlist("calib", CROSS_CORNER)
+    dip = crosscheck.second_run(crosscheck.CASES / "reset_fine.sp", CROSS_CORNER, "reset_fine", netlist,
+                                code=code)["dip_mv"]
+    # a healthy switch pulls VS below ground as it opens, and the floor is the dip's magnitude
+    if not dip < 0:
+        raise crosscheck.CrossError(f"the fine-step run at code {code:g} dips to {dip:g} mV, not below ground")
+    return crosscheck.compare(f"calib reset_floor_mv at {CROSS_CORNER} against the fine-step run's dip",
+                              figure("calib", CROSS_CORNER, "reset_floor_mv"), -dip, 0.1)
+
+
+def check_ibias_peak_on_the_operating_point(figure):
+    """The Ibias peak against the operating point with VS held at ground, at the same code."""
+    code = figure("calib", CROSS_CORNER, "code")
+    netlist = figure.netlist("calib", CROSS_CORNER)
+    start = crosscheck.second_run(crosscheck.CASES / "ibias_start_op.sp", CROSS_CORNER, "ibias_start_op", netlist,
+                                  code=code)["ibias_ua"]
+    if not start > 0:
+        raise crosscheck.CrossError(f"the operating point at code {code:g} gives {start:g} uA of Ibias")
+    # the transconductor's loop overshoots a little after the reset edge, about 5% at tt_25
+    return crosscheck.compare(f"calib ibias_peak_ua at {CROSS_CORNER} against the operating point at VS = 0",
+                              figure("calib", CROSS_CORNER, "ibias_peak_ua"), start, 0.1)
+
+
+def check_runner_draws_the_signoff_sample(figure, out=OUT / "crosscheck"):
+    """The spicelib runner at the seed of sign-off's sample farthest from the target: same code, same frequency."""
+    samples = figure.samples("calib", CROSS_CORNER)
+    worst = max(samples, key=lambda run: abs(figure("calib", run, "freq_mhz") - TARGET_MHZ))
+    seed = figure.seed("calib", worst)
+    row = simulate(CROSS_CORNER, seed, netlist=figure.netlist("calib", worst), out=out)
+    signed_off = figure("calib", worst, "freq_mhz")
+    if int(row["code"]) != figure("calib", worst, "code"):
+        raise crosscheck.CrossError(f"the runner at seed {seed} chose code {row['code']}, sign-off's {worst} "
+                                    f"code {figure('calib', worst, 'code'):g}")
+    # mismatch must act, or the runner could match a sample by running the nominal circuit
+    nominal = figure("calib", CROSS_CORNER, "freq_mhz")
+    if abs(signed_off - nominal) < 1e-3:
+        raise crosscheck.CrossError(f"sign-off's {worst} runs at {signed_off:.5f} MHz, within 1 kHz of the "
+                                    f"nominal {nominal:.5f} MHz, so it cannot tell a sample from the nominal run")
+    # both print five decimals of the same deck, models, section and seed
+    return crosscheck.compare(f"runner at seed {seed} (code {row['code']}) against sign-off's calib {worst}",
+                              float(row["freq_mhz"]), signed_off, 2e-5)
+
+
+CROSSCHECKS = [check_code_on_the_trim_curve, check_reset_floor_on_a_fine_step_run,
+               check_ibias_peak_on_the_operating_point, check_runner_draws_the_signoff_sample]
 
 
 def main(argv=None):

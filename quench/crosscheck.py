@@ -6,6 +6,7 @@ that run's folders after `signoff run signoff/quench_osc.toml` (`make crosscheck
 import argparse
 import importlib
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -13,23 +14,39 @@ from quench import bench
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build/signoff/quench_osc/spec"
+OUT = ROOT / "build/crosscheck"
+LIMITS = ROOT / "signoff/quench_osc.limits.toml"
+CASES = ROOT / "tests/cases"
 
 # every module that compares one of its bench's figures holds a CROSSCHECKS list
-MODULES = ()
+MODULES = (
+    "quench.calibrate",
+    "quench.trim",
+    "quench.trim_dc",
+    "quench.sweep",
+    "quench.ibias",
+)
 
 
 class CrossError(Exception):
     pass
 
 
+# Sign-off's run folders
+
+def folder(bench_name, run, runs=RUNS):
+    found = Path(runs, bench_name, run)
+    if not found.is_dir():
+        raise CrossError(f"no run {found}; run `signoff run signoff/quench_osc.toml` first")
+    return found
+
+
 def read(bench_name, run, runs=RUNS):
     """Every 'name = number' that a run of a bench printed, from the deck's run.log and the post script's post.log."""
-    folder = Path(runs, bench_name, run)
-    if not folder.is_dir():
-        raise CrossError(f"no run {folder}; run `signoff run signoff/quench_osc.toml` first")
+    place = folder(bench_name, run, runs)
     found = {}
     for name in ("run.log", "post.log"):
-        log = folder / name
+        log = place / name
         if name == "run.log" and not log.is_file():
             raise CrossError(f"no {log}")
         if log.is_file():
@@ -38,7 +55,7 @@ def read(bench_name, run, runs=RUNS):
             except bench.BenchError as error:
                 raise CrossError(f"{log}: {error}") from None
     if not found:
-        raise CrossError(f"{folder} holds no figure")
+        raise CrossError(f"{place} holds no figure")
     return found
 
 
@@ -49,11 +66,75 @@ def figure(bench_name, run, name, runs=RUNS):
     return found[name]
 
 
+class Runs:
+    """What a check is handed: called as figure(bench, run, name) it returns a number, and it
+    finds the netlist, deck and seed of a run for a second simulation."""
+
+    def __init__(self, runs=RUNS):
+        self.runs = Path(runs)
+
+    def __call__(self, bench_name, run, name):
+        return figure(bench_name, run, name, self.runs)
+
+    def folder(self, bench_name, run):
+        return folder(bench_name, run, self.runs)
+
+    def netlist(self, bench_name, run):
+        """The cells that sign-off simulated in that run, so that a second run sees the same circuit."""
+        cells = self.folder(bench_name, run) / "cells.spice"
+        if not cells.is_file():
+            raise CrossError(f"no {cells}")
+        return cells
+
+    def seed(self, bench_name, run):
+        deck = self.folder(bench_name, run) / "run.sp"
+        if not deck.is_file():
+            raise CrossError(f"no {deck}")
+        found = re.findall(r"(?mi)^\.option\s+seed\s*=\s*(\d+)\s*$", deck.read_text())
+        if len(found) != 1:
+            raise CrossError(f"{deck} sets the seed {len(found)} times, not once")
+        return int(found[0])
+
+    def samples(self, bench_name, corner):
+        """The mismatch runs of a bench at a corner, by name."""
+        place = Path(self.runs, bench_name)
+        found = sorted(path.name for path in place.glob(f"{corner}_sample_*") if path.is_dir())
+        if not found:
+            raise CrossError(f"no mismatch run of {bench_name} at {corner} in {place}")
+        return found
+
+
+# Comparisons
+
 def within(simulated, expected, rel):
     """True when simulated lies within rel of expected, both finite and non-zero."""
     if not all(math.isfinite(value) for value in (simulated, expected)) or expected == 0:
         raise CrossError(f"cannot compare {simulated} with {expected}")
     return abs(simulated - expected) <= rel * abs(expected)
+
+
+def compare(what, simulated, expected, rel):
+    """A line that says how close the two lie, or a CrossError when they lie more than rel apart."""
+    line = f"{what}: {simulated:.6g} against {expected:.6g}"
+    if not within(simulated, expected, rel):
+        raise CrossError(f"{line}, {abs(simulated / expected - 1):.3%} apart where {rel:.3%} is allowed")
+    return f"{line}, within {rel:.3%}"
+
+
+def between(what, value, low, high):
+    if not all(math.isfinite(number) for number in (value, low, high)):
+        raise CrossError(f"cannot place {what} {value} between {low} and {high}")
+    if not low < value < high:
+        raise CrossError(f"{what} is {value:.6g}, outside {low:.6g} to {high:.6g}")
+    return f"{what}: {value:.6g}, inside {low:.6g} to {high:.6g}"
+
+
+def second_run(deck, corner, name, netlist, out=OUT, **params):
+    """A short deck of tests/cases at a corner on sign-off's cells, in its own folder; its figures."""
+    try:
+        return bench.run(deck, corner, Path(out, name), includes=[netlist], limits=LIMITS, params=params)
+    except bench.BenchError as error:
+        raise CrossError(f"second run {name}: {error}") from None
 
 
 def checks(modules=MODULES):
@@ -68,22 +149,25 @@ def checks(modules=MODULES):
     return found
 
 
-def main(argv=None):
+def main(argv=None, modules=None):
     parser = argparse.ArgumentParser(prog="python3 -m quench.crosscheck", description=__doc__.split("\n")[0])
     parser.add_argument("--runs", default=RUNS, help="the spec folder of a sign-off run of quench_osc")
     arguments = parser.parse_args(argv)
-    failed = 0
     try:
-        found = checks()
+        found = checks(MODULES if modules is None else modules)
     except (CrossError, ImportError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 1
+    runs = Runs(arguments.runs)
+    failed = 0
     for check in found:
+        # a comparison that cannot run is a miss, whatever stopped it
         try:
-            print(f"ok   {check(lambda *where: figure(*where, runs=arguments.runs))}")
-        except CrossError as error:
+            print(f"ok   {check(runs)}")
+        except Exception as error:  # noqa: BLE001
             failed += 1
-            print(f"FAIL {check.__name__}: {error}")
+            kind = "" if isinstance(error, CrossError) else f"{type(error).__name__}: "
+            print(f"FAIL {check.__name__}: {kind}{error}")
     print(f"crosscheck: {len(found) - failed} of {len(found)} comparisons hold")
     return 1 if failed else 0
 

@@ -1,10 +1,11 @@
 """Post script of the Ibias bench: the peak after each reset, the current left at the end of the ramp and any rise on the way."""
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from quench import waves
+from quench import crosscheck, hand, waves
 
 WAVES = "ibias.txt"
 PEAK_UNTIL = 0.1
@@ -17,7 +18,7 @@ class IbiasError(Exception):
     pass
 
 
-def cycles(time, vs, vsw, vdd):
+def cycles(time, vs, vsw, vdd, least=CYCLES):
     """Whole cycles, from the end of one reset pulse to the start of the next. The first pulse
     comes out of the operating point and may leave VS well above ground, so its cycle is start-up
     and not counted."""
@@ -29,8 +30,8 @@ def cycles(time, vs, vsw, vdd):
         later = starts[starts > end]
         if len(later):
             found.append((end, later[0]))
-    if len(found) < CYCLES:
-        raise IbiasError(f"{len(found)} whole cycles between reset pulses, {CYCLES} needed")
+    if len(found) < least:
+        raise IbiasError(f"{len(found)} whole cycles between reset pulses, {least} needed")
     return found
 
 
@@ -50,10 +51,10 @@ def cycle_figures(time, vs, current):
             "rise_ua": float(np.max(climb - np.minimum.accumulate(climb)))}
 
 
-def figures(time, vs, current, vsw, vdd):
+def figures(time, vs, current, vsw, vdd, least=CYCLES):
     """The worst of every whole cycle: the smallest peak, the largest end current and the largest rise."""
     found = []
-    for start, stop in cycles(time, vs, vsw, vdd):
+    for start, stop in cycles(time, vs, vsw, vdd, least):
         inside = (time >= start) & (time <= stop)
         found.append(cycle_figures(time[inside], vs[inside], current[inside]))
     return {"peak_ua": min(cycle["peak_ua"] for cycle in found),
@@ -74,6 +75,41 @@ def main():
     for name, value in found.items():
         print(f"{name} = {value:.5g}")
     return 0
+
+
+# Comparisons with the hand analysis and operating points, after sign-off
+
+CROSS_CORNER = "tt_25"
+
+
+def hand_peak_ua(figure, out=crosscheck.OUT):
+    """(VREF - VS - dVSG) / R at VS = 0, with dVSG from an operating point and R from the kit's
+    resistor at its drawn length."""
+    netlist = figure.netlist("ibias", CROSS_CORNER)
+    op = crosscheck.second_run(crosscheck.CASES / "ibias_op.sp", CROSS_CORNER, "ibias_op", netlist, out)
+    device = hand.characterise(CROSS_CORNER, nref=hand.load_design()["trim"]["nref"], run_dir=Path(out, "devices"))
+    return (VREF - 0.0 - (op["gm_vsg"] - op["replica_vsg"])) / (device["res_kohm"] * 1e3) * 1e6
+
+
+def check_peak_on_the_hand_value(figure):
+    """The bench's smallest peak against the hand value: at most 2% over it, and a factor of 2 under it fails."""
+    expected = hand_peak_ua(figure)
+    return crosscheck.between(f"ibias peak_ua at {CROSS_CORNER} (hand value {expected:.4g} uA)",
+                              figure("ibias", CROSS_CORNER, "peak_ua"), 0.7 * expected, 1.02 * expected)
+
+
+def check_end_on_the_operating_point(figure):
+    """The current left at the end of the ramp against the operating point with VS held at END_FROM."""
+    netlist = figure.netlist("ibias", CROSS_CORNER)
+    held = crosscheck.second_run(crosscheck.CASES / "ibias_end_op.sp", CROSS_CORNER, "ibias_end_op", netlist,
+                                 vs_held=END_FROM)["ibias_ua"]
+    if not held > 0:
+        raise crosscheck.CrossError(f"the operating point with VS at {END_FROM:g} V gives {held:g} uA of Ibias")
+    return crosscheck.compare(f"ibias end_ua at {CROSS_CORNER} against the operating point at VS = {END_FROM:g} V",
+                              figure("ibias", CROSS_CORNER, "end_ua"), held, 0.25)
+
+
+CROSSCHECKS = [check_peak_on_the_hand_value, check_end_on_the_operating_point]
 
 
 if __name__ == "__main__":

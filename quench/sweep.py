@@ -9,17 +9,21 @@ from pathlib import Path
 
 import numpy as np
 
-from quench import waves
+from quench import crosscheck, hand, waves
 
 CODES = (0, 16, 31)
 SUPPLIES = (2.8, 3.0, 3.3, 3.6)
 TEMPS = (25.0, 35.0, 45.0)
 
 # EN is high from the operating point, so the first reset comes at once and the periods after it
-# are settled. Periods are taken between reset edges (VS falling through 0.5 V).
+# are settled. Periods are taken between reset edges (VS falling through 0.5 V), and every period
+# after the first reset is the same, so one is measured.
 START = 0.2e-6
-PERIODS = 3
+PERIODS = 1
 LEVEL = 0.5
+
+# what each bench writes for a point; the drift bench needs no current
+WAVE_COLUMNS = {"supply": ["vs", "current"], "drift": ["vs"]}
 
 SUPPLY_TOLERANCE = 1e-3
 TEMP_TOLERANCE = 0.01
@@ -146,10 +150,10 @@ def worst(spreads):
     return code, spreads[code]
 
 
-def frequencies(arranged):
+def frequencies(arranged, columns):
     found = {}
     for place, point in arranged.items():
-        time, values = waves.read_wrdata(point["wave"], ["vs", "current"])
+        time, values = waves.read_wrdata(point["wave"], columns)
         try:
             found[place] = 1 / mean_period(time, values["vs"])
         except SweepError as error:
@@ -167,11 +171,11 @@ def supply(folder, temp):
     points = read_points(Path(folder, "run.log"))
     check_fixed(points, "temp", temp, TEMP_TOLERANCE)
     arranged = arrange(points, "vdd", SUPPLIES, SUPPLY_TOLERANCE)
-    freqs = frequencies(arranged)
+    freqs = frequencies(arranged, WAVE_COLUMNS["supply"])
     code, spread = worst(spreads(freqs, SUPPLIES, 3.3))
 
     point = arranged[31, 3.3]
-    time, values = waves.read_wrdata(point["wave"], ["vs", "current"])
+    time, values = waves.read_wrdata(point["wave"], WAVE_COLUMNS["supply"])
     first, last = window(time, values["vs"])
     idd = -mean_current(time, values["current"], first, last) * 1e6
     if not idd > 0:
@@ -183,9 +187,14 @@ def drift(folder, vdd):
     points = read_points(Path(folder, "run.log"))
     check_fixed(points, "vdd", vdd, SUPPLY_TOLERANCE)
     arranged = arrange(points, "temp", TEMPS, TEMP_TOLERANCE)
-    freqs = frequencies(arranged)
+    freqs = frequencies(arranged, WAVE_COLUMNS["drift"])
     code, spread = worst(spreads(freqs, TEMPS, 25.0))
     return dict(freqs=freqs, worst_code=code, freq_drift_pct=spread)
+
+
+def point_name(code, level, unit):
+    """The figure of one point's frequency, such as freq_code16_3p3v_mhz."""
+    return f"freq_code{code}_{level:g}{unit.lower()}_mhz".replace(".", "p")
 
 
 def corner_value(name):
@@ -210,8 +219,9 @@ def main(argv=None):
         else:
             result = drift(folder, corner_value("SIGNOFF_VDD"))
             unit, figures = "C", ("freq_drift_pct",)
+        # each point's frequency, for the comparisons after sign-off
         for (code, level), freq in sorted(result["freqs"].items()):
-            print(f"point code {code} at {level:g} {unit}: {freq * 1e-6:.5f} MHz")
+            print(f"{point_name(code, level, unit)} = {freq * 1e-6:.5f}")
         print(f"worst code {result['worst_code']}")
         for name in figures:
             print(f"{name} = {result[name]:.4g}")
@@ -219,6 +229,51 @@ def main(argv=None):
         print(f"{arguments.bench} bench post script failed: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+# Comparisons with the hand analysis and the hand bench, after sign-off
+
+CROSS_CORNER = "tt_25"
+
+
+def check_supply_frequency_on_the_hand_bench(figure):
+    """Both run code 16 at 3.3 V and tt_25."""
+    return crosscheck.compare(f"supply code 16 at 3.3 V and {CROSS_CORNER} against the hand bench",
+                              figure("supply", CROSS_CORNER, point_name(16, 3.3, "V")),
+                              figure("hand", CROSS_CORNER, "freq_mhz"), 0.02)
+
+
+def check_drift_frequency_on_the_hand_bench(figure):
+    """Both run code 16 at 25 C and tt_25."""
+    return crosscheck.compare(f"drift code 16 at 25 C and {CROSS_CORNER} against the hand bench",
+                              figure("drift", CROSS_CORNER, point_name(16, 25, "C")),
+                              figure("hand", CROSS_CORNER, "freq_mhz"), 0.02)
+
+
+def check_frequency_rises_with_the_code(figure):
+    found = []
+    for vdd in SUPPLIES:
+        freqs = [figure("supply", CROSS_CORNER, point_name(code, vdd, "V")) for code in CODES]
+        if not freqs[0] < freqs[1] < freqs[2]:
+            raise crosscheck.CrossError(f"supply at {vdd:g} V and {CROSS_CORNER}: codes {CODES} run at "
+                                        f"{', '.join(f'{freq:.5f}' for freq in freqs)} MHz, not rising")
+        found.append(f"{vdd:g} V {freqs[0]:.4f} < {freqs[1]:.4f} < {freqs[2]:.4f}")
+    return f"supply at {CROSS_CORNER}, frequency rises with the code: " + ", ".join(found)
+
+
+def check_supply_current_on_the_hand_analysis(figure, run_dir=crosscheck.OUT / "devices"):
+    """The hand analysis adds up every branch at code 31 (8.5 uA at tt_25)."""
+    design = hand.load_design()
+    trim = design["trim"]
+    device = hand.characterise(CROSS_CORNER, nref=trim["nref"], run_dir=run_dir)
+    total = hand.branches(device, hand.corner_entry(CROSS_CORNER), trim["n0"], trim["iu_na"])["total"]
+    # 15% still catches a lost branch such as Ibias (2.8 uA) or a doubled one
+    return crosscheck.compare(f"supply idd_ua at {CROSS_CORNER} against the hand analysis's branches",
+                              figure("supply", CROSS_CORNER, "idd_ua"), total, 0.15)
+
+
+CROSSCHECKS = [check_supply_frequency_on_the_hand_bench, check_drift_frequency_on_the_hand_bench,
+               check_frequency_rises_with_the_code, check_supply_current_on_the_hand_analysis]
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
-"""The calib bench: its search, its generated deck, its post script and runs at tt_25."""
+"""The calib bench: its search, its generated deck, its post script, a short run at tt_25 and the spicelib runner."""
 
 import csv
 import os
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +16,6 @@ sys.path.insert(0, str(ROOT))
 from quench import bench, calibrate, hand, waves  # noqa: E402
 
 NETLIST = ROOT / "build/xschem/quench_osc.spice"
-CASES = ROOT / "tests/cases"
 LIMITS = {row["name"]: row for row in tomllib.loads(hand.LIMITS.read_text())["spec"]}
 
 
@@ -149,11 +147,12 @@ TOY = """* a made-up quench_osc whose frequency follows a table of the trim code
 .subckt quench_osc vdd vss iref vref en t4 t3 t2 t1 t0 ibias vs
 Bcode code vss v = (16*v(t4) + 8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0)) / v(vdd)
 Bfreq freq vss v = pwl(v(code), TABLE)
-* the phase counts periods, and VS is its fraction, an exact sawtooth from 0 to 1 V
+* the phase counts periods, and VS is its fraction, an exact sawtooth from 0 to 1 V that starts
+* just below its top, as the oscillator starts at the comparator's trip
 Bphase vss phase i = 1e-6 * v(freq) * (time > 0)
 Cphase phase vss 1p
 Rphase phase vss 1e15
-Bvs vs vss v = v(phase) - floor(v(phase))
+Bvs vs vss v = v(phase) + 0.99 - floor(v(phase) + 0.99)
 Rvsw vsw vss 1k
 Ribias ibias vss 1k
 .ends
@@ -419,96 +418,87 @@ def test_post_script_needs_its_run_folder():
     assert done.returncode != 0
 
 
-# runs at tt_25 against second simulations
-
-# sign-off's sample 7 at tt_25, the worst of freq_trimmed_mc on the schematic
-SAMPLE = 7
-SAMPLE_CODE = 12
-SAMPLE_MHZ = 1.00884
 
 
-def trim_points(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, "-m", "quench.trim"], cwd=ROOT, env=environment, capture_output=True,
-                          text=True, timeout=120)
-    assert done.returncode == 0, done.stderr
-    found = {}
-    for line in done.stdout.splitlines():
-        if line.startswith("point code"):
-            words = line.split()
-            found[int(words[2])] = float(words[words.index("freq") + 1])
-    assert sorted(found) == list(range(32))
-    return [found[code] for code in range(32)]
+# one short run of each generated deck on the schematic
+
+def short_deck(deck, folder):
+    """The deck with its search cut to the extra step at code 0, which is then the chosen code, and its final run."""
+    text = Path(deck).read_text()
+    search = "foreach bit 16 8 4 2 1 0\n"
+    assert text.count(search) == 1
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / Path(deck).name
+    copy.write_text(text.replace(search, "foreach bit 0\n"))
+    return copy
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+@pytest.mark.parametrize("deck", ["calib.sp", "calib_vs_load.sp"])
+def test_deck_and_post_script_agree_on_a_short_run(tmp_path, deck):
+    """Code 0 at tt_25: the deck's point frequency against the post script's on the final run's waveform."""
     assert NETLIST.is_file(), "run make first; it netlists the schematic"
-    folder = tmp_path_factory.mktemp("calib")
+    copy = short_deck(ROOT / "benches" / deck, tmp_path / "short")
+    printed_code = bench.run(copy, "tt_25", copy.parent, includes=[NETLIST], limits=hand.LIMITS)["code"]
+    points, final = calibrate.read_log(copy.parent / "run.log", VDD, 25)
+    assert [code for code, _ in points] == [0] and final["code"] == printed_code == 0
 
-    def calib_and_checks():
-        found = {"calib": bench.run(calibrate.DECK, "tt_25", folder / "calib", includes=[NETLIST], limits=hand.LIMITS,
-                                    post_command="python3 -m quench.calibrate post")}
-        code = {"code": found["calib"]["code"]}
-        for name in ("reset_fine", "ibias_start_op"):
-            found[name] = bench.run(CASES / f"{name}.sp", "tt_25", folder / name, includes=[NETLIST],
-                                    limits=hand.LIMITS, params=code)
-        rows, failed = calibrate.run_table(["tt_25"], [SAMPLE], NETLIST, folder / "spicelib")
-        assert not failed, failed
-        found["sample"] = rows[0]
-        return found
-
-    def trim_sweep():
-        bench.run(ROOT / "benches/trim.sp", "tt_25", folder / "trim", includes=[NETLIST], limits=hand.LIMITS,
-                  post_command="python3 -m quench.trim")
-        return trim_points(folder / "trim")
-
-    # two ngspice runs at a time, the trim sweep alone on one
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        sweep = pool.submit(trim_sweep)
-        found = pool.submit(calib_and_checks).result()
-        found["trim"] = sweep.result()
-    found["folder"] = folder
-    return found
+    time, columns = waves.read_wrdata(copy.parent / final["wave"], ["vs", "vsw", "ibias", "vdd"])
+    found = calibrate.figures(time, columns, VDD)
+    # the search point measures one period with meas, the post script every whole period of the
+    # final run with numpy
+    assert found["freq_mhz"] == pytest.approx(points[0][1], rel=1e-3)
+    assert 0.85 < found["freq_mhz"] < 1.0
+    assert len(found["cycles"]) >= calibrate.LEAST_CYCLES
+    assert 0 < found["reset_floor_mv"] < LIMITS["reset_depth"]["max"]
+    assert found["ibias_peak_ua"] > 4
 
 
-def test_search_picks_the_nearest_code_of_the_trim_sweep(runs):
-    code = int(runs["calib"]["code"])
-    assert code == nearest(runs["trim"])
-    # the trim bench holds each code for a few periods after the reference has settled, the
-    # calib bench runs each from its operating point; both measure between ramp crossings
-    assert runs["calib"]["freq_mhz"] == pytest.approx(runs["trim"][code], rel=0.003)
+# the spicelib runner on a made-up oscillator
+
+def test_runner_header_names_the_mismatch_section_and_seed():
+    netlist = ROOT / "made_up.spice"
+    entry = bench.corner("tt_25", hand.LIMITS)
+    sampled = calibrate.header(entry, 7, netlist)
+    nominal = calibrate.header(entry, None, netlist)
+    assert " tt_mm" in sampled and ".option seed=7" in sampled
+    assert " tt_mm" not in nominal and " tt\n" in nominal and ".option seed=1" in nominal
+    assert f'.include "{netlist.resolve()}"' in sampled
 
 
-def test_calib_run_replays_from_its_log(runs):
-    found = calibrate.measure_folder(runs["folder"] / "calib", VDD, 25)
-    assert found["code"] == runs["calib"]["code"]
-    assert len(found["points"]) in (5, 6)
-    assert found["freq_mhz"] == pytest.approx(runs["calib"]["freq_mhz"], abs=1e-5)
+# VS is an exact sawtooth as in TOY, and VSW a short pulse at each wrap, so the post script reads it
+RUNNER_TOY = """* a made-up quench_osc for the spicelib runner, with the kit's nfet as the DCO's diode
+.subckt quench_osc vdd vss iref vref en t4 t3 t2 t1 t0 ibias vs
+Bcode code vss v = (16*v(t4) + 8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0)) / v(vdd)
+Bfreq freq vss v = pwl(v(code), TABLE)
+Bphase vss phase i = 1e-6 * v(freq) * (time > 0)
+Cphase phase vss 1p
+Rphase phase vss 1e15
+Bvs vs vss v = v(phase) + 0.99 - floor(v(phase) + 0.99) - 0.004
+Bvsw vsw vss v = v(vdd) * (v(phase) + 0.99 - floor(v(phase) + 0.99) < 0.01 ? 1 : 0)
+Ribias ibias vss 100k
+.ends
+"""
 
 
-def test_reset_floor_matches_a_fine_step_run(runs):
-    # A healthy switch pulls VS below ground as it opens, so the fine run's dip is negative and
-    # the floor is its magnitude.
-    dip = runs["reset_fine"]["dip_mv"]
-    assert dip < 0
-    assert runs["calib"]["reset_floor_mv"] == pytest.approx(-dip, rel=0.1)
+def test_runner_runs_the_deck_through_spicelib(tmp_path):
+    freqs = curve(11.3)
+    netlist = tmp_path / "toy.spice"
+    table = ", ".join(f"{code}, {freq:.6f}" for code, freq in enumerate(freqs))
+    netlist.write_text(RUNNER_TOY.replace("TABLE", table))
+    rows, failed = calibrate.run_table(["tt_25"], [7], netlist, tmp_path / "runs")
+    assert not failed, failed
+    assert [(row["corner"], row["seed"], row["code"]) for row in rows] == [("tt_25", 7, 11)]
+    assert float(rows[0]["freq_mhz"]) == pytest.approx(freqs[11], rel=1e-3)
+    with open(tmp_path / "runs/table.csv", newline="") as handle:
+        assert [(entry["corner"], entry["seed"], entry["code"]) for entry in csv.DictReader(handle)] == \
+            [("tt_25", "7", "11")]
+    header = (tmp_path / "runs/runs/tt_25-seed7/calib.sp").read_text()
+    assert " tt_mm" in header and ".option seed=7" in header
 
 
-def test_ibias_peak_matches_the_operating_point_at_the_ramp_start(runs):
-    # The transconductor's loop overshoots a little after the reset edge, about 5% at tt_25.
-    assert runs["ibias_start_op"]["ibias_ua"] > 0
-    assert runs["calib"]["ibias_peak_ua"] == pytest.approx(runs["ibias_start_op"]["ibias_ua"], rel=0.1)
-
-
-def test_spicelib_run_draws_signoffs_sample(runs):
-    row = runs["sample"]
-    assert int(row["code"]) == SAMPLE_CODE
-    assert float(row["freq_mhz"]) == pytest.approx(SAMPLE_MHZ, abs=2e-5)
-    # mismatch acts: the nominal run lands elsewhere
-    assert float(row["freq_mhz"]) != pytest.approx(runs["calib"]["freq_mhz"], abs=1e-3)
-    with open(runs["folder"] / "spicelib/table.csv", newline="") as handle:
-        table = list(csv.DictReader(handle))
-    assert [(entry["corner"], entry["seed"], entry["code"]) for entry in table] == [("tt_25", str(SAMPLE), str(SAMPLE_CODE))]
-    header = (runs["folder"] / "spicelib/runs" / f"tt_25-seed{SAMPLE}" / "calib.sp").read_text()
-    assert " tt_mm" in header and f".option seed={SAMPLE}" in header
+def test_runner_reports_a_run_that_fails(tmp_path):
+    netlist = tmp_path / "toy.spice"
+    netlist.write_text(RUNNER_TOY.replace("TABLE", ", ".join(f"{code}, 0.2" for code in range(32))))
+    rows, failed = calibrate.run_table(["tt_25"], [3], netlist, tmp_path / "runs")
+    assert not rows and len(failed) == 1
+    assert failed[0]["seed"] == 3 and "error" in failed[0]

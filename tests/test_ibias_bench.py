@@ -1,3 +1,7 @@
+import os
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -103,23 +107,43 @@ def test_missing_and_garbled_waves_fail(tmp_path):
         waves.read_wrdata(tmp_path / "ibias.txt", ["vs", "current", "vsw", "vdd"])
 
 
-def test_peak_against_the_hand_value(tmp_path):
+def test_operating_point_against_the_hand_value(tmp_path):
     """(VREF - VS - dVSG) / R at VS = 0, with dVSG from an operating point and R from the kit's
-    resistor at its drawn length, against the bench's smallest peak at tt_25."""
+    resistor at its drawn length. The bench's peak is held to the same value after sign-off
+    (quench.ibias.check_peak_on_the_hand_value)."""
     assert NETLIST.is_file(), "run make first; it netlists the schematic"
     op = bench.run(ROOT / "tests/cases/ibias_op.sp", "tt_25", tmp_path / "op", includes=[NETLIST], limits=hand.LIMITS)
     device = hand.characterise("tt_25", nref=hand.load_design()["trim"]["nref"], run_dir=tmp_path / "devices")
     delta = op["gm_vsg"] - op["replica_vsg"]
     expected = (1.0 - 0.0 - delta) / (device["res_kohm"] * 1e3) * 1e6
     assert op["ibias_ua"] == pytest.approx(expected, rel=0.03)
-    found = bench.run(ROOT / "benches/ibias.sp", "tt_25", tmp_path / "bench", includes=[NETLIST],
-                      limits=hand.LIMITS, post_command="python3 -m quench.ibias")
-    assert 0.7 * expected < found["peak_ua"] <= 1.02 * expected
+
+
+def test_deck_and_post_script_agree_on_a_short_run(tmp_path):
+    """One whole cycle at tt_25, read as the post script reads the whole run."""
+    assert NETLIST.is_file(), "run make first; it netlists the schematic"
+    text = (ROOT / "benches/ibias.sp").read_text()
+    stop = re.search(r"(?m)^tran 1n ([0-9.]+)u$", text)
+    assert stop, "benches/ibias.sp has no tran 1n STOPu line"
+    (tmp_path / "short").mkdir()
+    deck = tmp_path / "short/ibias.sp"
+    deck.write_text(text.replace(stop[0], "tran 1n 2.2u"))
+    copy = bench.prepare(deck, "tt_25", deck.parent, includes=[NETLIST], limits=hand.LIMITS)
+    bench.simulate(copy)
+    time, columns = waves.read_wrdata(copy.parent / ibias.WAVES, ["vs", "current", "vsw", "vdd"])
+    assert np.all(columns["vdd"] == pytest.approx(VDD))
+    found, count = ibias.figures(time, columns["vs"], columns["current"] * 1e6, columns["vsw"], VDD, least=1)
+    assert count == 1
+    # the specification's rows, which the schematic meets at tt_25 with room
+    assert found["peak_ua"] > 4 and found["end_ua"] < 0.5 and found["rise_ua"] < 0.05
+    # and the whole post script stops at the cycles that the short run lacks
+    environment = dict(os.environ, SIGNOFF_DIR=str(copy.parent))
+    done = subprocess.run([sys.executable, "-m", "quench.ibias"], cwd=ROOT, env=environment, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode != 0 and "whole cycles" in done.stderr
 
 
 def test_loaded_calib_deck_is_what_the_generator_writes():
-    import subprocess
-    import sys
     done = subprocess.run([sys.executable, "-m", "quench.calibrate", "deck", "--load-pf", "0.2",
                            "--out", "benches/calib_vs_load.sp", "--check"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr

@@ -1,9 +1,9 @@
-"""The supply and drift benches' post script on made-up waveforms, and their loop on a diode and on the schematic."""
+"""The supply and drift benches' post script on made-up waveforms, their loop on a diode, and a short run of each."""
 
 import os
+import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,8 +20,9 @@ CASES = ROOT / "tests/cases"
 
 # made-up run folders
 
-def write_wave(path, freq_mhz, stop=10e-6, first=0.3e-6, idle_ua=5.0, ramp_ua=2.0):
-    """A sawtooth VS with resets every 1/freq, and a supply current of idle plus ramp times VS."""
+def write_wave(path, freq_mhz, stop=10e-6, first=0.3e-6, idle_ua=5.0, ramp_ua=2.0, current=True):
+    """A sawtooth VS with resets every 1/freq, and a supply current of idle plus ramp times VS
+    unless current is False, as the drift bench writes it."""
     period = 1e-6 / freq_mhz
     time, vs = [0.0], [0.0]
     for edge in np.arange(first, stop, period):
@@ -30,8 +31,8 @@ def write_wave(path, freq_mhz, stop=10e-6, first=0.3e-6, idle_ua=5.0, ramp_ua=2.
     time.append(stop)
     vs.append(min((stop - time[-1]) / period, 1.0))
     time, vs = np.array(time), np.array(vs)
-    current = -(idle_ua + ramp_ua * vs) * 1e-6
-    np.savetxt(path, np.column_stack([time, vs, time, current]))
+    supply = -(idle_ua + ramp_ua * vs) * 1e-6
+    np.savetxt(path, np.column_stack([time, vs, time, supply] if current else [time, vs]))
 
 
 def point_line(code, vdd, temp, wave, trim=None, en=None):
@@ -59,7 +60,7 @@ def drift_folder(folder, freqs=None, vdd=3.3):
     for code in sweep.CODES:
         for temp in (25, 35, 45):
             name = f"drift-{code}-{temp}.txt"
-            write_wave(folder / name, (freqs or {}).get((code, temp), 1.0))
+            write_wave(folder / name, (freqs or {}).get((code, temp), 1.0), current=False)
             lines.append(point_line(code, vdd, temp, name))
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     return folder
@@ -117,7 +118,12 @@ def test_supply_bench_picks_the_worst_code(tmp_path, worst_code, rising):
     done = post("supply", supply_folder(tmp_path, freqs))
     assert done.returncode == 0, done.stderr
     assert f"worst code {worst_code}\n" in done.stdout
-    assert bench.figures(done.stdout)["freq_spread_pct"] == pytest.approx(1.0, abs=1e-3)
+    found = bench.figures(done.stdout)
+    assert found["freq_spread_pct"] == pytest.approx(1.0, abs=1e-3)
+    # and each point's frequency, by the name that the comparisons after sign-off read
+    assert found[sweep.point_name(worst_code, 2.8, "V")] == pytest.approx(low, abs=2e-5)
+    assert found[sweep.point_name(other, 3.6, "V")] == pytest.approx(0.999, abs=2e-5)
+    assert len([name for name in found if name.startswith("freq_code")]) == 12
 
 
 @pytest.mark.parametrize("high, over", [(1.0101, True), (1.0099, False)])
@@ -176,9 +182,9 @@ def test_mean_current_interpolates_the_window_ends():
 
 def test_point_with_too_few_whole_periods_fails(tmp_path):
     folder = supply_folder(tmp_path)
-    # two whole periods after the first reset where three are needed
-    write_wave(folder / "supply-0-3.0.txt", 1.0, stop=2.5e-6)
-    fails("supply", folder, "2 whole periods after 0.20 us, 3 needed")
+    # no whole period after the first reset where one is needed
+    write_wave(folder / "supply-0-3.0.txt", 1.0, stop=1.2e-6)
+    fails("supply", folder, f"0 whole periods after 0.20 us, {sweep.PERIODS} needed")
 
 
 def test_point_with_no_reset_fails(tmp_path):
@@ -295,13 +301,14 @@ def test_diode_cases_run_the_benches_loop(name):
 
 
 def diode_points(folder):
-    """Gate of the forced diode and current from the supply, by (code, vdd, temp)."""
+    """Gate of the forced diode, and current from the supply where the loop writes it, by (code, vdd, temp)."""
     found = {}
     for point in sweep.read_points(folder / "run.log"):
         sweep.check_point(point)
-        time, values = waves.read_wrdata(point["wave"], ["vgs", "current"])
+        written = sweep.WAVE_COLUMNS["supply" if "supply" in point["wave"].name else "drift"]
+        time, values = waves.read_wrdata(point["wave"], ["vgs"] + written[1:])
         found[int(point["code"]), round(point["vdd"], 3), round(point["temp"], 2)] = (
-            values["vgs"][-1], -values["current"][-1])
+            values["vgs"][-1], -values["current"][-1] if "current" in values else None)
     return found
 
 
@@ -325,34 +332,19 @@ def trap_deck(folder, name):
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    assert NETLIST.is_file(), "run make first; it netlists the schematic"
     folder = tmp_path_factory.mktemp("sweep")
 
-    def simulate(deck, name, includes=None):
-        copy = bench.prepare(deck, "tt_25", folder / name, includes=includes, limits=hand.LIMITS)
+    def simulate(deck, name):
+        copy = bench.prepare(deck, "tt_25", folder / name, limits=hand.LIMITS)
         bench.simulate(copy)
         return copy.parent
 
-    def characterise():
-        design = hand.load_design()
-        trim = design["trim"]
-        device = hand.characterise("tt_25", nref=trim["nref"], run_dir=folder / "devices")
-        return hand.branches(device, hand.corner_entry("tt_25"), trim["n0"], trim["iu_na"])
-
-    jobs = {
-        "supply": lambda: simulate(ROOT / "benches/supply.sp", "supply", [NETLIST]),
-        "hand": lambda: bench.run(ROOT / "benches/hand.sp", "tt_25", folder / "hand", includes=[NETLIST],
-                                  limits=hand.LIMITS),
-        "diode_supply": lambda: simulate(CASES / "diode_supply.sp", "diode_supply"),
-        "diode_drift": lambda: simulate(CASES / "diode_drift.sp", "diode_drift"),
-        "trap_drift": lambda: simulate(trap_deck(folder, "drift"), "trap_drift"),
-        "trap_supply": lambda: simulate(trap_deck(folder, "supply"), "trap_supply"),
-        "branches": characterise,
+    return {
+        "diode_supply": simulate(CASES / "diode_supply.sp", "diode_supply"),
+        "diode_drift": simulate(CASES / "diode_drift.sp", "diode_drift"),
+        "trap_drift": simulate(trap_deck(folder, "drift"), "trap_drift"),
+        "trap_supply": simulate(trap_deck(folder, "supply"), "trap_supply"),
     }
-    # two ngspice runs at a time, the longest first
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(job) for name, job in jobs.items()}
-        return {name: future.result() for name, future in futures.items()}
 
 
 def test_diode_current_from_the_supply_rises_with_it(runs):
@@ -393,32 +385,68 @@ def test_supply_altered_before_the_reset_is_caught(runs):
         sweep.supply(runs["trap_supply"], 25.0)
 
 
-# the supply bench on the schematic
+# N0 in the decks
 
-@pytest.fixture(scope="module")
-def supply_result(runs):
-    return sweep.supply(runs["supply"], 25.0)
-
-
-def test_supply_bench_prints_what_each_point_ran_at(runs):
-    points = sweep.read_points(runs["supply"] / "run.log")
-    assert len(points) == 12
-    assert sorted({point["vdd"] for point in points}) == list(sweep.SUPPLIES)
-    assert {point["temp"] for point in points} == {25.0}
+def design_n0():
+    return hand.load_design()["trim"]["n0"]
 
 
-def test_supply_bench_frequency_matches_the_hand_bench(runs, supply_result):
-    # both at code 16, 3.3 V and tt_25; the hand bench steps at 0.5 ns, this one at 2 ns
-    assert supply_result["freqs"][16, 3.3] * 1e-6 == pytest.approx(runs["hand"]["freq_mhz"], rel=0.02)
+@pytest.mark.parametrize("deck", ["benches/supply.sp", "benches/drift.sp"])
+def test_benches_scale_the_period_by_n0_of_the_design_file(deck):
+    # the slowest period of each code scales with the always-on units over the units that run
+    text = (ROOT / deck).read_text()
+    found = re.findall(r"\* (\d+) / \((\d+) \+ \$code\)", text)
+    assert found, f"{deck} scales no period by N0 / (N0 + code)"
+    assert {int(number) for pair in found for number in pair} == {design_n0()}
 
 
-def test_supply_current_matches_the_hand_analysis(runs, supply_result):
-    # The hand analysis adds up every branch at code 31 (8.5 uA at tt_25). 15 % still catches a
-    # lost branch such as Ibias (2.8 uA) or a doubled one.
-    assert supply_result["idd_ua"] == pytest.approx(runs["branches"]["total"], rel=0.15)
+@pytest.mark.parametrize("name", ["supply", "drift"])
+def test_diode_cases_force_the_unit_current_of_the_design_file(name):
+    # IS = Iu (N0 + code), which the forced diode stands in for
+    trim = hand.load_design()["trim"]
+    match = re.search(r"(?m)^Iforce 0 vs \{([0-9.]+)n\*\((\d+)\+code\)\}$", (CASES / f"diode_{name}.sp").read_text())
+    assert match, f"diode_{name}.sp has no Iforce line"
+    assert int(match[2]) == design_n0()
+    assert float(match[1]) == pytest.approx(trim["iu_na"], rel=1e-3)
 
 
-def test_frequency_rises_with_the_code_at_every_supply(supply_result):
-    freqs = supply_result["freqs"]
-    for vdd in sweep.SUPPLIES:
-        assert freqs[0, vdd] < freqs[16, vdd] < freqs[31, vdd]
+# one short run of each bench on the schematic
+
+SHORT_LOOPS = {
+    "supply": (("foreach code 0 16 31\n", "foreach code 31\n"),
+               ("foreach supply 2.8 3.0 3.3 3.6\n", "foreach supply 3.3\n")),
+    "drift": (("foreach code 0 16 31\n", "foreach code 31\n"),
+              ("foreach celsius 25 35 45\n", "foreach celsius 45\n")),
+}
+
+
+@pytest.mark.parametrize("name", ["supply", "drift"])
+def test_deck_and_post_script_agree_on_a_short_run(tmp_path, name):
+    """One point at tt_25 (code 31, and 45 C for the drift bench), read as the post script reads each point."""
+    assert NETLIST.is_file(), "run make first; it netlists the schematic"
+    text = (ROOT / f"benches/{name}.sp").read_text()
+    for old, new in SHORT_LOOPS[name]:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    (tmp_path / "short").mkdir()
+    deck = tmp_path / f"short/{name}.sp"
+    deck.write_text(text)
+    copy = bench.prepare(deck, "tt_25", deck.parent, includes=[NETLIST], limits=hand.LIMITS)
+    bench.simulate(copy)
+
+    points = sweep.read_points(copy.parent / "run.log")
+    assert len(points) == 1
+    point = points[0]
+    sweep.check_point(point)
+    assert (point["code"], point["vdd"], point["temp"]) == (31, 3.3, 45.0 if name == "drift" else 25.0)
+    columns = sweep.WAVE_COLUMNS[name]
+    time, values = waves.read_wrdata(point["wave"], columns)
+    first, last = sweep.window(time, values["vs"])
+    assert 1.0 < sweep.PERIODS / (last - first) * 1e-6 < 1.5
+    if name == "supply":
+        # the hand analysis's branches add up to 8.5 uA at tt_25 and code 31
+        assert 5 < -sweep.mean_current(time, values["current"], first, last) * 1e6 < 10
+
+    # and the whole post script stops at the points that the short run lacks
+    done = post(name, copy.parent)
+    assert done.returncode != 0 and "no point for code 0" in done.stderr

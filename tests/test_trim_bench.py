@@ -1,10 +1,10 @@
-"""The trim and trim_dc benches: their step figures, their post scripts and one run of each."""
+"""The trim and trim_dc benches: their step figures, their post scripts, a short trim run and a trim_dc run."""
 
 import os
+import re
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -75,29 +75,32 @@ def test_a_short_or_dead_curve_fails(values):
 
 # trim post script on a made-up run
 
-HOLD = 4.2e-6
-SETTLE = 4.2e-6
-EN_RISE = 0.105e-6
+HOLD = 3.8e-6
+SETTLE = 1.65e-6
 EDGE = 5e-9
 
 
-def synthetic_run(folder, periods):
-    """trim.txt of a sawtooth from 0 to 1 V whose period is periods[k] in code k's window."""
+def synthetic_run(folder, periods, enable_low=None):
+    """trim.txt of a sawtooth from 0 to 1 V whose period is periods[k] in code k's window, with EN
+    high from the start unless enable_low gives a time at which it drops for 50 ns."""
     starts = SETTLE + HOLD * np.arange(len(periods))
     stop = starts[-1] + HOLD
 
-    # the ramp's phase is piecewise linear, and each whole number of it is a reset edge
-    knots = np.r_[EN_RISE, starts[1:], stop]
-    phases = np.r_[0, np.cumsum(np.diff(knots) / np.asarray(periods))]
+    # the ramp's phase is piecewise linear, and each whole number of it is a reset edge; the
+    # first ramp starts a quarter of the way up, as after the reset out of the operating point
+    knots = np.r_[0, starts[1:], stop]
+    phases = 0.25 + np.r_[0, np.cumsum(np.diff(knots) / np.asarray(periods))]
     drops = np.interp(np.arange(1, int(phases[-1]) + 1), phases, knots)
 
     grid = np.arange(0, stop, 20e-9)
-    time = np.unique(np.r_[grid, drops - 1e-12, drops, starts, starts + EDGE, EN_RISE - EDGE, EN_RISE, stop])
-    phase = np.interp(time, knots, phases, left=0)
+    time = np.unique(np.r_[grid, drops - 1e-12, drops, starts, starts + EDGE, stop])
+    phase = np.interp(time, knots, phases)
     vs = phase - np.floor(phase)
     vs[np.isin(time, drops - 1e-12)] = 1.0
     vs[np.isin(time, drops)] = 0.0
-    enable = np.clip((time - (EN_RISE - EDGE)) / EDGE, 0, 1)
+    enable = np.ones_like(time)
+    if enable_low is not None:
+        enable[(time >= enable_low) & (time < enable_low + 50e-9)] = 0.0
     code = sum(np.clip((time - start) / EDGE, 0, 1) for start in starts[1:])
     columns = [time, vs, time, enable, time, code]
     np.savetxt(Path(folder) / trim.WAVES, np.column_stack(columns), fmt="%.12e")
@@ -126,10 +129,35 @@ def test_post_script_reads_each_codes_last_period(tmp_path):
     done = run_post("quench.trim", tmp_path)
     assert done.returncode == 0, done.stderr
     figures = printed(done.stdout)
-    assert set(figures) == {"min_step_pct", "max_step_pct", "freq16_mhz"}
+    assert set(figures) == {"min_step_pct", "max_step_pct"} | {f"freq_code{code}_mhz" for code in range(32)}
     assert figures["max_step_pct"] == pytest.approx(2.8, abs=0.01)
     assert figures["min_step_pct"] == pytest.approx(1.5, abs=0.01)
-    assert figures["freq16_mhz"] == pytest.approx(1e-6 / periods[16], rel=1e-4)
+    for code in range(32):
+        assert figures[f"freq_code{code}_mhz"] == pytest.approx(1e-6 / periods[code], rel=1e-4)
+
+
+def test_the_first_ramp_starts_no_period(tmp_path):
+    # code 0's window (5.45 us) then holds two crossings of the ramp, at 0.75 and 3.75 us, and
+    # only the second follows a reset, at 2.25 us
+    periods = made_up_periods()
+    periods[0] = 3.0e-6
+    synthetic_run(tmp_path, periods)
+    time, columns = waves.read_wrdata(tmp_path / trim.WAVES, ["vs", "enable", "code"])
+    edges = waves.crossings(time, columns["vs"], trim.RAMP_LEVEL, "rise")
+    assert edges[:2] == pytest.approx([0.75e-6, 3.75e-6], rel=1e-3)
+    synthetic_run(tmp_path, periods)
+    done = run_post("quench.trim", tmp_path)
+    assert done.returncode != 0
+    assert "code 0: no whole period" in done.stderr
+
+
+@pytest.mark.parametrize("when", [0.2e-6, SETTLE + 20.5 * HOLD])
+def test_en_low_at_any_time_fails(tmp_path, when):
+    synthetic_run(tmp_path, made_up_periods(), enable_low=when)
+    done = run_post("quench.trim", tmp_path)
+    assert done.returncode != 0
+    assert "EN is low" in done.stderr
+    assert " = " not in done.stdout
 
 
 def test_a_code_window_with_no_whole_period_fails(tmp_path):
@@ -224,49 +252,58 @@ def test_dc_post_script_refuses_bad_output(tmp_path, case):
     assert " = " not in done.stdout
 
 
-# one run of each bench at tt_25
+# the trim deck
+
+def deck_params():
+    text = (ROOT / "benches/trim.sp").read_text()
+    params = dict(re.findall(r"(\w+)=([0-9.]+)u\b", re.search(r"(?m)^\.param .*$", text)[0]))
+    stop = re.search(r"(?m)^tran 2n ([0-9.]+)u$", text)
+    assert stop, "benches/trim.sp has no tran 2n STOPu line"
+    return {name: float(value) for name, value in params.items()}, float(stop[1])
+
+
+def test_deck_runs_to_the_end_of_the_last_code():
+    params, stop = deck_params()
+    assert stop == pytest.approx(params["settle"] + 32 * params["hold"], abs=1e-9)
+    # the post script's made-up runs use the deck's windows
+    assert (params["settle"], params["hold"]) == pytest.approx((SETTLE * 1e6, HOLD * 1e6))
+
+
+def test_deck_and_post_script_agree_on_a_short_run(tmp_path):
+    """Codes 0 to 2 at tt_25, read as the post script reads the whole run."""
+    assert NETLIST.is_file(), "run make first; it netlists the schematic"
+    params, stop = deck_params()
+    short = params["settle"] + 3 * params["hold"] - 0.01
+    text = (ROOT / "benches/trim.sp").read_text().replace(f"tran 2n {stop:g}u", f"tran 2n {short:g}u")
+    (tmp_path / "short").mkdir()
+    deck = tmp_path / "short/trim.sp"
+    deck.write_text(text)
+    copy = bench.prepare(deck, "tt_25", deck.parent, includes=[NETLIST], limits=hand.LIMITS)
+    bench.simulate(copy)
+    time, columns = waves.read_wrdata(copy.parent / trim.WAVES, ["vs", "enable", "code"])
+    assert time[-1] == pytest.approx(short * 1e-6, rel=1e-6)
+    found = trim.frequencies(time, columns["vs"], columns["enable"], columns["code"], count=3) / 1e6
+    # a step of about 1/N0 from each code to the next
+    n0 = hand.load_design()["trim"]["n0"]
+    assert 0.85 < found[0] < 1.0
+    assert np.diff(found) / found[:-1] == pytest.approx([1 / n0] * 2, rel=0.35)
+    # and the whole post script stops at the codes that the short run lacks
+    done = run_post("quench.trim", copy.parent)
+    assert done.returncode != 0 and "count 0 to 31" in done.stderr
+
+
+# the trim_dc bench at tt_25, an operating point per code
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def trim_dc_run(tmp_path_factory):
     assert NETLIST.is_file(), "run make first; it netlists the schematic"
-    folder = tmp_path_factory.mktemp("trim")
-    jobs = {
-        "trim": (ROOT / "benches/trim.sp", "python3 -m quench.trim"),
-        "trim_dc": (ROOT / "benches/trim_dc.sp", "python3 -m quench.trim_dc"),
-        "hand": (ROOT / "benches/hand.sp", None),
-    }
-    # two ngspice runs at a time, the long one first
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(bench.run, deck, "tt_25", folder / name, includes=[NETLIST],
-                                     limits=hand.LIMITS, post_command=post)
-                   for name, (deck, post) in jobs.items()}
-        found = {name: future.result() for name, future in futures.items()}
-    found["folder"] = folder
-    return found
+    folder = tmp_path_factory.mktemp("trim_dc")
+    return bench.run(ROOT / "benches/trim_dc.sp", "tt_25", folder, includes=[NETLIST], limits=hand.LIMITS,
+                     post_command="python3 -m quench.trim_dc")
 
 
-def test_code_16_matches_the_hand_bench(runs):
-    # The hand bench averages five periods of a longer run at code 16, so the two agree closely.
-    # 2% still catches a factor of 2, and its neighbours are 1.5% away, so the nearest code must be 16.
-    hand_mhz = runs["hand"]["freq_mhz"]
-    assert runs["trim"]["freq16_mhz"] == pytest.approx(hand_mhz, rel=0.02)
-    time, columns = waves.read_wrdata(runs["folder"] / "trim" / trim.WAVES, ["vs", "enable", "code"])
-    found = trim.frequencies(time, columns["vs"], columns["enable"], columns["code"]) / 1e6
-    assert int(np.argmin(np.abs(found - hand_mhz))) == 16
-    assert runs["trim"]["freq16_mhz"] == pytest.approx(found[16], rel=1e-4)
-
-
-def test_is_steps_match_the_unit_count(runs):
+def test_is_steps_match_the_unit_count(trim_dc_run):
     # IS = Iu * (N0 + code), so the largest step is 1/N0 at code 0 and the smallest 1/(N0 + 30)
     n0 = hand.load_design()["trim"]["n0"]
-    assert runs["trim_dc"]["max_step_pct"] == pytest.approx(100 / n0, rel=0.05)
-    assert runs["trim_dc"]["min_step_pct"] == pytest.approx(100 / (n0 + 30), rel=0.05)
-
-
-def test_frequency_steps_follow_the_is_steps(runs):
-    # The comparator delay and reset take about 7% of the period off each IS step, and a 2 ns
-    # time step moves a single period by up to 2 ns, so these bounds are loose, but they still
-    # catch a doubled figure or min and max swapped.
-    n0 = hand.load_design()["trim"]["n0"]
-    assert 0.75 * 100 / n0 < runs["trim"]["max_step_pct"] < 1.3 * 100 / n0
-    assert 0.6 * 100 / (n0 + 30) < runs["trim"]["min_step_pct"] < 1.35 * 100 / (n0 + 30)
+    assert trim_dc_run["max_step_pct"] == pytest.approx(100 / n0, rel=0.05)
+    assert trim_dc_run["min_step_pct"] == pytest.approx(100 / (n0 + 30), rel=0.05)

@@ -28,9 +28,9 @@ foreach code 0 16 31
     * a temperature set before the reset would fall back to the corner's
     option temp=$celsius
 
-    * three whole periods after the first reset at the slowest corner (ss), with 12% to spare for
-    * the extracted load on VS
-    let stop = 0.2u + 4 * (0.1u + 1.45u * 46 / (46 + $code))
+    * One whole period after the reset out of the operating point, so two periods at the slowest
+    * corner (ss); 0.1 us of each covers the delay, which does not scale with the code
+    let stop = 0.2u + 2 * (0.1u + 1.45u * 46 / (46 + $code))
     tran 2n $&stop
 
     * what the circuit ran at, read back at the last time point
@@ -39,7 +39,7 @@ foreach code 0 16 31
     let en_used = v(en)[last]
     let trim_used = (16 * v(trim4)[last] + 8 * v(trim3)[last] + 4 * v(trim2)[last] + 2 * v(trim1)[last] + v(trim0)[last]) / vdd_used
     let temp_used = v(temp)[last]
-    wrdata drift-{$code}-{$celsius}.txt v(vs) i(vsupply)
+    wrdata drift-{$code}-{$celsius}.txt v(vs)
     echo "point code $code trim $&trim_used vdd $&vdd_used V en $&en_used V temp $&temp_used C wave drift-{$code}-{$celsius}.txt"
     destroy all
   end

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -197,16 +196,6 @@ def point_name(code, level, unit):
     return f"freq_code{code}_{level:g}{unit.lower()}_mhz".replace(".", "p")
 
 
-def corner_value(name):
-    text = os.environ.get(name)
-    if text is None:
-        raise SweepError(f"{name} is not set; sign-off sets it for a post script")
-    try:
-        return float(text)
-    except ValueError:
-        raise SweepError(f"{name} is not a number: {text!r}") from None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m quench.sweep", description=__doc__)
     parser.add_argument("bench", choices=("supply", "drift"))
@@ -214,10 +203,10 @@ def main(argv=None):
     try:
         folder = waves.run_folder()
         if arguments.bench == "supply":
-            result = supply(folder, corner_value("SIGNOFF_TEMP"))
+            result = supply(folder, waves.corner_value("SIGNOFF_TEMP"))
             unit, figures = "V", ("freq_spread_pct", "idd_ua")
         else:
-            result = drift(folder, corner_value("SIGNOFF_VDD"))
+            result = drift(folder, waves.corner_value("SIGNOFF_VDD"))
             unit, figures = "C", ("freq_drift_pct",)
         # each point's frequency, for the comparisons after sign-off
         for (code, level), freq in sorted(result["freqs"].items()):

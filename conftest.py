@@ -12,17 +12,6 @@ def pytest_xdist_auto_num_workers(config):
     return len(os.sched_getaffinity(0))
 
 
-def pytest_collection_modifyitems(config, items):
-    # Tests that share a module's runs go to one worker, so that the runs are made once; the
-    # others are spread one by one.
-    for item in items:
-        fixtures = getattr(item, "_fixtureinfo", None)
-        shared = fixtures and any(definitions[-1].scope == "module"
-                                  for definitions in fixtures.name2fixturedefs.values())
-        if shared:
-            item.add_marker(pytest.mark.xdist_group(item.module.__name__))
-
-
 @pytest.fixture(autouse=True, scope="session")
 def own_run_folders():
     worker = os.environ.get("PYTEST_XDIST_WORKER", "main")

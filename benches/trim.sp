@@ -1,13 +1,5 @@
 Quench oscillator stepped through all 32 trim codes in one transient
 
-* A code change kicks VS by a few millivolts, so a period is measured only from a ramp that starts
-* after the change. The first reset after it comes up to a period later, the next ramp crosses
-* the middle half a period after that and one whole period must follow, so each code is held for
-* two and a half periods of code 0 at ss with cap high (1.38 us on the schematic, about 1.45 us
-* with the wiring that the layout adds to VS) and a twentieth more. Code 0 is held one period
-* longer, for the reset out of the operating point.
-.param settle=1.65u hold=3.8u edge=5n
-
 Vsupply vdd 0 {vdd}
 Iref iref 0 0.5u
 Vref vref 0 1.0
@@ -18,21 +10,59 @@ Vibias ibias dco 0
 Xdco dco dco 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1
 Xdut vdd 0 iref vref en trim4 trim3 trim2 trim1 trim0 ibias vs quench_osc
 
-* code k from settle + k*hold, each bit switching at a window edge
-Vtrim0 trim0 0 pulse(0 {vdd} {settle+hold} {edge} {edge} {hold-edge} {2*hold})
-Vtrim1 trim1 0 pulse(0 {vdd} {settle+2*hold} {edge} {edge} {2*hold-edge} {4*hold})
-Vtrim2 trim2 0 pulse(0 {vdd} {settle+4*hold} {edge} {edge} {4*hold-edge} {8*hold})
-Vtrim3 trim3 0 pulse(0 {vdd} {settle+8*hold} {edge} {edge} {8*hold-edge} {16*hold})
-Vtrim4 trim4 0 pulse(0 {vdd} {settle+16*hold} {edge} {edge} {16*hold-edge} {32*hold})
+* The code is a counter of resets, so every code holds the same number of periods at every
+* corner. It steps at every second reset, while the switch holds VS at ground against the kick
+* that the TRIM edges give it, so the next ramp is the code's first and the period from its
+* crossing to the following ramp's is whole. The counter stops at code 31.
+Areset [vs] [vs_high] sense
+Aclock vs_high reset invert
+Aone [vdd] [one] sense
+Ahalf one reset NULL NULL half NULL toggle
+
+* Code 0 holds until the counter is let go at 3.6 us, after the third reset at ss with cap high
+* and the layout's wiring (code 0 runs 1.45 us there) and before the fifth at ff (1.07 us), so it
+* holds two whole periods after the reset out of the operating point.
+Vstart start_level 0 pwl(0 0 3.6u 0 3.601u 1)
+Astart [start_level] [started] sense
+
+* synchronous count, all bits at the same edge
+Afull [bit0 bit1 bit2 bit3 bit4] not_full nand5
+Astep0 [started not_full] step0 and2
+Astep1 [step0 bit0] step1 and2
+Astep2 [step1 bit1] step2 and2
+Astep3 [step2 bit2] step3 and2
+Astep4 [step3 bit3] step4 and2
+Abit0 step0 half NULL NULL bit0 NULL toggle
+Abit1 step1 half NULL NULL bit1 NULL toggle
+Abit2 step2 half NULL NULL bit2 NULL toggle
+Abit3 step3 half NULL NULL bit3 NULL toggle
+Abit4 step4 half NULL NULL bit4 NULL toggle
+Atrim [bit0 bit1 bit2 bit3 bit4] [trim0 trim1 trim2 trim3 trim4] drive
+
+* code 31 ends where the counter would step again, and the run stops there
+Alast [bit0 bit1 bit2 bit3 bit4] last and5
+Adone last half NULL NULL done NULL toggle
+Adone_level [done] [done_level] drive
+
+.model sense adc_bridge(in_low=0.4 in_high=0.6)
+.model invert d_inverter(rise_delay=100p fall_delay=100p)
+.model toggle d_tff(clk_delay=100p rise_delay=100p fall_delay=100p)
+.model and2 d_and(rise_delay=100p fall_delay=100p)
+.model and5 d_and(rise_delay=100p fall_delay=100p)
+.model nand5 d_nand(rise_delay=100p fall_delay=100p)
+.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
 * The comparator's trip time sets each period, and the default truncation tolerance lets it
 * wander by a time step from one period to the next; a tighter one costs no run time.
 .option trtol=1
 
 .control
-save v(vs) v(en) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-* settle plus 32 holds
-tran 2n 123.25u
+save v(vs) v(en) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done_level)
+stop when v(done_level) > 1
+* At most code 0 until the fifth reset and two periods of each code after it, at the slowest
+* corner: 5.85 us, twice the 36.2 us of codes 1 to 30 and one and a half periods of code 31, and
+* a twentieth more. The run stops sooner where the periods are shorter.
+tran 2n 84u
 let code = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / v(vdd)
 let enable = v(en) / v(vdd)
 let supply = v(vdd)[0]

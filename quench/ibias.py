@@ -114,13 +114,15 @@ def main():
 
 # Comparisons with the hand analysis and operating points, after sign-off
 
+# the rows run the bench at three supplies, and the corner's own is the one to compare
 CROSS_CORNER = "tt_25"
+CROSS_RUN = "tt_25_vdd_3.3"
 
 
 def hand_peak_ua(figure, out=crosscheck.OUT):
     """(VREF - VS - dVSG) / R at VS = 0, with dVSG from an operating point and R from the kit's
     resistor at its drawn length."""
-    netlist = figure.netlist("ibias", CROSS_CORNER)
+    netlist = figure.netlist("ibias", CROSS_RUN)
     op = crosscheck.second_run(crosscheck.CASES / "ibias_op.sp", CROSS_CORNER, "ibias_op", netlist, out)
     device = hand.characterise(CROSS_CORNER, nref=hand.load_design()["trim"]["nref"], run_dir=Path(out, "devices"))
     return (VREF - 0.0 - (op["gm_vsg"] - op["replica_vsg"])) / (device["res_kohm"] * 1e3) * 1e6
@@ -129,19 +131,19 @@ def hand_peak_ua(figure, out=crosscheck.OUT):
 def check_peak_on_the_hand_value(figure):
     """The bench's smallest peak against the hand value: at most 2% over it, and a factor of 2 under it fails."""
     expected = hand_peak_ua(figure)
-    return crosscheck.between(f"ibias peak_ua at {CROSS_CORNER} (hand value {expected:.4g} uA)",
-                              figure("ibias", CROSS_CORNER, "peak_ua"), 0.7 * expected, 1.02 * expected)
+    return crosscheck.between(f"ibias peak_ua at {CROSS_RUN} (hand value {expected:.4g} uA)",
+                              figure("ibias", CROSS_RUN, "peak_ua"), 0.7 * expected, 1.02 * expected)
 
 
 def check_end_on_the_operating_point(figure):
     """The current left at the end of the ramp against the operating point with VS held at END_FROM."""
-    netlist = figure.netlist("ibias", CROSS_CORNER)
+    netlist = figure.netlist("ibias", CROSS_RUN)
     held = crosscheck.second_run(crosscheck.CASES / "ibias_end_op.sp", CROSS_CORNER, "ibias_end_op", netlist,
                                  vs_held=END_FROM)["ibias_ua"]
     if not held > 0:
         raise crosscheck.CrossError(f"the operating point with VS at {END_FROM:g} V gives {held:g} uA of Ibias")
-    return crosscheck.compare(f"ibias end_ua at {CROSS_CORNER} against the operating point at VS = {END_FROM:g} V",
-                              figure("ibias", CROSS_CORNER, "end_ua"), held, 0.25)
+    return crosscheck.compare(f"ibias end_ua at {CROSS_RUN} against the operating point at VS = {END_FROM:g} V",
+                              figure("ibias", CROSS_RUN, "end_ua"), held, 0.25)
 
 
 CROSSCHECKS = [check_peak_on_the_hand_value, check_end_on_the_operating_point]

@@ -8,6 +8,7 @@ from quench import crosscheck, hand, waves
 
 CODES = 32
 RAMP_LEVEL = 0.5
+START_LEVEL = 0.1
 WAVES = "trim.txt"
 
 
@@ -40,23 +41,22 @@ def code_windows(time, code, count=CODES):
 
 def frequencies(time, vs, enable, code, count=CODES):
     """Each code's frequency from the last whole period before the next change, on ramps that
-    start after the first reset in the code's window."""
+    start after the change."""
     low = np.nonzero(enable < 0.5)[0]
     if len(low):
         raise TrimError(f"EN is low at {time[low[0]] * 1e6:.3f} us; it must be high from the operating point on")
-    # Periods run between crossings of the ramp, not of the reset edge: the ramp is nearly
-    # straight between 2 ns time points, so its crossing interpolates to far better than a step,
-    # while the edge falls in about 1 ns. A code change kicks VS, so the ramp that it lands on
-    # starts no period, and neither does the first ramp, which follows the reset out of the
-    # operating point.
+    # Periods run between crossings of the middle of the ramp, not of the reset edge: the ramp is
+    # nearly straight between 2 ns time points, so its crossing interpolates to far better than a
+    # step, while the edge falls in about 1 ns. A code change kicks VS, so only a ramp that starts
+    # after the change, as VS leaves ground, starts a period.
     edges = waves.crossings(time, vs, RAMP_LEVEL, "rise")
-    resets = waves.crossings(time, vs, RAMP_LEVEL, "fall")
+    starts = waves.crossings(time, vs, START_LEVEL, "rise")
     found = []
     for k, (start, stop) in enumerate(code_windows(time, code, count)):
-        later = resets[resets > start]
+        later = starts[starts > start]
         try:
             if not len(later):
-                raise waves.WaveError(f"no reset after {start * 1e6:.3f} us")
+                raise waves.WaveError(f"no ramp starts after {start * 1e6:.3f} us")
             period = waves.last_period(edges, later[0], stop)
         except waves.WaveError as error:
             raise TrimError(f"code {k}: {error}") from None

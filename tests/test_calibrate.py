@@ -147,12 +147,14 @@ TOY = """* a made-up quench_osc whose frequency follows a table of the trim code
 .subckt quench_osc vdd vss iref vref en t4 t3 t2 t1 t0 ibias vs
 Bcode code vss v = (16*v(t4) + 8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0)) / v(vdd)
 Bfreq freq vss v = pwl(v(code), TABLE)
-* the phase counts periods, and VS is its fraction, an exact sawtooth from 0 to 1 V that starts
-* just below its top, as the oscillator starts at the comparator's trip
+* The phase counts periods, and VS follows its fraction: a ramp from 0 to 1 V over 98% of each
+* period and a fall back over the last 2%, which several time steps resolve. It starts near its
+* top, as the oscillator starts at the comparator's trip.
 Bphase vss phase i = 1e-6 * v(freq) * (time > 0)
 Cphase phase vss 1p
 Rphase phase vss 1e15
-Bvs vs vss v = v(phase) + 0.99 - floor(v(phase) + 0.99)
+Bfraction fraction vss v = v(phase) + 0.97 - floor(v(phase) + 0.97)
+Bvs vs vss v = v(fraction) < 0.98 ? v(fraction) / 0.98 : (1 - v(fraction)) / 0.02
 Rvsw vsw vss 1k
 Ribias ibias vss 1k
 .ends
@@ -447,7 +449,8 @@ def test_deck_and_post_script_agree_on_a_short_run(tmp_path, deck):
     # the search point measures one period with meas, the post script every whole period of the
     # final run with numpy
     assert found["freq_mhz"] == pytest.approx(points[0][1], rel=1e-3)
-    assert 0.85 < found["freq_mhz"] < 1.0
+    # code 0 runs at about 0.82 MHz bare and 0.69 MHz with the load at tt_25
+    assert 0.6 < found["freq_mhz"] < 0.9
     assert len(found["cycles"]) >= calibrate.LEAST_CYCLES
     assert 0 < found["reset_floor_mv"] < LIMITS["reset_depth"]["max"]
     assert found["ibias_peak_ua"] > 4
@@ -465,7 +468,7 @@ def test_runner_header_names_the_mismatch_section_and_seed():
     assert f'.include "{netlist.resolve()}"' in sampled
 
 
-# VS is an exact sawtooth as in TOY, and VSW a short pulse at each wrap, so the post script reads it
+# VS is the sawtooth of TOY, and VSW is high while it falls, so the post script reads it
 RUNNER_TOY = """* a made-up quench_osc for the spicelib runner, with the kit's nfet as the DCO's diode
 .subckt quench_osc vdd vss iref vref en t4 t3 t2 t1 t0 ibias vs
 Bcode code vss v = (16*v(t4) + 8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0)) / v(vdd)
@@ -473,8 +476,9 @@ Bfreq freq vss v = pwl(v(code), TABLE)
 Bphase vss phase i = 1e-6 * v(freq) * (time > 0)
 Cphase phase vss 1p
 Rphase phase vss 1e15
-Bvs vs vss v = v(phase) + 0.99 - floor(v(phase) + 0.99) - 0.004
-Bvsw vsw vss v = v(vdd) * (v(phase) + 0.99 - floor(v(phase) + 0.99) < 0.01 ? 1 : 0)
+Bfraction fraction vss v = v(phase) + 0.97 - floor(v(phase) + 0.97)
+Bvs vs vss v = v(fraction) < 0.98 ? v(fraction) / 0.98 : (1 - v(fraction)) / 0.02
+Bvsw vsw vss v = v(fraction) < 0.98 ? 0 : v(vdd)
 Ribias ibias vss 100k
 .ends
 """

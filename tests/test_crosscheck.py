@@ -332,7 +332,7 @@ def test_ibias_peak_on_the_operating_point(tmp_path, monkeypatch, start_ua, hold
 
 
 def ibias_runs(runs, peak_ua=6.0, end_ua=0.2):
-    made_up_run(runs, "ibias", "tt_25", post_log=lines(peak_ua=peak_ua, end_ua=end_ua, rise_ua=0.01))
+    made_up_run(runs, "ibias", "tt_25_vdd_3.3", post_log=lines(peak_ua=peak_ua, end_ua=end_ua, rise_ua=0.01))
     return crosscheck.Runs(runs)
 
 

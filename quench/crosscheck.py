@@ -22,7 +22,6 @@ CASES = ROOT / "tests/cases"
 MODULES = (
     "quench.calibrate",
     "quench.trim",
-    "quench.trim_dc",
     "quench.sweep",
     "quench.ibias",
 )

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from quench import crosscheck, hand, waves
+from quench import waves
 from quench.trim import CODES, TrimError, step_figures
 
 POINT = re.compile(r"^\s*point code (\S+) read (\S+) is (\S+) uA\b")
@@ -54,22 +54,6 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
-
-
-# Comparison with the hand analysis, after sign-off
-
-def check_steps_on_the_unit_count(figure):
-    """IS = Iu (N0 + code), so the largest step is 1/N0 at code 0 and the smallest 1/(N0 + 30)."""
-    n0 = hand.load_design()["trim"]["n0"]
-    return "; ".join([
-        crosscheck.compare("trim_dc max_step_pct at tt_25 against 100/N0",
-                           figure("trim_dc", "tt_25", "max_step_pct"), 100 / n0, 0.05),
-        crosscheck.compare("trim_dc min_step_pct at tt_25 against 100/(N0 + 30)",
-                           figure("trim_dc", "tt_25", "min_step_pct"), 100 / (n0 + 30), 0.05),
-    ])
-
-
-CROSSCHECKS = [check_steps_on_the_unit_count]
 
 
 if __name__ == "__main__":

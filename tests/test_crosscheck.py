@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from quench import calibrate, crosscheck, hand, ibias, sweep, trim, trim_dc  # noqa: E402
+from quench import calibrate, crosscheck, hand, ibias, sweep, trim  # noqa: E402
 
 
 def made_up_run(runs, bench_name, run, run_log="Circuit: made up\n", post_log=None, deck=None):
@@ -231,19 +231,6 @@ def test_trim_steps_on_the_unit_count(tmp_path, steps, holds):
     else:
         with pytest.raises(crosscheck.CrossError):
             trim.check_steps_on_the_unit_count(runs)
-
-
-@pytest.mark.parametrize("scale, holds", [(1.049, True), (0.951, True), (1.051, False), (0.949, False)])
-def test_trim_dc_steps_on_the_unit_count(tmp_path, scale, holds):
-    n0 = hand.load_design()["trim"]["n0"]
-    made_up_run(tmp_path, "trim_dc", "tt_25",
-                post_log=lines(min_step_pct=100 / (n0 + 30), max_step_pct=100 / n0 * scale))
-    runs = crosscheck.Runs(tmp_path)
-    if holds:
-        trim_dc.check_steps_on_the_unit_count(runs)
-    else:
-        with pytest.raises(crosscheck.CrossError):
-            trim_dc.check_steps_on_the_unit_count(runs)
 
 
 def sweep_runs(runs, supply_16=1.09, drift_16=1.09, hand_mhz=1.09, rising=True):

@@ -297,33 +297,33 @@ def deck_times():
     return float(start[1]), float(stop[1])
 
 
-def test_deck_runs_two_periods_of_every_code_at_the_slowest_corner():
-    # code 0 until the fifth reset, then two resets of each code; the slowest period of each code
-    # scales with the always-on units over the units that run, and 0.1 us covers the delay
+def test_deck_runs_three_periods_of_every_code_at_the_slowest_corner():
+    # code 0 until the fifth reset, then three resets of each code; the slowest period of each
+    # code scales with the always-on units over the units that run, and 0.1 us covers the delay
     n0 = hand.load_design()["trim"]["n0"]
     slowest = [0.1 + calibrate.SLOWEST_US * n0 / (n0 + code) for code in range(32)]
     start, stop = deck_times()
-    needed = 4 * slowest[0] + 0.05 + 2 * sum(slowest[1:31]) + 1.5 * slowest[31]
+    needed = 4 * slowest[0] + 0.05 + 3 * sum(slowest[1:31]) + 2.5 * slowest[31]
     assert needed * 1.03 < stop < needed * 1.1
-    # the counter is let go after the third reset at the slowest corner and before the fifth at ff,
-    # whose code 0 runs 1.07 us
-    assert 2 * slowest[0] < start < 4 * 1.07
+    # the counter is let go after the second reset at the slowest corner and before the fifth at
+    # ff, whose code 0 runs 1.07 us
+    assert slowest[0] < start < 4 * 1.07
 
 
 def test_deck_and_post_script_agree_on_a_short_run(tmp_path):
     """Codes 0 to 2 at tt_25, read as the post script reads the whole run."""
     assert NETLIST.is_file(), "run make first; it netlists the schematic"
     _, stop = deck_times()
-    text = (ROOT / "benches/trim.sp").read_text().replace(f"tran 2n {stop:g}u", "tran 2n 10.5u")
+    text = (ROOT / "benches/trim.sp").read_text().replace(f"tran 2n {stop:g}u", "tran 2n 12.8u")
     (tmp_path / "short").mkdir()
     deck = tmp_path / "short/trim.sp"
     deck.write_text(text)
     copy = bench.prepare(deck, "tt_25", deck.parent, includes=[NETLIST], limits=hand.LIMITS)
     bench.simulate(copy)
     time, columns = waves.read_wrdata(copy.parent / trim.WAVES, ["vs", "enable", "code"])
-    assert time[-1] == pytest.approx(10.5e-6, rel=1e-6)
+    assert time[-1] == pytest.approx(12.8e-6, rel=1e-6)
 
-    # the counter steps at every second reset, so code 3 starts before the run ends at tt_25
+    # the counter steps at every third reset, so code 3 starts before the run ends at tt_25
     after = np.nonzero(columns["code"] > 2.5)[0]
     assert len(after), "the counter did not reach code 3"
     keep = slice(0, after[0])
@@ -333,11 +333,11 @@ def test_deck_and_post_script_agree_on_a_short_run(tmp_path):
     n0 = hand.load_design()["trim"]["n0"]
     assert 0.75 < found[0] < 0.9
     assert np.diff(found) / found[:-1] == pytest.approx([1 / n0] * 2, rel=0.35)
-    # each window after code 0 holds two resets, so one whole period on ramps after the change
+    # each window after code 0 holds three resets, so two whole periods on ramps after the change
     resets = waves.crossings(time[keep], columns["vs"][keep], trim.RAMP_LEVEL, "fall")
     for low, high in trim.code_windows(time[keep], columns["code"][keep], 3)[1:]:
         high = min(high, time[after[0]])
-        assert len(resets[(resets > low - 20e-9) & (resets < high - 20e-9)]) == 2
+        assert len(resets[(resets > low - 20e-9) & (resets < high - 20e-9)]) == 3
     # and the whole post script stops at the codes that the short run lacks
     done = run_post("quench.trim", copy.parent)
     assert done.returncode != 0 and "count 0 to 31" in done.stderr

@@ -21,13 +21,13 @@ Xdut vdd 0 iref vref en trim4 trim3 trim2 trim1 trim0 ibias vs quench_osc
 
 .control
 save v(vs)
-* Two whole periods between reset edges after the reset out of the operating point. The fourth
-* edge comes three periods after that reset, each at most the period of code 16 at ss with cap
+* One whole period between reset edges after the reset out of the operating point. The third
+* edge comes two periods after that reset, each at most the period of code 16 at ss with cap
 * high and the layout's wiring (1.08 us), and a tenth more covers the delay.
-tran 2n 3.75u
+tran 2n 2.6u
 meas tran first when v(vs)=0.5 fall=2
-meas tran last when v(vs)=0.5 fall=4
-let freq_mhz = 2 / (last - first) / 1e6
+meas tran last when v(vs)=0.5 fall=3
+let freq_mhz = 1 / (last - first) / 1e6
 echo "freq_mhz = $&freq_mhz"
 .endc
 .end

@@ -1,6 +1,5 @@
 """The hand analysis against second simulations of the schematic, one point for each kind of figure."""
 
-import re
 from pathlib import Path
 
 import pytest
@@ -48,18 +47,10 @@ def test_static_supply_current_adds_up(design, device, operating_point):
     assert operating_point["idd_ua"] == pytest.approx(static, rel=0.15)
 
 
-def test_hand_deck_and_post_script_agree_on_a_short_run(design, tmp_path):
-    """One period between the second and third reset edges, where the bench measures two."""
-    text = (ROOT / "benches/hand.sp").read_text()
-    cuts = [(re.search(r"(?m)^tran 2n [0-9.]+u$", text), "tran 2n 2.7u"),
-            (re.search(r"(?m)^meas tran last when v\(vs\)=0.5 fall=4$", text), "meas tran last when v(vs)=0.5 fall=3"),
-            (re.search(r"(?m)^let freq_mhz = 2 / ", text), "let freq_mhz = 1 / ")]
-    for found, new in cuts:
-        assert found, f"benches/hand.sp has no line for {new!r}"
-        text = text.replace(found[0], new)
-    deck = tmp_path / "hand.sp"
-    deck.write_text(text)
-    simulated = bench.run(deck, "tt_25", tmp_path, includes=[NETLIST], limits=hand.LIMITS,
+def test_hand_deck_and_post_script_agree(design, tmp_path):
+    """The deck itself is one period at one corner, so it is the short run: its frequency, and
+    the post script's error against the design file's prediction."""
+    simulated = bench.run(ROOT / "benches/hand.sp", "tt_25", tmp_path, includes=[NETLIST], limits=hand.LIMITS,
                           post_command="python3 -m quench.hand_error")
     predicted = design["prediction"]["freq_code16_tt_25_mhz"]
     assert abs(predicted - simulated["freq_mhz"]) / simulated["freq_mhz"] < 0.10

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from quench import bench, hand
+from quench import bench, hand, hand_error
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/xschem/quench_osc.spice"
@@ -47,7 +47,11 @@ def test_static_supply_current_adds_up(design, device, operating_point):
     assert operating_point["idd_ua"] == pytest.approx(static, rel=0.15)
 
 
-def test_period_at_code_16_matches_the_hand_bench(design, tmp_path):
-    simulated = bench.run(ROOT / "benches/hand.sp", "tt_25", tmp_path, includes=[NETLIST], limits=hand.LIMITS)
+def test_hand_deck_and_post_script_agree(design, tmp_path):
+    """The deck itself is one period at one corner, so it is the short run: its frequency, and
+    the post script's error against the design file's prediction."""
+    simulated = bench.run(ROOT / "benches/hand.sp", "tt_25", tmp_path, includes=[NETLIST], limits=hand.LIMITS,
+                          post_command="python3 -m quench.hand_error")
     predicted = design["prediction"]["freq_code16_tt_25_mhz"]
     assert abs(predicted - simulated["freq_mhz"]) / simulated["freq_mhz"] < 0.10
+    assert simulated["error_pct"] == pytest.approx(hand_error.error_pct(simulated["freq_mhz"], predicted), rel=1e-3)

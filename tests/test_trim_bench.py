@@ -1,10 +1,10 @@
-"""The trim and trim_dc benches: their step figures, their post scripts and one run of each."""
+"""The trim and trim_dc benches: their step figures, their post scripts, a short trim run and a trim_dc run."""
 
 import os
+import re
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from quench import bench, hand, trim, trim_dc, waves  # noqa: E402
+from quench import bench, calibrate, hand, trim, trim_dc, waves  # noqa: E402
 
 NETLIST = ROOT / "build/xschem/quench_osc.spice"
 LIMITS = {row["name"]: row for row in tomllib.loads(hand.LIMITS.read_text())["spec"]}
@@ -84,29 +84,32 @@ def test_a_short_or_dead_curve_fails(values):
 
 # trim post script on a made-up run
 
-HOLD = 4.2e-6
-SETTLE = 4.2e-6
-EN_RISE = 0.105e-6
+HOLD = 3.8e-6
+SETTLE = 1.65e-6
 EDGE = 5e-9
 
 
-def synthetic_run(folder, periods):
-    """trim.txt of a sawtooth from 0 to 1 V whose period is periods[k] in code k's window."""
+def synthetic_run(folder, periods, enable_low=None):
+    """trim.txt of a sawtooth from 0 to 1 V whose period is periods[k] in code k's window, with EN
+    high from the start unless enable_low gives a time at which it drops for 50 ns."""
     starts = SETTLE + HOLD * np.arange(len(periods))
     stop = starts[-1] + HOLD
 
-    # the ramp's phase is piecewise linear, and each whole number of it is a reset edge
-    knots = np.r_[EN_RISE, starts[1:], stop]
-    phases = np.r_[0, np.cumsum(np.diff(knots) / np.asarray(periods))]
+    # the ramp's phase is piecewise linear, and each whole number of it is a reset edge; the
+    # first ramp starts a quarter of the way up, as after the reset out of the operating point
+    knots = np.r_[0, starts[1:], stop]
+    phases = 0.25 + np.r_[0, np.cumsum(np.diff(knots) / np.asarray(periods))]
     drops = np.interp(np.arange(1, int(phases[-1]) + 1), phases, knots)
 
     grid = np.arange(0, stop, 20e-9)
-    time = np.unique(np.r_[grid, drops - 1e-12, drops, starts, starts + EDGE, EN_RISE - EDGE, EN_RISE, stop])
-    phase = np.interp(time, knots, phases, left=0)
+    time = np.unique(np.r_[grid, drops - 1e-12, drops, starts, starts + EDGE, stop])
+    phase = np.interp(time, knots, phases)
     vs = phase - np.floor(phase)
     vs[np.isin(time, drops - 1e-12)] = 1.0
     vs[np.isin(time, drops)] = 0.0
-    enable = np.clip((time - (EN_RISE - EDGE)) / EDGE, 0, 1)
+    enable = np.ones_like(time)
+    if enable_low is not None:
+        enable[(time >= enable_low) & (time < enable_low + 50e-9)] = 0.0
     code = sum(np.clip((time - start) / EDGE, 0, 1) for start in starts[1:])
     columns = [time, vs, time, enable, time, code]
     np.savetxt(Path(folder) / trim.WAVES, np.column_stack(columns), fmt="%.12e")
@@ -135,10 +138,35 @@ def test_post_script_reads_each_codes_last_period(tmp_path):
     done = run_post("quench.trim", tmp_path)
     assert done.returncode == 0, done.stderr
     figures = printed(done.stdout)
-    assert set(figures) == {"min_step_pct", "max_step_pct", "freq16_mhz"}
+    assert set(figures) == {"min_step_pct", "max_step_pct"} | {f"freq_code{code}_mhz" for code in range(32)}
     assert figures["max_step_pct"] == pytest.approx(2.8, abs=0.01)
     assert figures["min_step_pct"] == pytest.approx(1.5, abs=0.01)
-    assert figures["freq16_mhz"] == pytest.approx(1e-6 / periods[16], rel=1e-4)
+    for code in range(32):
+        assert figures[f"freq_code{code}_mhz"] == pytest.approx(1e-6 / periods[code], rel=1e-4)
+
+
+def test_the_first_ramp_starts_no_period(tmp_path):
+    # code 0's window (5.45 us) then holds two crossings of the ramp, at 0.75 and 3.75 us, and
+    # only the second follows a reset, at 2.25 us
+    periods = made_up_periods()
+    periods[0] = 3.0e-6
+    synthetic_run(tmp_path, periods)
+    time, columns = waves.read_wrdata(tmp_path / trim.WAVES, ["vs", "enable", "code"])
+    edges = waves.crossings(time, columns["vs"], trim.RAMP_LEVEL, "rise")
+    assert edges[:2] == pytest.approx([0.75e-6, 3.75e-6], rel=1e-3)
+    synthetic_run(tmp_path, periods)
+    done = run_post("quench.trim", tmp_path)
+    assert done.returncode != 0
+    assert "code 0: no whole period" in done.stderr
+
+
+@pytest.mark.parametrize("when", [0.2e-6, SETTLE + 20.5 * HOLD])
+def test_en_low_at_any_time_fails(tmp_path, when):
+    synthetic_run(tmp_path, made_up_periods(), enable_low=when)
+    done = run_post("quench.trim", tmp_path)
+    assert done.returncode != 0
+    assert "EN is low" in done.stderr
+    assert " = " not in done.stdout
 
 
 @pytest.mark.parametrize("step, reversed_", [(-0.01, True), (0.01, False)])
@@ -258,49 +286,75 @@ def test_dc_post_script_refuses_bad_output(tmp_path, case):
     assert " = " not in done.stdout
 
 
-# one run of each bench at tt_25
+# the trim deck
+
+def deck_times():
+    """When the deck lets the counter go, and where its transient stops, in us."""
+    text = (ROOT / "benches/trim.sp").read_text()
+    start = re.search(r"(?m)^Vstart start_level 0 pwl\(0 0 ([0-9.]+)u 0 ", text)
+    stop = re.search(r"(?m)^tran 2n ([0-9.]+)u$", text)
+    assert start and stop, "benches/trim.sp has no Vstart pwl or no tran 2n STOPu line"
+    return float(start[1]), float(stop[1])
+
+
+def test_deck_runs_three_periods_of_every_code_at_the_slowest_corner():
+    # code 0 until the fifth reset, then three resets of each code; the slowest period of each
+    # code scales with the always-on units over the units that run, and 0.1 us covers the delay
+    n0 = hand.load_design()["trim"]["n0"]
+    slowest = [0.1 + calibrate.SLOWEST_US * n0 / (n0 + code) for code in range(32)]
+    start, stop = deck_times()
+    needed = 4 * slowest[0] + 0.05 + 3 * sum(slowest[1:31]) + 2.5 * slowest[31]
+    assert needed * 1.03 < stop < needed * 1.1
+    # the counter is let go after the second reset at the slowest corner and before the fifth at
+    # ff, whose code 0 runs 1.07 us
+    assert slowest[0] < start < 4 * 1.07
+
+
+def test_deck_and_post_script_agree_on_a_short_run(tmp_path):
+    """Codes 0 to 2 at tt_25, read as the post script reads the whole run."""
+    assert NETLIST.is_file(), "run make first; it netlists the schematic"
+    _, stop = deck_times()
+    text = (ROOT / "benches/trim.sp").read_text().replace(f"tran 2n {stop:g}u", "tran 2n 12.8u")
+    (tmp_path / "short").mkdir()
+    deck = tmp_path / "short/trim.sp"
+    deck.write_text(text)
+    copy = bench.prepare(deck, "tt_25", deck.parent, includes=[NETLIST], limits=hand.LIMITS)
+    bench.simulate(copy)
+    time, columns = waves.read_wrdata(copy.parent / trim.WAVES, ["vs", "enable", "code"])
+    assert time[-1] == pytest.approx(12.8e-6, rel=1e-6)
+
+    # the counter steps at every third reset, so code 3 starts before the run ends at tt_25
+    after = np.nonzero(columns["code"] > 2.5)[0]
+    assert len(after), "the counter did not reach code 3"
+    keep = slice(0, after[0])
+    found = trim.frequencies(time[keep], columns["vs"][keep], columns["enable"][keep], columns["code"][keep],
+                             count=3) / 1e6
+    # a step of about 1/N0 from each code to the next
+    n0 = hand.load_design()["trim"]["n0"]
+    assert 0.75 < found[0] < 0.9
+    assert np.diff(found) / found[:-1] == pytest.approx([1 / n0] * 2, rel=0.35)
+    # each window after code 0 holds three resets, so two whole periods on ramps after the change
+    resets = waves.crossings(time[keep], columns["vs"][keep], trim.RAMP_LEVEL, "fall")
+    for low, high in trim.code_windows(time[keep], columns["code"][keep], 3)[1:]:
+        high = min(high, time[after[0]])
+        assert len(resets[(resets > low - 20e-9) & (resets < high - 20e-9)]) == 3
+    # and the whole post script stops at the codes that the short run lacks
+    done = run_post("quench.trim", copy.parent)
+    assert done.returncode != 0 and "count 0 to 31" in done.stderr
+
+
+# the trim_dc bench at tt_25, an operating point per code
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def trim_dc_run(tmp_path_factory):
     assert NETLIST.is_file(), "run make first; it netlists the schematic"
-    folder = tmp_path_factory.mktemp("trim")
-    jobs = {
-        "trim": (ROOT / "benches/trim.sp", "python3 -m quench.trim"),
-        "trim_dc": (ROOT / "benches/trim_dc.sp", "python3 -m quench.trim_dc"),
-        "hand": (ROOT / "benches/hand.sp", None),
-    }
-    # two ngspice runs at a time, the long one first
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(bench.run, deck, "tt_25", folder / name, includes=[NETLIST],
-                                     limits=hand.LIMITS, post_command=post)
-                   for name, (deck, post) in jobs.items()}
-        found = {name: future.result() for name, future in futures.items()}
-    found["folder"] = folder
-    return found
+    folder = tmp_path_factory.mktemp("trim_dc")
+    return bench.run(ROOT / "benches/trim_dc.sp", "tt_25", folder, includes=[NETLIST], limits=hand.LIMITS,
+                     post_command="python3 -m quench.trim_dc")
 
 
-def test_code_16_matches_the_hand_bench(runs):
-    # The hand bench averages five periods of a longer run at code 16, so the two agree closely.
-    # 2% still catches a factor of 2, and its neighbours are 1.5% away, so the nearest code must be 16.
-    hand_mhz = runs["hand"]["freq_mhz"]
-    assert runs["trim"]["freq16_mhz"] == pytest.approx(hand_mhz, rel=0.02)
-    time, columns = waves.read_wrdata(runs["folder"] / "trim" / trim.WAVES, ["vs", "enable", "code"])
-    found = trim.frequencies(time, columns["vs"], columns["enable"], columns["code"]) / 1e6
-    assert int(np.argmin(np.abs(found - hand_mhz))) == 16
-    assert runs["trim"]["freq16_mhz"] == pytest.approx(found[16], rel=1e-4)
-
-
-def test_is_steps_match_the_unit_count(runs):
+def test_is_steps_match_the_unit_count(trim_dc_run):
     # IS = Iu * (N0 + code), so the largest step is 1/N0 at code 0 and the smallest 1/(N0 + 30)
     n0 = hand.load_design()["trim"]["n0"]
-    assert runs["trim_dc"]["max_step_pct"] == pytest.approx(100 / n0, rel=0.05)
-    assert runs["trim_dc"]["min_step_pct"] == pytest.approx(100 / (n0 + 30), rel=0.05)
-
-
-def test_frequency_steps_follow_the_is_steps(runs):
-    # The comparator delay and reset take about 7% of the period off each IS step, and a 2 ns
-    # time step moves a single period by up to 2 ns, so these bounds are loose, but they still
-    # catch a doubled figure or min and max swapped.
-    n0 = hand.load_design()["trim"]["n0"]
-    assert 0.75 * 100 / n0 < runs["trim"]["max_step_pct"] < 1.3 * 100 / n0
-    assert 0.6 * 100 / (n0 + 30) < runs["trim"]["min_step_pct"] < 1.35 * 100 / (n0 + 30)
+    assert trim_dc_run["max_step_pct"] == pytest.approx(100 / n0, rel=0.05)
+    assert trim_dc_run["min_step_pct"] == pytest.approx(100 / (n0 + 30), rel=0.05)

@@ -24,6 +24,7 @@ MODULES = (
     "quench.trim",
     "quench.sweep",
     "quench.ibias",
+    "quench.noise",
 )
 
 
@@ -148,26 +149,55 @@ def checks(modules=MODULES):
     return found
 
 
+def listed_misses(modules=MODULES):
+    """Comparisons that a module lists in CROSSCHECK_MISSES as known to fail, by name, with the reason.
+    They run, are printed and fail nothing, but one that holds fails, so that it leaves the list."""
+    found = {}
+    for name in modules:
+        module = importlib.import_module(name)
+        listed = getattr(module, "CROSSCHECK_MISSES", {})
+        names = {check.__name__ for check in getattr(module, "CROSSCHECKS", [])}
+        stale = sorted(set(listed) - names)
+        if stale:
+            raise CrossError(f"{name} lists {', '.join(stale)} as a miss, which is none of its comparisons")
+        found.update(listed)
+    return found
+
+
 def main(argv=None, modules=None):
     parser = argparse.ArgumentParser(prog="python3 -m quench.crosscheck", description=__doc__.split("\n")[0])
     parser.add_argument("--runs", default=RUNS, help="the spec folder of a sign-off run of quench_osc")
     arguments = parser.parse_args(argv)
+    modules = MODULES if modules is None else modules
     try:
-        found = checks(MODULES if modules is None else modules)
+        found = checks(modules)
+        known = listed_misses(modules)
     except (CrossError, ImportError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 1
     runs = Runs(arguments.runs)
-    failed = 0
+    failed = missed = 0
     for check in found:
+        reason = known.get(check.__name__)
         # a comparison that cannot run is a miss, whatever stopped it
         try:
-            print(f"ok   {check(runs)}")
+            line = check(runs)
         except Exception as error:  # noqa: BLE001
-            failed += 1
             kind = "" if isinstance(error, CrossError) else f"{type(error).__name__}: "
-            print(f"FAIL {check.__name__}: {kind}{error}")
-    print(f"crosscheck: {len(found) - failed} of {len(found)} comparisons hold")
+            if reason:
+                missed += 1
+                print(f"MISS {check.__name__}: {kind}{error} (a listed miss: {reason})")
+            else:
+                failed += 1
+                print(f"FAIL {check.__name__}: {kind}{error}")
+            continue
+        if reason:
+            failed += 1
+            print(f"FAIL {check.__name__}: holds but is listed as a miss, so take it off the list: {line}")
+        else:
+            print(f"ok   {line}")
+    held = len(found) - failed - missed
+    print(f"crosscheck: {held} of {len(found)} comparisons hold, {missed} listed miss{'es' if missed != 1 else ''}")
     return 1 if failed else 0
 
 

@@ -264,6 +264,11 @@ def check_noise_source(figure, deck=JITTER_DECK):
                     NOISE_SOURCE_TOLERANCE, "jitter noise_rms at tt_25 against its trnoise source", "uV")
 
 
+# The hand analysis takes the first cycle as two settled periods at code 0 and leaves out the
+# step that EN rising puts on PREF, deeper since the dump path opens with EN too.
+CROSSCHECK_MISSES = {"check_first_cycle": "the hand analysis leaves out the EN step on PREF, which shortens the "
+                                          "first cycle by about 27% at tt_25 (doc/design_review.rst, row 25)"}
+
 CROSSCHECKS = [check_first_cycle, check_running_period, check_jitter, check_density, check_rms,
                check_density_param, check_noise_source]
 

@@ -148,6 +148,30 @@ def test_main_fails_on_a_miss_or_a_crash(tmp_path, monkeypatch, capsys, failing)
     assert f"FAIL {failing.__name__}" in out and "1 of 2 comparisons hold" in out
 
 
+def test_a_listed_miss_is_printed_and_fails_nothing(tmp_path, monkeypatch, capsys):
+    made_up_run(tmp_path, "calib", "tt_25", post_log=lines(freq_mhz=1.01))
+    name = made_up_module(monkeypatch, holds, misses)
+    sys.modules[name].CROSSCHECK_MISSES = {"misses": "made up"}
+    assert crosscheck.main(["--runs", str(tmp_path)], [name]) == 0
+    out = capsys.readouterr().out
+    assert "MISS misses:" in out and "a listed miss: made up" in out and "1 of 2 comparisons hold, 1 listed miss" in out
+
+
+def test_a_listed_miss_that_holds_fails(tmp_path, monkeypatch, capsys):
+    made_up_run(tmp_path, "calib", "tt_25", post_log=lines(freq_mhz=1.01))
+    name = made_up_module(monkeypatch, holds)
+    sys.modules[name].CROSSCHECK_MISSES = {"holds": "made up"}
+    assert crosscheck.main(["--runs", str(tmp_path)], [name]) == 1
+    assert "FAIL holds: holds but is listed as a miss" in capsys.readouterr().out
+
+
+def test_a_miss_listed_under_no_comparison_fails(tmp_path, monkeypatch, capsys):
+    name = made_up_module(monkeypatch, holds)
+    sys.modules[name].CROSSCHECK_MISSES = {"gone": "made up"}
+    assert crosscheck.main(["--runs", str(tmp_path)], [name]) == 1
+    assert "lists gone as a miss" in capsys.readouterr().err
+
+
 def test_main_fails_without_the_runs(tmp_path, monkeypatch, capsys):
     assert crosscheck.main(["--runs", str(tmp_path / "missing")], [made_up_module(monkeypatch, holds)]) == 1
     assert "no run" in capsys.readouterr().out

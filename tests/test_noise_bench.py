@@ -499,7 +499,7 @@ def test_noise_stretch_limit_follows_the_jitter_limit(estimate):
 # 77 switched units leave triode at that edge, PREF dips by about 80 mV instead of 50 mV, and the
 # first cycle at tt_25 runs 27% short of the estimate (1.72 us against 2.36 us), past 25%.
 @pytest.mark.xfail(strict=True, reason="the hand analysis leaves out the EN step on PREF, which shortens the first "
-                                       "cycle by 27% at tt_25 (doc/design_review.rst, row 18)")
+                                       "cycle by 27% at tt_25 (doc/design_review.rst, row 25)")
 def test_startup_first_cycle_against_the_hand_analysis(runs, estimate):
     assert runs["startup"]["first_cycle_us"] == pytest.approx(estimate["startup_us"], rel=0.25)
 

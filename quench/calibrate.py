@@ -156,18 +156,8 @@ def deck_text(load_pf=0.0, template=TEMPLATE, design=hand.DESIGN):
 
 # Run output
 
-def number(text, what, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise CalibError(f"{what} is not a number in {line.strip()!r}") from None
-    if not math.isfinite(value):
-        raise CalibError(f"{what} is {value} in {line.strip()!r}")
-    return value
-
-
 def whole_code(text, what, line):
-    value = number(text, what, line)
+    value = waves.number(text, what, line)
     if value != int(value) or not 0 <= value <= TOP_CODE:
         raise CalibError(f"{what} {text} is not a code from 0 to {TOP_CODE} in {line.strip()!r}")
     return int(value)
@@ -195,7 +185,7 @@ def read_log(log, vdd=None, temp=None):
                 raise CalibError(f"{log}: a point line does not parse: {line.strip()!r}")
             entry = {"code": whole_code(match["code"], "code", line)}
             for key in ("trim", "vdd", "temp", "mhz"):
-                entry[key] = number(match[key], key, line)
+                entry[key] = waves.number(match[key], key, line)
             if not entry["mhz"] > 0:
                 raise CalibError(f"{log}: code {entry['code']} ran at {entry['mhz']:g} MHz")
             check_conditions(entry, vdd, temp, line)
@@ -206,7 +196,7 @@ def read_log(log, vdd=None, temp=None):
                 raise CalibError(f"{log}: the final line does not parse: {line.strip()!r}")
             entry = {"code": whole_code(match["code"], "code", line), "wave": match["wave"]}
             for key in ("trim", "vdd", "temp"):
-                entry[key] = number(match[key], key, line)
+                entry[key] = waves.number(match[key], key, line)
             check_conditions(entry, vdd, temp, line)
             finals.append(entry)
         elif CODE.match(line):

@@ -1,6 +1,5 @@
 """Post script of the Ibias bench: the peak after each reset, the current left at the end of the ramp and any rise on the way."""
 
-import math
 import re
 import sys
 from pathlib import Path
@@ -78,13 +77,7 @@ def printed_supply(log):
     match = POINT.match(lines[0])
     if not match:
         raise IbiasError(f"{log}: the point line does not parse: {lines[0].strip()!r}")
-    try:
-        vdd = float(match["vdd"])
-    except ValueError:
-        raise IbiasError(f"{log}: vdd is not a number in {lines[0].strip()!r}") from None
-    if not math.isfinite(vdd):
-        raise IbiasError(f"{log}: vdd is {vdd} in {lines[0].strip()!r}")
-    return vdd
+    return waves.number(match["vdd"], f"{log}: vdd", lines[0])
 
 
 def check_supply(wave, printed, asked):

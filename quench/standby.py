@@ -1,7 +1,6 @@
 """Post script of the standby bench: VDD current held with EN low, with and without IREF, and PREF's wake-up."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -33,16 +32,6 @@ class StandbyError(Exception):
     pass
 
 
-def number(text, key, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise StandbyError(f"{key} is not a number in {line.strip()!r}") from None
-    if not math.isfinite(value):
-        raise StandbyError(f"{key} is {value} in {line.strip()!r}")
-    return value
-
-
 def read_log(log):
     """The point lines, and the code that the wake-up ran at."""
     log = Path(log)
@@ -54,12 +43,12 @@ def read_log(log):
             match = POINT.match(line)
             if not match:
                 raise StandbyError(f"{log}: a point line does not parse: {line.strip()!r}")
-            points.append({key: number(match[key], key, line) for key in POINT.groupindex})
+            points.append({key: waves.number(match[key], key, line) for key in POINT.groupindex})
         elif line.startswith("wake"):
             match = WAKE.match(line)
             if not match:
                 raise StandbyError(f"{log}: the wake line does not parse: {line.strip()!r}")
-            wake.append(number(match["trim"], "trim", line))
+            wake.append(waves.number(match["trim"], "trim", line))
     if not points:
         raise StandbyError(f"{log} holds no point line")
     if len(wake) != 1:
@@ -137,16 +126,6 @@ def settle_time(time, pref, iref, target, band=SETTLE_BAND, settled_for=SETTLED_
     return entered - returns[0]
 
 
-def corner_value(name):
-    text = os.environ.get(name)
-    if text is None:
-        raise StandbyError(f"{name} is not set; sign-off sets it for a post script")
-    try:
-        return float(text)
-    except ValueError:
-        raise StandbyError(f"{name} is not a number: {text!r}") from None
-
-
 def measure(folder, vdd, temp):
     points, wake = read_log(Path(folder, "run.log"))
     arranged = arrange(points, vdd, temp)
@@ -165,7 +144,7 @@ def measure(folder, vdd, temp):
 
 def main():
     try:
-        found = measure(waves.run_folder(), corner_value("SIGNOFF_VDD"), corner_value("SIGNOFF_TEMP"))
+        found = measure(waves.run_folder(), waves.corner_value("SIGNOFF_VDD"), waves.corner_value("SIGNOFF_TEMP"))
     except (StandbyError, waves.WaveError) as error:
         print(f"standby bench post script failed: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,6 @@
 """Post script of the supply and drift benches: frequency spread of each code, the worst code and the supply current."""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -50,12 +49,7 @@ def read_points(log):
             raise SweepError(f"{log}: a point line does not parse: {line.strip()!r}")
         point = {"wave": log.parent / match["wave"]}
         for key in ("code", "trim", "vdd", "en", "temp"):
-            try:
-                point[key] = float(match[key])
-            except ValueError:
-                raise SweepError(f"{log}: {key} is not a number in {line.strip()!r}") from None
-            if not math.isfinite(point[key]):
-                raise SweepError(f"{log}: {key} is {point[key]} in {line.strip()!r}")
+            point[key] = waves.number(match[key], f"{log}: {key}", line)
         found.append(point)
     if not found:
         raise SweepError(f"{log} holds no point line")

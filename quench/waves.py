@@ -1,5 +1,6 @@
 """Waveforms that ngspice's wrdata writes, and the crossing times that the bench post scripts use."""
 
+import math
 import os
 from pathlib import Path
 
@@ -15,6 +16,17 @@ def run_folder():
     if not folder:
         raise WaveError("SIGNOFF_DIR is not set; a post script runs in the bench's run folder")
     return Path(folder)
+
+
+def number(text, what, line):
+    """A finite number read from a line of a run's output; what names it in the error."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise WaveError(f"{what} is not a number in {line.strip()!r}") from None
+    if not math.isfinite(value):
+        raise WaveError(f"{what} is {value} in {line.strip()!r}")
+    return value
 
 
 def corner_value(name):

@@ -72,9 +72,11 @@ At tt_25 and code 16 this gives:
    * - frequency
      - 1.127 MHz
 
-The hand bench (benches/hand.sp, the running schematic at tt_25) measures 1.091 MHz, so the hand
-figure is 3.3% high (``signoff run signoff/quench_osc.toml``, row hand_prediction on the schematic).
-``tests/test_hand_sim.py`` checks the same against a run of its own and fails at 10%.
+The hand bench (benches/hand.sp, the running schematic at tt_25 and code 16, one whole period
+after the first reset out of the operating point) measures 1.0902 MHz, so the hand figure is 3.4%
+high (row hand_prediction, 3.352%, in ``signoff run signoff/quench_osc.toml`` at commit 56bf112).
+The row fails at 10%. ``tests/test_hand_sim.py`` runs the deck once more at tt_25 and fails if its
+frequency is 10% or more from the design file's prediction.
 
 Choosing N0 and Iu
 ------------------
@@ -200,8 +202,13 @@ pulse inverter while the comparator's output rises. Ibias is averaged over the r
 The comparator's two stages take more than the plan's 1 uA each, because the 3/1 um bias devices
 see a larger VSD than the reference and their short channel gives more current. ff_45 is the
 worst corner, with 4% to spare. ``tests/test_hand_sim.py`` compares the static branches with an
-operating point of the schematic at tt_25 (code 31, VS held at 0.5 V), where the operating point
-draws 8.2 uA in all and the comparator, the transconductor's bias and Ibias each agree within 20%.
+operating point of the schematic at tt_25 (code 31, VS held at 0.5 V, tests/cases/branches_op.sp),
+where the schematic draws 7.99 uA in all against 8.05 uA for the same static branches by hand
+(the reference, the array at code 31, the comparator, the transconductor's bias and Ibias at
+VS = 0.5 V, without the delay chain or the mean of Ibias that the table adds). The comparator
+draws 2.19 against 2.24 uA, the transconductor's bias 0.93 against 0.99 uA and Ibias 2.82 against
+2.77 uA (the deck run through ``quench.bench`` at commit 56bf112). The test holds the total within
+15%, the comparator and the bias within 20% and Ibias within 25%.
 
 Start-up, noise and jitter
 --------------------------
@@ -210,8 +217,9 @@ With EN low the reset switch holds VS at ground while the reference stays biased
 the first ramp starts at once, so the second reset pulse comes after two periods at code 0: 2.4 us
 at tt_25 and 2.7 us at ss_25, against the 5 us limit. The reference gate takes about 3 us to
 settle again from the step that EN's switches couple into it (30 mV, with a time constant of about
-0.7 us from 9 pF of unit gates on 0.5 uA), so the first periods run up to 20% short, and the hand
-bench measures from the sixth reset.
+0.7 us from 9 pF of unit gates on 0.5 uA), so the first periods run up to 20% short. The hand
+bench therefore starts with EN high from the operating point, where the reference gate sits at
+its running value, and measures the period between the second and third resets.
 
 The input pair and its load give 74 nV/sqrt(Hz) of thermal noise referred to the input, 0.97 mV
 rms over the first stage's small-signal noise bandwidth (gm / 4C, about 170 MHz). The crossing,
@@ -224,16 +232,24 @@ the crossing too and predicted 0.13%, four times the jitter bench's figure, whic
 the decision window to be the right one.
 
 The start-up, noise and jitter benches (benches/startup.sp, noise.sp and jitter.sp) measure the
-same at tt_25 on the schematic. The second reset pulse comes 2.00 us after EN rises, 15% sooner
-than the estimate. The reference gate steps down by 54 mV as EN rises, not 30 mV, so the first
-ramp is 28% shorter than a settled period. The comparator alone, held at its trip point, has
-99.7 nV/sqrt(Hz) at 1 MHz, about a third of whose power is still flicker noise, and 1.12 mV rms
-from 10 kHz up to 218 MHz, which is pi/2 times the first stage's unity-gain frequency (139 MHz) and
-so the noise bandwidth of one pole there. With that density as a white trnoise source on VREF
-(2 ns samples), the period jitters by 0.025% over 20 periods at tt_25, of which the simulator's own
-scatter with the source turned off is 0.006% (``python3 -m quench.bench benches/jitter.sp``, one
-run each). ``tests/test_noise_bench.py`` holds the jitter figure to the estimate within a factor
-of 2.
+same on the schematic, in ``signoff run signoff/quench_osc.toml`` at commit 56bf112. At tt_25 the
+second reset pulse comes 1.72 us after EN rises, 27% sooner than the estimate. The dump path opens
+with EN as the IS path does, so all the switched units sit in triode during the hold, and as EN
+rises their drains pull the reference gate down by 78 to 89 mV at code 0, not 30 mV (the review of
+that change, doc/design_review.rst, row 25). The first ramp takes 0.691 us and the first whole
+period 1.032 us, against a running period of 1.218 us (doc/quench_osc.rst, Enable). ``make
+crosscheck`` holds the first cycle to twice the hand period within 25% and lists its failure as a
+known miss, because the estimate leaves that step out; it holds the running period to the hand
+period at code 0 within 10% (1.218 against 1.182 us).
+
+The comparator alone, held at its trip point, has 99.7 nV/sqrt(Hz) at 1 MHz and 1.12 mV rms from
+10 kHz up to 218 MHz, which is pi/2 times the first stage's unity-gain frequency (139 MHz) and so
+the noise bandwidth of one pole there (noise bench, tt_25). With that density as a white trnoise
+source on VREF (2 ns samples), the period jitters by 0.018 to 0.037% over 20 periods at the six
+corners, 0.025% on their mean. trnoise differs from run to run, and one run's 20 periods scatter
+by about 16%, so ``make crosscheck`` holds the mean of the six corners' figures to the estimate
+within a factor of sqrt(2) (0.84 times it in that run), and the density, bandwidth and rms each
+within the same factor.
 
 What the hand analysis leaves out
 ---------------------------------

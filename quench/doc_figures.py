@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from quench import ibias, noise, waves
+
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build/signoff/quench_osc/spec"
 OUT = ROOT / "doc/figures"
@@ -16,7 +18,10 @@ LIMITS = ROOT / "signoff/quench_osc.limits.toml"
 
 CORNERS = ("tt_25", "tt_45", "ss_25", "ss_45", "ff_25", "ff_45")
 SUPPLIES = ("2.8", "3.3", "3.6")
+STANDBY = ("3.3", "3.6")
+STARTUP = ["first_ramp_us", "first_period_us", "running_period_us", "first_period_pct"]
 CODE = re.compile(r"^code\s*=\s*(\d+)\s*$", re.M)
+FIGURE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)\s*$")
 WHERE = re.compile(r"^(?P<corner>[a-z]+_\d+)(?: sample (?P<sample>\d+)| vdd=(?P<vdd>[0-9.]+))?$")
 
 
@@ -65,6 +70,41 @@ def calib_code(run, bench, where):
     if len(codes) != 1:
         raise FigureError(f"{log} prints {len(codes)} codes, not one")
     return int(codes[0])
+
+
+def post_figures(run, bench, folder, names):
+    """The named figures that a bench's post script printed in one run folder, each exactly once."""
+    log = Path(run, bench, folder, "post.log")
+    if not log.is_file():
+        raise FigureError(f"no {log}")
+    found = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line)
+        if not match or match["name"] not in names:
+            continue
+        if match["name"] in found:
+            raise FigureError(f"{log} prints {match['name']} twice")
+        try:
+            found[match["name"]] = waves.number(match["value"], match["name"], line)
+        except waves.WaveError as error:
+            raise FigureError(f"{log}: {error}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FigureError(f"{log} prints no {', '.join(missing)}")
+    return found
+
+
+def startup_ibias(run, corner):
+    """Ibias's worst peak, end and rise in uA over the startup run's whole periods after the first
+    ramp (VSW is high while EN is low, so ibias.cycles starts at the end of the first reset pulse)."""
+    try:
+        time, data = waves.read_wrdata(Path(run, "startup", corner, noise.STARTUP_WAVES),
+                                       ["en", "vsw", "vs", "ibias", "vdd"])
+        vdd = noise.supply(data["vdd"])
+        found, count = ibias.figures(time, data["vs"], data["ibias"] * 1e6, data["vsw"], vdd, least=1)
+    except (waves.WaveError, noise.NoiseError, ibias.IbiasError) as error:
+        raise FigureError(f"startup run {corner}: {error}") from None
+    return found, count
 
 
 def rows(config=CONFIG, limits=LIMITS):
@@ -153,6 +193,35 @@ def figures(run=RUN, config=CONFIG, limits=LIMITS):
              for corner in CORNERS]
     written["load.rst"] = table(["Corner", "Trimmed (MHz), no load / 0.2 pF", "Reset depth (mV), no load / 0.2 pF"],
                                 lines)
+
+    lines = []
+    for corner in CORNERS:
+        cells = [corner]
+        for row, digits in (("standby_current", 3), ("powerdown_current", 3)):
+            cells.append(" / ".join(f"{value(values, row, f'{corner} vdd={vdd}'):.{digits}f}" for vdd in STANDBY))
+        cells.append(" / ".join(
+            f"{post_figures(run, 'standby', f'{corner}_vdd_{vdd}', ['pref_settle_us'])['pref_settle_us']:.2f}"
+            for vdd in STANDBY))
+        lines.append(cells)
+    written["standby.rst"] = table(["Corner", "EN low, IREF flowing (uA), 3.3 / 3.6 V",
+                                    "EN low, IREF removed (nA), 3.3 / 3.6 V", "PREF settling (us), 3.3 / 3.6 V"],
+                                   lines)
+
+    lines = []
+    for corner in CORNERS:
+        found = post_figures(run, "startup", corner, STARTUP)
+        lines.append([corner, f"{found['first_ramp_us']:.3f}", f"{found['first_period_us']:.3f}",
+                      f"{found['running_period_us']:.3f}", f"{found['first_period_pct']:+.1f}%",
+                      f"{value(values, 'startup', corner):.3f}"])
+    written["startup.rst"] = table(["Corner", "First ramp (us)", "First period (us)", "Running period (us)",
+                                    "First period against running", "First cycle (us)"], lines)
+
+    lines = []
+    for corner in CORNERS:
+        found, count = startup_ibias(run, corner)
+        lines.append([corner, str(count), f"{found['peak_ua']:.3f}", f"{found['end_ua']:.3f}",
+                      f"{found['rise_ua']:.4f}"])
+    written["startup_ibias.rst"] = table(["Corner", "Cycles", "Peak (uA)", "End (uA)", "Rise (uA)"], lines)
 
     lines = []
     for entry in rows(config, limits):

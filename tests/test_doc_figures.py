@@ -4,6 +4,7 @@ import csv
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,6 +13,36 @@ sys.path.insert(0, str(ROOT))
 from quench import doc_figures  # noqa: E402
 
 SAMPLES = 3
+
+# a made-up start-up run: EN rises at EDGE, VS ramps at 1 V/us to 1 V from EN and from the end of
+# each 10 ns reset pulse, and Ibias falls from IBIAS_TOP to zero as VS climbs to 1 V
+EDGE = 0.3e-6
+RAMP = 1e-6
+PULSE = 10e-9
+IBIAS_TOP = 6e-6
+VDD = 3.3
+
+
+def startup_waves(path, resets=5, top=None):
+    time = np.arange(0, EDGE + resets * (RAMP + PULSE) + 0.3e-6, 1e-9)
+    enable = np.where(time >= EDGE, VDD, 0.0)
+    switch = np.where(time < EDGE, VDD, 0.0)
+    vs = np.zeros_like(time)
+    start = EDGE
+    for cycle in range(resets):
+        rising = (time >= start) & (time < start + RAMP)
+        vs[rising] = (time[rising] - start) / RAMP
+        switch[(time >= start + RAMP) & (time < start + RAMP + PULSE)] = VDD
+        start += RAMP + PULSE
+    peak = np.full_like(time, IBIAS_TOP) if top is None else top(time)
+    ibias = np.where(time >= EDGE, peak * (1 - vs), 0.0)
+    columns = (enable, switch, vs, ibias, np.full_like(time, VDD))
+    np.savetxt(path, np.column_stack([part for column in columns for part in (time, column)]), fmt="%.10e")
+
+
+def post_log(path, figures):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("# a comment line\n" + "".join(f"{name} = {number}\n" for name, number in figures.items()))
 
 
 def made_up_run(folder, change=None, codes=None):
@@ -27,6 +58,10 @@ def made_up_run(folder, change=None, codes=None):
             values["ibias_supply_peak", f"{corner} vdd={vdd}"] = 5.0
             values["ibias_supply_end", f"{corner} vdd={vdd}"] = 0.4
             values["ibias_shape", f"{corner} vdd={vdd}"] = 0.01
+        values["startup", corner] = 2.0
+        for vdd in doc_figures.STANDBY:
+            values["standby_current", f"{corner} vdd={vdd}"] = 0.51
+            values["powerdown_current", f"{corner} vdd={vdd}"] = 0.1
     for sample in range(1, SAMPLES + 1):
         values["freq_trimmed_mc", f"tt_25 sample {sample}"] = 1.0 + 0.001 * sample
     values.update(change or {})
@@ -42,6 +77,13 @@ def made_up_run(folder, change=None, codes=None):
         log = folder / "calib" / where.replace(" ", "_") / "run.log"
         log.parent.mkdir(parents=True, exist_ok=True)
         log.write_text(f"search found code 11, chose code 11\ncode = {(codes or {}).get(where, 11)}\n")
+    for corner in doc_figures.CORNERS:
+        for vdd in doc_figures.STANDBY:
+            post_log(folder / "standby" / f"{corner}_vdd_{vdd}" / "post.log", {"pref_settle_us": 11.5})
+        post_log(folder / "startup" / corner / "post.log",
+                 {"first_cycle_us": 2.0, "first_ramp_us": 0.8, "first_period_us": 1.2, "running_period_us": 1.25,
+                  "first_period_pct": -4.0})
+        startup_waves(folder / "startup" / corner / "startup.txt")
     return folder
 
 
@@ -101,8 +143,8 @@ def test_a_row_just_past_its_limit_reads_missed(tmp_path, number, state):
 
 
 def test_a_row_without_a_value_fails(tmp_path):
-    config, path = limits(tmp_path, [{"name": "startup", "max": 5, "unit": "us"}])
-    with pytest.raises(doc_figures.FigureError, match="no value of row startup"):
+    config, path = limits(tmp_path, [{"name": "supply_current", "max": 10, "unit": "uA"}])
+    with pytest.raises(doc_figures.FigureError, match="no value of row supply_current"):
         doc_figures.figures(made_up_run(tmp_path / "run"), config, path)
 
 
@@ -154,3 +196,79 @@ def test_the_command_names_its_run_and_refuses_a_made_up_commit(tmp_path):
     assert "at commit abc1234" in (tmp_path / "out/calib.rst").read_text()
     with pytest.raises(SystemExit):
         doc_figures.main(["--commit", "latest", *where])
+
+
+def test_enable_tables_carry_the_runs_values(tmp_path):
+    run = made_up_run(tmp_path / "run", {("standby_current", "ss_45 vdd=3.6"): 0.5281,
+                                         ("powerdown_current", "ff_45 vdd=3.3"): 0.417, ("startup", "ss_25"): 2.019})
+    post_log(run / "standby/ss_45_vdd_3.6/post.log", {"pref_settle_us": 11.89})
+    post_log(run / "startup/ss_25/post.log", {"first_ramp_us": 0.808, "first_period_us": 1.211,
+                                              "running_period_us": 1.378, "first_period_pct": -12.12})
+    written = doc_figures.figures(run, *limits(tmp_path, []))
+    assert "   * - ss_45\n     - 0.510 / 0.528\n     - 0.100 / 0.100\n     - 11.50 / 11.89\n" in written["standby.rst"]
+    assert "   * - ff_45\n     - 0.510 / 0.510\n     - 0.417 / 0.100\n" in written["standby.rst"]
+    assert "   * - ss_25\n     - 0.808\n     - 1.211\n     - 1.378\n     - -12.1%\n     - 2.019\n" in written["startup.rst"]
+
+
+def test_startup_ibias_against_the_made_up_ramp(tmp_path):
+    """Ibias = 6 uA (1 - VS) with VS at 1 V/us sampled every 1 ns: the peak window ends at VS = 0.1 V,
+    so its least is 6 (1 - 0.099) = 5.406 uA; the end window starts at VS = 0.9 V, so its most is
+    6 (1 - 0.9) = 0.6 uA; and the current never rises. VSW is high while EN is low, so five reset
+    pulses leave four whole periods after the first ramp, the last ending at the fifth pulse."""
+    run = made_up_run(tmp_path / "run")
+    found, count = doc_figures.startup_ibias(run, "tt_25")
+    assert count == 4
+    assert found["peak_ua"] == pytest.approx(6 * (1 - 0.099), rel=1e-3)
+    assert found["end_ua"] == pytest.approx(0.6, rel=1e-3)
+    assert found["rise_ua"] == pytest.approx(0.0, abs=1e-9)
+    assert "   * - tt_25\n     - 4\n     - 5.406\n     - 0.600\n     - 0.0000\n" in (
+        doc_figures.figures(run, *limits(tmp_path, []))["startup_ibias.rst"])
+
+
+@pytest.mark.parametrize("late", [True, False])
+def test_startup_ibias_takes_the_smallest_peak_in_either_order(tmp_path, late):
+    """The peak drops to 5 uA in one cycle after the first cycle, the fourth or the fifth ramp."""
+    run = made_up_run(tmp_path / "run")
+    low_from = EDGE + (4 if late else 3) * (RAMP + PULSE)
+    startup_waves(run / "startup/ff_25/startup.txt",
+                  top=lambda time: np.where((time >= low_from) & (time < low_from + RAMP), 5e-6, IBIAS_TOP))
+    assert doc_figures.startup_ibias(run, "ff_25")[0]["peak_ua"] == pytest.approx(5 * (1 - 0.099), rel=1e-3)
+
+
+def test_a_startup_run_with_only_its_first_ramp_fails(tmp_path):
+    run = made_up_run(tmp_path / "run")
+    startup_waves(run / "startup/tt_45/startup.txt", resets=1)
+    with pytest.raises(doc_figures.FigureError, match="startup run tt_45: 0 whole cycles"):
+        doc_figures.figures(run, *limits(tmp_path, []))
+
+
+def test_missing_startup_waves_fail(tmp_path):
+    run = made_up_run(tmp_path / "run")
+    (run / "startup/ss_45/startup.txt").unlink()
+    with pytest.raises(doc_figures.FigureError, match="startup run ss_45: no waveform"):
+        doc_figures.figures(run, *limits(tmp_path, []))
+
+
+@pytest.mark.parametrize("log, says", [
+    (None, "no .*post.log"),
+    ("pref_settle_us = 11.5\npref_settle_us = 11.6\n", "twice"),
+    ("pref_settle_us = slow\n", "not a number"),
+    ("pref_settle_us = nan\n", "is nan"),
+    ("idd_hold_ua = 0.5\n", "prints no pref_settle_us"),
+])
+def test_a_missing_or_garbled_post_log_fails(tmp_path, log, says):
+    run = made_up_run(tmp_path / "run")
+    path = run / "standby/tt_45_vdd_3.6/post.log"
+    if log is None:
+        path.unlink()
+    else:
+        path.write_text(log)
+    with pytest.raises(doc_figures.FigureError, match=says):
+        doc_figures.figures(run, *limits(tmp_path, []))
+
+
+def test_a_startup_post_log_without_a_figure_fails(tmp_path):
+    run = made_up_run(tmp_path / "run")
+    post_log(run / "startup/ff_45/post.log", {"first_ramp_us": 0.6, "first_period_us": 0.9, "running_period_us": 1.1})
+    with pytest.raises(doc_figures.FigureError, match="prints no first_period_pct"):
+        doc_figures.figures(run, *limits(tmp_path, []))

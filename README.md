@@ -12,7 +12,8 @@ doc/quench_osc.rst).
 On a fresh machine these two commands do all the set-up:
 
     make          # builds every view from source into build/, and netlists the xschem schematic
-    make test     # cargo test, pytest, both sign-off runs, then prints signoff/pending
+    make test     # cargo test, pytest, the layout check, both sign-off runs, the comparisons after
+                  # sign-off (make crosscheck), then prints signoff/pending
 
 `make test` creates a Python venv in .venv from requirements.txt. CI runs `.ci/run`, which
 installs what the Makefile needs and then calls `make test`.
@@ -70,6 +71,6 @@ writes build/gds/CELL.gds, build/lef/CELL.lef and build/spice/CELL.spice for eve
 | quench/ | Python: bench runner, hand analysis (`python3 -m quench.hand`, doc/hand_analysis.rst), the benches' post scripts, the calibration search (`python3 -m quench.calibrate`), the comparisons made after sign-off (`python3 -m quench.crosscheck`) and the documents' tables (`python3 -m quench.doc_figures`) |
 | xschem/ | the oscillator's schematic, one sheet and symbol per block, drawn with the kit's thick-oxide symbols |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
-| doc/ | block description, design review and studies |
+| doc/ | block description, hand analysis, design review, studies, the CI times on two cores (doc/ci.rst) and the tables generated from one sign-off run (doc/figures/, by `python3 -m quench.doc_figures`) |
 | studies/ | decks and scripts of the studies in doc/studies |
 | tests/ | cargo and pytest tests; tests/cases/ holds our own inputs |

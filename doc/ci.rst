@@ -26,9 +26,18 @@ below, so a time can be a few percent longer than an idle 2-core machine would g
      - 1414
      - 769
      - exit 0, SIGNOFF OPEN
+   * - 41e9d11, after the repairs
+     - 1540
+     - 114 (702 tests, two workers)
+     - 831
+     - 420
+     - exit 0, SIGNOFF OPEN; make crosscheck 18 of 19, 1 listed miss
 
 The issue that asked for the repairs reports 43 minutes for an earlier commit, also pinned to two
-cores; the run at a4ef11e was made on a machine whose other cores ran helpers' simulations.
+cores. The run at a4ef11e was made while the other cores ran helpers' simulations; the run at
+41e9d11 while they were idle. In that run the other steps (building the crate twice, 38 s and
+9 s, cargo test, the layout check, the primitives' sign-off and make crosscheck) took the
+remaining 175 s together.
 
 What changed
 ------------

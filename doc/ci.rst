@@ -5,8 +5,8 @@ CI must end within 60 minutes on a 2-core machine, and the layout will add extra
 extracted benches. Each time is of a clean clone of main, run as CI runs it, with an empty HOME and
 pinned to two cores::
 
-    git clone /work/main ci && cd ci
-    env -i HOME= PATH="$PATH" PDK_ROOT=/opt/pdk PYTHON_EXE=/opt/eda/bin/python3 taskset -c 0,1 .ci/run
+    git clone "$MAIN" ci && cd ci    # MAIN: the checkout of main under test
+    env -i HOME= PATH="$PATH" PDK_ROOT="$PDK_ROOT" PYTHON_EXE="$PYTHON_EXE" taskset -c 0,1 .ci/run
 
 The machine has more cores than two, and the other cores were not kept idle during the runs
 below, so a time can be a few percent longer than an idle 2-core machine would give.

@@ -160,12 +160,16 @@ def simulate(copy, minutes=MINUTES):
     return done.stdout
 
 
-def figures(text, required=True):
+def figures(text, required=True, once=False):
+    """Every 'name = number' line of a run's output. With once, a name printed twice fails, for
+    output where each figure stands once; a deck's run.log may repeat a meas name from run to run."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if not match:
             continue
+        if once and match[1] in found:
+            raise BenchError(f"{match[1]} is printed twice")
         value = match[2].split()[0] if match[2].split() else ""
         try:
             number = float(value)

@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from quench import ibias, noise, waves
+from quench import bench, ibias, noise, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build/signoff/quench_osc/spec"
@@ -21,7 +21,6 @@ SUPPLIES = ("2.8", "3.3", "3.6")
 STANDBY = ("3.3", "3.6")
 STARTUP = ["first_ramp_us", "first_period_us", "running_period_us", "first_period_pct"]
 CODE = re.compile(r"^code\s*=\s*(\d+)\s*$", re.M)
-FIGURE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)\s*$")
 WHERE = re.compile(r"^(?P<corner>[a-z]+_\d+)(?: sample (?P<sample>\d+)| vdd=(?P<vdd>[0-9.]+))?$")
 
 
@@ -62,8 +61,8 @@ def value(values, row, where):
     return values[row, where]
 
 
-def calib_code(run, bench, where):
-    log = Path(run, bench, where.replace(" ", "_"), "run.log")
+def calib_code(run, bench_name, where):
+    log = Path(run, bench_name, where.replace(" ", "_"), "run.log")
     if not log.is_file():
         raise FigureError(f"no {log}")
     codes = CODE.findall(log.read_text())
@@ -72,26 +71,19 @@ def calib_code(run, bench, where):
     return int(codes[0])
 
 
-def post_figures(run, bench, folder, names):
+def post_figures(run, bench_name, folder, names):
     """The named figures that a bench's post script printed in one run folder, each exactly once."""
-    log = Path(run, bench, folder, "post.log")
+    log = Path(run, bench_name, folder, "post.log")
     if not log.is_file():
         raise FigureError(f"no {log}")
-    found = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line)
-        if not match or match["name"] not in names:
-            continue
-        if match["name"] in found:
-            raise FigureError(f"{log} prints {match['name']} twice")
-        try:
-            found[match["name"]] = waves.number(match["value"], match["name"], line)
-        except waves.WaveError as error:
-            raise FigureError(f"{log}: {error}") from None
+    try:
+        found = bench.figures(log.read_text(), required=False, once=True)
+    except bench.BenchError as error:
+        raise FigureError(f"{log}: {error}") from None
     missing = [name for name in names if name not in found]
     if missing:
         raise FigureError(f"{log} prints no {', '.join(missing)}")
-    return found
+    return {name: found[name] for name in names}
 
 
 def startup_ibias(run, corner):

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from quench import calibrate, crosscheck, hand, ibias, sweep, trim  # noqa: E402
+from quench import bench, calibrate, crosscheck, hand, ibias, sweep, trim  # noqa: E402
 
 
 def made_up_run(runs, bench_name, run, run_log="Circuit: made up\n", post_log=None, deck=None):
@@ -35,6 +35,16 @@ def test_figures_come_from_both_logs(tmp_path):
     made_up_run(tmp_path, "calib", "tt_25", run_log="point code 16\ncode = 11\n", post_log=lines(freq_mhz=1.00677))
     assert crosscheck.figure("calib", "tt_25", "code", tmp_path) == 11
     assert crosscheck.figure("calib", "tt_25", "freq_mhz", tmp_path) == pytest.approx(1.00677)
+
+
+def test_a_meas_name_repeated_in_a_run_log_is_read(tmp_path):
+    # a deck's run.log repeats its meas names from point to point, so only a caller that asks for
+    # once (doc_figures, on a post script's output) refuses a name printed twice
+    made_up_run(tmp_path, "calib", "tt_25", run_log="reset_first = 1e-06\nreset_first = 2e-06\n",
+                post_log=lines(freq_mhz=1.0))
+    assert crosscheck.figure("calib", "tt_25", "reset_first", tmp_path) == pytest.approx(2e-6)
+    with pytest.raises(bench.BenchError, match="reset_first is printed twice"):
+        bench.figures((tmp_path / "calib/tt_25/run.log").read_text(), once=True)
 
 
 def test_a_missing_run_folder_fails(tmp_path):

@@ -87,6 +87,14 @@ def made_up_run(folder, change=None, codes=None):
     return folder
 
 
+def replace(path, text):
+    """Writes text over a log of a made-up run, or removes the log where text is None."""
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+
+
 def limits(tmp_path, rows):
     """A limits file and an empty configuration holding only the given [[spec]] rows."""
     text = ""
@@ -179,11 +187,7 @@ def test_a_missing_values_file_fails(tmp_path):
                                        ("search found code 11\n", "0 codes")])
 def test_a_calib_log_without_one_code_fails(tmp_path, log, says):
     run = made_up_run(tmp_path / "run")
-    path = run / "calib/tt_45/run.log"
-    if log is None:
-        path.unlink()
-    else:
-        path.write_text(log)
+    replace(run / "calib/tt_45/run.log", log)
     with pytest.raises(doc_figures.FigureError, match=says):
         doc_figures.figures(run)
 
@@ -251,18 +255,14 @@ def test_missing_startup_waves_fail(tmp_path):
 
 @pytest.mark.parametrize("log, says", [
     (None, "no .*post.log"),
-    ("pref_settle_us = 11.5\npref_settle_us = 11.6\n", "twice"),
-    ("pref_settle_us = slow\n", "not a number"),
-    ("pref_settle_us = nan\n", "is nan"),
+    ("pref_settle_us = 11.5\npref_settle_us = 11.6\n", "pref_settle_us is printed twice"),
+    ("pref_settle_us = slow\n", "does not parse"),
+    ("pref_settle_us = nan\n", "does not parse"),
     ("idd_hold_ua = 0.5\n", "prints no pref_settle_us"),
 ])
 def test_a_missing_or_garbled_post_log_fails(tmp_path, log, says):
     run = made_up_run(tmp_path / "run")
-    path = run / "standby/tt_45_vdd_3.6/post.log"
-    if log is None:
-        path.unlink()
-    else:
-        path.write_text(log)
+    replace(run / "standby/tt_45_vdd_3.6/post.log", log)
     with pytest.raises(doc_figures.FigureError, match=says):
         doc_figures.figures(run, *limits(tmp_path, []))
 

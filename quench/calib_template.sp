@@ -27,6 +27,10 @@ Btemp temp 0 v=temper
 * wander by a time step from one period to the next; a tighter one costs no run time.
 .option trtol=1
 
+* The time step is held to 5 ns, which the ramp does not need: the truncation error shortens it
+* at every reset. A period scatters by about 0.02% with the step, and the figures at 5 ns lie as
+* near to those at 1 ns as the ones at 2 ns do (doc/ci.rst).
+
 .control
 * Successive approximation from the MSB: a set bit is kept while the point runs at or under
 * 1.00 MHz, since a higher code runs faster. The last kept trial is the found code and the last
@@ -58,7 +62,7 @@ foreach bit 16 8 4 2 1 0
     * there instead, ending within two and a half periods: the run allows for that.
     let slowest = @SLOWEST@ * @N0@ / (@N0@ + $trial)
     let stop = 0.2u + 2.6 * slowest
-    tran 2n $&stop
+    tran 5n $&stop
     meas tran reset_first when v(vs)=0.5 fall=2
     meas tran reset_last when v(vs)=0.5 fall=3
     let point_mhz = 1 / (reset_last - reset_first) / 1e6
@@ -102,7 +106,7 @@ alterparam code=$chosen
 reset
 let slowest = @SLOWEST@ * @N0@ / (@N0@ + $chosen)
 let stop = 0.2u + 5 * slowest
-tran 2n $&stop
+tran 5n $&stop
 let last = length(time) - 1
 let vdd_used = v(vdd)[last]
 let trim_used = (16 * v(trim4)[last] + 8 * v(trim3)[last] + 4 * v(trim2)[last] + 2 * v(trim1)[last] + v(trim0)[last]) / vdd_used

@@ -20,8 +20,10 @@ START = 0.2e-6
 PERIODS = 1
 LEVEL = 0.5
 
-# what each bench writes for a point; the drift bench needs no current
-WAVE_COLUMNS = {"supply": ["vs", "current"], "drift": ["vs"]}
+# every point's wave holds VS, and the supply bench writes its current at code 31 and 3.3 V only
+WAVE_COLUMNS = {"supply": ["vs"], "drift": ["vs"]}
+CURRENT_WAVE = "supply-current.txt"
+CURRENT_COLUMNS = ["vs", "current"]
 
 SUPPLY_TOLERANCE = 1e-3
 TEMP_TOLERANCE = 0.01
@@ -167,8 +169,10 @@ def supply(folder, temp):
     freqs = frequencies(arranged, WAVE_COLUMNS["supply"])
     code, spread = worst(spreads(freqs, SUPPLIES, 3.3))
 
-    point = arranged[31, 3.3]
-    time, values = waves.read_wrdata(point["wave"], WAVE_COLUMNS["supply"])
+    time, values = waves.read_wrdata(Path(folder, CURRENT_WAVE), CURRENT_COLUMNS)
+    point_time, point_values = waves.read_wrdata(arranged[31, 3.3]["wave"], WAVE_COLUMNS["supply"])
+    if not (np.array_equal(time, point_time) and np.array_equal(values["vs"], point_values["vs"])):
+        raise SweepError(f"{CURRENT_WAVE} is not the wave of code 31 at 3.3 V")
     first, last = window(time, values["vs"])
     idd = -mean_current(time, values["current"], first, last) * 1e6
     if not idd > 0:

@@ -22,7 +22,7 @@ CASES = ROOT / "tests/cases"
 
 def write_wave(path, freq_mhz, stop=10e-6, first=0.3e-6, idle_ua=5.0, ramp_ua=2.0, current=True):
     """A sawtooth VS with resets every 1/freq, and a supply current of idle plus ramp times VS
-    unless current is False, as the drift bench writes it."""
+    unless current is False, as every point but the supply bench's current wave is written."""
     period = 1e-6 / freq_mhz
     time, vs = [0.0], [0.0]
     for edge in np.arange(first, stop, period):
@@ -48,8 +48,9 @@ def supply_folder(folder, freqs=None, temp=25, **wave):
     for code in sweep.CODES:
         for vdd in sweep.SUPPLIES:
             name = f"supply-{code}-{vdd}.txt"
-            write_wave(folder / name, (freqs or {}).get((code, vdd), 1.0), **wave)
+            write_wave(folder / name, (freqs or {}).get((code, vdd), 1.0), current=False, **wave)
             lines.append(point_line(code, vdd, temp, name))
+    write_wave(folder / sweep.CURRENT_WAVE, (freqs or {}).get((31, 3.3), 1.0), **wave)
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     return folder
 
@@ -191,14 +192,14 @@ def test_mean_current_interpolates_the_window_ends():
 def test_point_with_too_few_whole_periods_fails(tmp_path):
     folder = supply_folder(tmp_path)
     # no whole period after the first reset where one is needed
-    write_wave(folder / "supply-0-3.0.txt", 1.0, stop=1.2e-6)
+    write_wave(folder / "supply-0-3.0.txt", 1.0, stop=1.2e-6, current=False)
     fails("supply", folder, f"0 whole periods after 0.20 us, {sweep.PERIODS} needed")
 
 
 def test_point_with_no_reset_fails(tmp_path):
     folder = supply_folder(tmp_path)
     time = np.linspace(0, 10e-6, 500)
-    np.savetxt(folder / "supply-16-2.8.txt", np.column_stack([time, np.full(500, 1.2), time, np.zeros(500)]))
+    np.savetxt(folder / "supply-16-2.8.txt", np.column_stack([time, np.full(500, 1.2)]))
     fails("supply", folder, "0 whole periods")
 
 
@@ -236,6 +237,25 @@ def test_missing_wave_file_fails(tmp_path):
     folder = supply_folder(tmp_path)
     (folder / "supply-31-3.6.txt").unlink()
     fails("supply", folder, "no waveform file")
+
+
+def test_missing_current_wave_fails(tmp_path):
+    folder = supply_folder(tmp_path)
+    (folder / sweep.CURRENT_WAVE).unlink()
+    fails("supply", folder, "no waveform file")
+
+
+def test_current_wave_of_another_point_fails(tmp_path):
+    # the point at code 31 and 3.3 V runs at 1.02 MHz, the current wave at 1 MHz
+    folder = supply_folder(tmp_path)
+    write_wave(folder / "supply-31-3.3.txt", 1.02, current=False)
+    fails("supply", folder, "is not the wave of code 31 at 3.3 V")
+
+
+def test_current_wave_without_its_current_fails(tmp_path):
+    folder = supply_folder(tmp_path)
+    write_wave(folder / sweep.CURRENT_WAVE, 1.0, current=False)
+    fails("supply", folder, "not time and value for each of vs, current")
 
 
 def test_garbled_wave_file_fails(tmp_path):
@@ -309,14 +329,12 @@ def test_diode_cases_run_the_benches_loop(name):
 
 
 def diode_points(folder):
-    """Gate of the forced diode, and current from the supply where the loop writes it, by (code, vdd, temp)."""
+    """Gate of the forced diode by (code, vdd, temp)."""
     found = {}
     for point in sweep.read_points(folder / "run.log"):
         sweep.check_point(point)
-        written = sweep.WAVE_COLUMNS["supply" if "supply" in point["wave"].name else "drift"]
-        time, values = waves.read_wrdata(point["wave"], ["vgs"] + written[1:])
-        found[int(point["code"]), round(point["vdd"], 3), round(point["temp"], 2)] = (
-            values["vgs"][-1], -values["current"][-1] if "current" in values else None)
+        time, values = waves.read_wrdata(point["wave"], ["vgs"])
+        found[int(point["code"]), round(point["vdd"], 3), round(point["temp"], 2)] = values["vgs"][-1]
     return found
 
 
@@ -355,29 +373,26 @@ def runs(tmp_path_factory):
     }
 
 
-def test_diode_current_from_the_supply_rises_with_it(runs):
-    points = diode_points(runs["diode_supply"])
-    for code in sweep.CODES:
-        currents = [points[code, vdd, 25.0][1] for vdd in sweep.SUPPLIES]
-        assert np.all(np.diff(currents) > 0), currents
-        # I = (VDD - VGS) / 200k, and VGS rises a little with I, so dI/dVDD is just under 5 uA/V
-        slope = (currents[-1] - currents[0]) / (3.6 - 2.8)
-        assert 4.0e-6 < slope < 5.0e-6
-        assert currents[2] == pytest.approx((3.3 - 0.85) / 200e3, rel=0.1)
+def test_diode_current_from_the_supply_is_written_at_code_31_and_3p3_v(runs):
+    # I = (VDD - VGS) / 200k through the fed diode, with VGS near 0.85 V
+    folder = runs["diode_supply"]
+    time, values = waves.read_wrdata(folder / sweep.CURRENT_WAVE, sweep.CURRENT_COLUMNS)
+    assert -values["current"][-1] == pytest.approx((3.3 - 0.85) / 200e3, rel=0.1)
+    assert values["vs"][-1] == pytest.approx(diode_points(folder)[31, 3.3, 25.0], abs=1e-9)
 
 
 def test_diode_gate_at_fixed_current_ignores_the_supply_and_follows_the_code(runs):
     points = diode_points(runs["diode_supply"])
     for code in sweep.CODES:
-        gates = [points[code, vdd, 25.0][0] for vdd in sweep.SUPPLIES]
+        gates = [points[code, vdd, 25.0] for vdd in sweep.SUPPLIES]
         assert max(gates) - min(gates) < 1e-4
-    assert points[0, 3.3, 25.0][0] < points[16, 3.3, 25.0][0] < points[31, 3.3, 25.0][0]
+    assert points[0, 3.3, 25.0] < points[16, 3.3, 25.0] < points[31, 3.3, 25.0]
 
 
 def test_diode_gate_at_fixed_current_falls_with_temperature(runs):
     points = diode_points(runs["diode_drift"])
     for code in sweep.CODES:
-        gates = [points[code, 3.3, temp][0] for temp in (25.0, 35.0, 45.0)]
+        gates = [points[code, 3.3, temp] for temp in (25.0, 35.0, 45.0)]
         assert np.all(np.diff(gates) < 0), gates
         slope = (gates[-1] - gates[0]) / 20
         assert -3e-3 < slope < -1e-3
@@ -452,8 +467,13 @@ def test_deck_and_post_script_agree_on_a_short_run(tmp_path, name):
     first, last = sweep.window(time, values["vs"])
     assert 1.0 < sweep.PERIODS / (last - first) * 1e-6 < 1.5
     if name == "supply":
-        # the hand analysis's branches add up to 8.5 uA at tt_25 and code 31
-        assert 5 < -sweep.mean_current(time, values["current"], first, last) * 1e6 < 10
+        # the current wave is written at this point only; the hand analysis's branches add up to
+        # 8.5 uA at tt_25 and code 31
+        current_time, current = waves.read_wrdata(copy.parent / sweep.CURRENT_WAVE, sweep.CURRENT_COLUMNS)
+        assert np.array_equal(current_time, time) and np.array_equal(current["vs"], values["vs"])
+        assert 5 < -sweep.mean_current(current_time, current["current"], first, last) * 1e6 < 10
+    else:
+        assert not (copy.parent / sweep.CURRENT_WAVE).exists()
 
     # and the whole post script stops at the points that the short run lacks
     done = post(name, copy.parent)

@@ -32,7 +32,7 @@ foreach code 0 16 31
     * One whole period after the reset out of the operating point, so two periods at the slowest
     * corner (ss, 2.8 V); 0.1 us of each covers the delay, which does not scale with the code
     let stop = 0.2u + 2 * (0.1u + 1.45u * 46 / (46 + $code))
-    tran 2n $&stop
+    tran 5n $&stop
 
     * what the circuit ran at, read back at the last time point
     let last = length(time) - 1
@@ -40,8 +40,15 @@ foreach code 0 16 31
     let en_used = v(en)[last]
     let trim_used = (16 * v(trim4)[last] + 8 * v(trim3)[last] + 4 * v(trim2)[last] + 2 * v(trim1)[last] + v(trim0)[last]) / vdd_used
     let temp_used = v(temp)[last]
-    wrdata supply-{$code}-{$supply}.txt v(vs) i(vsupply)
+    wrdata supply-{$code}-{$supply}.txt v(vs)
     echo "point code $code trim $&trim_used vdd $&vdd_used V en $&en_used V temp $&temp_used C wave supply-{$code}-{$supply}.txt"
+
+    * the supply current row is read at code 31 and 3.3 V only
+    if $code = 31
+      if $supply = 3.3
+        wrdata supply-current.txt v(vs) i(vsupply)
+      end
+    end
     destroy all
   end
 end

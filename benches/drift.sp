@@ -25,9 +25,8 @@ Btemp temp 0 v=temper
 * wander by a time step from one period to the next; a tighter one costs no run time.
 .option trtol=1
 
-* The time step is held to 5 ns, which the ramp does not need: the truncation error shortens it
-* at every reset. A period scatters by about 0.02% with the step, and the figures at 5 ns lie as
-* near to those at 1 ns as the ones at 2 ns do (doc/ci.rst).
+* The time step stays at 2 ns: at 5 ns the drift at ff_25 moved by 0.07% of frequency from its
+* value at 1 ns, against 0.006% at 2 ns, and the figure itself is under 0.1% (doc/ci.rst).
 
 .control
 foreach code 0 16 31
@@ -40,7 +39,7 @@ foreach code 0 16 31
     * One whole period after the reset out of the operating point, so two periods at the slowest
     * corner (ss); 0.1 us of each covers the delay, which does not scale with the code
     let stop = 0.2u + 2 * (0.1u + 1.45u * 46 / (46 + $code))
-    tran 5n $&stop
+    tran 2n $&stop
 
     * what the circuit ran at, read back at the last time point
     let last = length(time) - 1

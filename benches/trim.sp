@@ -61,9 +61,8 @@ Adone_level [done] [done_level] drive
 * wander by a time step from one period to the next; a tighter one costs no run time.
 .option trtol=1
 
-* The time step is held to 5 ns, which the ramp does not need: the truncation error shortens it
-* at every reset. A period scatters by about 0.02% with the step, and the figures at 5 ns lie as
-* near to those at 1 ns as the ones at 2 ns do (doc/ci.rst).
+* The time step stays at 2 ns: at 5 ns the smallest step at ff_25 moved by 0.10% of frequency
+* from its value at 1 ns, against 0.002% at 2 ns (doc/ci.rst).
 
 .control
 save v(vs) v(en) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done_level)
@@ -71,7 +70,7 @@ stop when v(done_level) > 1
 * At most code 0 until the fifth reset and three periods of each code after it, at the slowest
 * corner: 5.85 us, three times the 36.2 us of codes 1 to 30 and two and a half periods of code 31,
 * and a twentieth more. The run stops sooner where the periods are shorter.
-tran 5n 123u
+tran 2n 123u
 let code = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / v(vdd)
 let enable = v(en) / v(vdd)
 let supply = v(vdd)[0]

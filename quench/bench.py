@@ -16,6 +16,10 @@ CELLS = ROOT / "build/spice"
 RUNS = ROOT / "build/runs"
 MINUTES = 30
 
+# the settings that sign-off's runs start with: one thread, no model checks, ten digits in every
+# file and HSPICE compatibility, which also reads the kit's models three times faster
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 ERROR = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small"
@@ -134,7 +138,7 @@ def prepare(deck, corner_name, run_dir=None, cells=CELLS, includes=None, limits=
     run_dir.mkdir(parents=True, exist_ok=True)
     copy = run_dir / deck.name
     copy.write_text(f"{title}\n{header(entry, text, cells, includes, params)}{body}")
-    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+    (run_dir / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     return copy
 
 

@@ -39,7 +39,6 @@ LEAST_PERIODS = 3
 LEAST_CYCLES = 3
 SUPPLY_TOLERANCE = 1e-3
 TEMP_TOLERANCE = 0.01
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 POINT = re.compile(r"^point code (?P<code>\S+) trim (?P<trim>\S+) vdd (?P<vdd>\S+) V temp (?P<temp>\S+) C "
                    r"freq (?P<mhz>\S+) MHz\s*$")
@@ -342,7 +341,7 @@ def simulate(corner_name, seed=None, netlist=NETLIST, deck=DECK, out=OUT, limits
     copy = folder / "calib.sp"
     copy.write_text(f"{title}\n{header(entry, seed, netlist)}{body}")
     # sign-off's start-up lines, without which a seed draws another sample than sign-off's
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(bench.SPICEINIT) + "\n")
     os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
 
     # spicelib's own compatibility mode breaks the kit's `.lib FILE SECTION` line

@@ -127,7 +127,7 @@ def test_deck_and_post_script_agree_on_a_short_run(tmp_path):
     assert stop, "benches/ibias.sp has no tran 1n STOPu line"
     (tmp_path / "short").mkdir()
     deck = tmp_path / "short/ibias.sp"
-    deck.write_text(text.replace(stop[0], "tran 1n 2.2u"))
+    deck.write_text(text.replace(stop[0], "tran 1n 2.6u"))
     copy = bench.prepare(deck, "tt_25", deck.parent, includes=[NETLIST], limits=hand.LIMITS)
     bench.simulate(copy)
     time, columns = waves.read_wrdata(copy.parent / ibias.WAVES, ["vs", "current", "vsw", "vdd"])

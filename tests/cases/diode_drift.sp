@@ -31,7 +31,7 @@ foreach code 0 16 31
     * One whole period after the reset out of the operating point, so two periods at the slowest
     * corner (ss); 0.1 us of each covers the delay, which does not scale with the code
     let stop = 0.2u + 2 * (0.1u + 1.45u * 46 / (46 + $code))
-    tran 5n $&stop
+    tran 2n $&stop
 
     * what the circuit ran at, read back at the last time point
     let last = length(time) - 1

@@ -61,8 +61,12 @@ Adone_level [done] [done_level] drive
 * wander by a time step from one period to the next; a tighter one costs no run time.
 .option trtol=1
 
-* The time step stays at 2 ns: at 5 ns the smallest step at ff_25 moved by 0.10% of frequency
-* from its value at 1 ns, against 0.002% at 2 ns (doc/ci.rst).
+* A tenfold tighter relative tolerance holds each period here, in place of a 2 ns cap on the
+* step: with it and steps of up to 10 ns, both figures lie within 0.015% of frequency of those at
+* 1 ns on every corner, nearer than at 2 ns, in two thirds of the time (doc/ci.rst). The same
+* step in the supply and drift benches, which measure one period after an operating point,
+* scatters by a percent, so they keep their caps.
+.option reltol=1e-4
 
 .control
 save v(vs) v(en) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done_level)
@@ -70,7 +74,7 @@ stop when v(done_level) > 1
 * At most code 0 until the fifth reset and three periods of each code after it, at the slowest
 * corner: 5.85 us, three times the 36.2 us of codes 1 to 30 and two and a half periods of code 31,
 * and a twentieth more. The run stops sooner where the periods are shorter.
-tran 2n 123u
+tran 10n 123u
 let code = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / v(vdd)
 let enable = v(en) / v(vdd)
 let supply = v(vdd)[0]

@@ -46,7 +46,7 @@ def frequencies(time, vs, enable, code, count=CODES):
     if len(low):
         raise TrimError(f"EN is low at {time[low[0]] * 1e6:.3f} us; it must be high from the operating point on")
     # Periods run between crossings of the middle of the ramp, not of the reset edge: the ramp is
-    # nearly straight between 2 ns time points, so its crossing interpolates to far better than a
+    # nearly straight between time points, so its crossing interpolates to far better than a
     # step, while the edge falls in about 1 ns. A code change kicks VS, so only a ramp that starts
     # after the change, as VS leaves ground, starts a period.
     edges = waves.crossings(time, vs, RAMP_LEVEL, "rise")

@@ -292,8 +292,8 @@ def deck_times():
     """When the deck lets the counter go, and where its transient stops, in us."""
     text = (ROOT / "benches/trim.sp").read_text()
     start = re.search(r"(?m)^Vstart start_level 0 pwl\(0 0 ([0-9.]+)u 0 ", text)
-    stop = re.search(r"(?m)^tran 2n ([0-9.]+)u$", text)
-    assert start and stop, "benches/trim.sp has no Vstart pwl or no tran 2n STOPu line"
+    stop = re.search(r"(?m)^tran 10n ([0-9.]+)u$", text)
+    assert start and stop, "benches/trim.sp has no Vstart pwl or no tran 10n STOPu line"
     return float(start[1]), float(stop[1])
 
 
@@ -314,7 +314,7 @@ def test_deck_and_post_script_agree_on_a_short_run(tmp_path):
     """Codes 0 to 2 at tt_25, read as the post script reads the whole run."""
     assert NETLIST.is_file(), "run make first; it netlists the schematic"
     _, stop = deck_times()
-    text = (ROOT / "benches/trim.sp").read_text().replace(f"tran 2n {stop:g}u", "tran 2n 12.8u")
+    text = (ROOT / "benches/trim.sp").read_text().replace(f"tran 10n {stop:g}u", "tran 10n 12.8u")
     (tmp_path / "short").mkdir()
     deck = tmp_path / "short/trim.sp"
     deck.write_text(text)

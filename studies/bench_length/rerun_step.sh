@@ -2,7 +2,7 @@
 # Rerun one corner of a sign-off bench with another transient step, then its post script.
 #   studies/bench_length/rerun_step.sh RUN BENCH CORNER STEP OUT
 # RUN is a sign-off run folder (build/signoff/quench_osc), STEP an ngspice time such as 1n.
-# Every "tran 2n" or "tran 5n" line of the run's deck takes the new step; nothing else changes.
+# Every "tran" line of the run's deck with a step in ns takes the new step; nothing else changes.
 set -euo pipefail
 if [ $# -ne 5 ]; then
     echo "usage: $0 RUN BENCH CORNER STEP OUT" >&2
@@ -20,9 +20,9 @@ done
 mkdir -p "$out"
 out=$(realpath "$out")
 cp "$source_folder/run.sp" "$source_folder/cells.spice" "$run/spice/.spiceinit" "$out/"
-sed -i -E "s/^(\s*tran) [25]n /\1 $step /" "$out/run.sp"
+sed -i -E "s/^(\s*tran) [0-9.]+n /\1 $step /" "$out/run.sp"
 if ! grep -Eq "^\s*tran $step " "$out/run.sp"; then
-    echo "$0: $bench's deck has no tran line at 2 or 5 ns" >&2
+    echo "$0: $bench's deck has no tran line with a step in ns" >&2
     exit 1
 fi
 

@@ -33,9 +33,9 @@ def test_missing_run_folder_fails(tmp_path):
 
 
 def test_deck_without_a_step_to_change_fails(tmp_path):
-    run = sign_off_folder(tmp_path / "run", "title\n.control\ntran 10n 5u\n.endc\n.end\n")
+    run = sign_off_folder(tmp_path / "run", "title\n.control\ntran 0.01u 5u\n.endc\n.end\n")
     done = rerun(run, "trim", "tt_25", "1n", tmp_path / "out")
-    assert done.returncode == 1 and "no tran line at 2 or 5 ns" in done.stderr
+    assert done.returncode == 1 and "no tran line with a step in ns" in done.stderr
 
 
 def test_long_decks_want_pairs_of_bench_and_corner(tmp_path):

@@ -140,20 +140,24 @@ tran 1n 1m
 """
 
 
-def test_stamps_agree_with_the_child_cpu_time(tmp_path):
-    # the stamps bound the run as signoff writes it; the kernel's count of the child's CPU time
-    # is the second measurement
+def test_stamps_agree_with_the_clock_and_bound_the_cpu_time(tmp_path):
+    # The stamps bound the run as signoff writes them. The second measurement is the clock read
+    # around the run, and the kernel's count of its CPU time, which one thread cannot exceed;
+    # other tests share the cores, so the CPU time is only a lower bound here.
     folder = tmp_path / "spec/rc/tt_25"
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(DECK)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.time()
     (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
     with open(folder / "run.log", "w") as log:
         subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                        check=True, timeout=300)
+    wall = time.time() - started
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     stamped = bench_times.benches(tmp_path / "spec")["rc"]["simulation"]
     assert cpu > 0.3, "the run was too short to time"
-    assert stamped == pytest.approx(cpu, rel=0.3)
+    assert stamped == pytest.approx(wall, abs=0.2)
+    assert stamped > 0.9 * cpu

@@ -26,8 +26,8 @@ Btemp temp 0 v=temper
 .option trtol=1
 
 * The time step is held to 5 ns, which the ramp does not need: the truncation error shortens it
-* at every reset. A period scatters by about 0.02% with the step, and the figures at 5 ns lie as
-* near to those at 1 ns as the ones at 2 ns do (doc/ci.rst).
+* at every reset. A period scatters by about 0.02% with the step, and at 5 ns the figures stay
+* within that scatter of those at 1 ns, as they did at 2 ns (doc/ci.rst).
 
 .control
 * The supply goes in as the parameter vdd, so EN and TRIM follow it as VDD logic. An alter of

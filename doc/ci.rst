@@ -51,13 +51,13 @@ test, the layout check, the primitives' sign-off and ``make crosscheck``.
      - 762
      - 316
      - 205
-   * - @PINNED_COMMIT@, now
+   * - e9ed79a, now
      - 2
-     - @PINNED_TOTAL@
-     - @PINNED_PYTEST@
-     - @PINNED_SPEC@
-     - @PINNED_FAULTS@
-     - @PINNED_REST@
+     - 1374
+     - 127
+     - 744
+     - 301
+     - 202
    * - 2eb3712, after the repairs
      - 8
      - 536
@@ -65,17 +65,18 @@ test, the layout check, the primitives' sign-off and ``make crosscheck``.
      - 214
      - 150
      - not recorded
-   * - @ALL_COMMIT@, now
+   * - e9ed79a, now
      - 8
-     - @ALL_TOTAL@
-     - @ALL_PYTEST@
-     - @ALL_SPEC@
-     - @ALL_FAULTS@
-     - @ALL_REST@
+     - 468
+     - 45
+     - 181
+     - 107
+     - 135
 
 The issue that asked for this work gives 43 minutes on two cores and 18 minutes on eight for a
-commit before a4ef11e. Every run above ended with exit 0 and SIGNOFF OPEN, and ``make
-crosscheck`` held 18 of its 19 comparisons with one listed miss.
+commit before a4ef11e. Every run above ended with exit 0 and SIGNOFF OPEN. ``make crosscheck``,
+which a4ef11e did not have yet, held 18 of its 19 comparisons in each of the other runs, with one
+listed miss.
 
 CPU time of each bench
 ----------------------
@@ -85,9 +86,9 @@ time stamps of their logs: a run starts when signoff writes run.log.cmd and ends
 write of run.log. Every ngspice run is one thread, so in a run on all cores, where signoff starts
 no more runs than there are cores, that time is the run's CPU time. At 2eb3712 the stamps add up to
 2612 s and ``/usr/bin/time`` counted 2647 s of CPU for the whole sign-off run. A run pinned to
-fewer cores than signoff counts gives stamps up to twice the CPU time (the run at b418898 on six
-of the eight cores), so the table comes from runs on all cores: the sign-off run at 2eb3712 and
-the clean-clone run at @ALL_COMMIT@.
+fewer cores than signoff counts gives stamps of up to three times the CPU time (the run at b418898
+on six of the eight cores), so the table comes from runs on all cores: the sign-off run at 2eb3712
+and the clean-clone run at e9ed79a. Each figure is the runs' simulation and post-script time.
 
 .. list-table::
    :header-rows: 1
@@ -95,26 +96,97 @@ the clean-clone run at @ALL_COMMIT@.
    * - Bench
      - Runs
      - CPU min at 2eb3712
-     - CPU min at @ALL_COMMIT@
-@BENCH_ROWS@
+     - CPU min at e9ed79a
+   * - calib
+     - 36
+     - 8.47
+     - 6.12
+   * - jitter
+     - 6
+     - 4.94
+     - 4.43
+   * - trim
+     - 6
+     - 4.64
+     - 3.11
+   * - trim_dc
+     - 30
+     - 3.15
+     - 2.85
+   * - ibias
+     - 18
+     - 2.95
+     - 2.61
+   * - supply
+     - 6
+     - 2.53
+     - 1.49
+   * - calib_vs_load
+     - 6
+     - 1.41
+     - 0.97
+   * - drift
+     - 3
+     - 0.98
+     - 0.79
+   * - standby
+     - 12
+     - 0.71
+     - 0.73
+   * - startup
+     - 6
+     - 0.58
+     - 0.48
+   * - noise
+     - 6
+     - 0.06
+     - 0.07
+   * - hand
+     - 1
+     - 0.04
+     - 0.03
+   * - all benches of the spec check
+     - 136
+     - 30.50
+     - 23.67
+   * - fault reset_switch_min_width_depth (calib)
+     - 6
+     - 1.88
+     - 1.26
+   * - fault reset_switch_min_width_supply (supply)
+     - 6
+     - 2.29
+     - 1.63
+   * - fault trim_msb_half_width_monotonic (trim)
+     - 6
+     - 4.40
+     - 3.01
+   * - fault trim_msb_half_width_step (trim)
+     - 6
+     - 4.45
+     - 3.01
+   * - all four faults
+     - 24
+     - 13.02
+     - 8.91
 
-The spec check's benches take @SPEC_CPU_NOW@ CPU minutes against 30.5 at 2eb3712, and the four
-faults @FAULT_CPU_NOW@ against 13.0. About 5 s of every run is ngspice reading the kit's models,
-which is why trim_dc (30 operating-point runs), ibias (18 runs) and standby (12 runs) cost more
-than their short transients suggest.
+About 5 s of every run is ngspice reading the kit's models, which is why trim_dc (30
+operating-point runs), ibias (18 runs) and standby (12 runs) cost more than their short transients
+suggest. The jitter bench keeps its 2 ns step and its 21 periods, because its trnoise source is
+sampled every 2 ns and the RMS of fewer periods would scatter more.
 
 Budget left for extraction
 --------------------------
 
-At @PINNED_COMMIT@ the oscillator's simulations (spec and faults) take @PINNED_SIM@ s of the
-@PINNED_TOTAL@ s on two cores, and the rest @PINNED_FIXED@ s. Once the layout exists the rows run
-on the rc-extracted netlist instead of the schematic, so the simulations grow by the extracted
-netlist's slowdown r, and the cells' DRC, LVS and extraction add a time L. CI stays within 60
-minutes while @PINNED_FIXED@ + L + @PINNED_SIM@ r is at most 3600 s, and within the 50 minutes
-past which a run is a defect while it is at most 3000 s. With L = 0 that allows r up to
-@R60@ and @R50@, and every 100 s of L lowers both by @R_PER_100@. The primitives' sign-off, which
-checks 40 small cells, took about 120 s of the rest on two cores. r is measured once the layout
-exists, on the calib bench at tt_25, as the architecture asks.
+At e9ed79a the oscillator's simulations (spec and faults) take 1045 s of the 1374 s on two
+cores, and everything else 329 s. Once the layout exists the rows run on the rc-extracted netlist
+instead of the schematic, so the simulations grow by the extracted netlist's slowdown r, and the
+cells' DRC, LVS and extraction add a time L. CI stays within 60 minutes while 329 + L + 1045 r is
+at most 3600 s, and within the 50 minutes past which a run is a defect while it is at most 3000 s.
+With L = 0 that allows r up to 3.13 and 2.56, and every 100 s of L lowers both by 0.096. For
+scale, the primitives' sign-off took 105 s on two cores at e9ed79a, 50 s of it DRC, LVS and
+extraction of its 40 small cells. r is measured once the layout exists, on the calib bench at
+tt_25.
 
 How the benches were shortened
 ------------------------------
@@ -163,11 +235,13 @@ supply_current row reads it):
      - 24 us with EN high from the operating point
 
 The lengths are those of the decks at a4ef11e and now (supply and drift: the sum of their points'
-stop times). Every bench held its time step to 2 ns until 649860d. A period's numerical scatter,
-against runs at 1 ns, is about 0.02% at 2 ns, and most of the run time goes on the ramp, which needs
-no such step. The calib, calib_vs_load and supply benches now step at up to 5 ns, and the trim
-bench at up to 10 ns with a tenfold tighter relative tolerance (reltol = 1e-4). The drift, hand,
-ibias, startup, standby and jitter benches keep 2 ns.
+stop times). Every bench of the running oscillator held its time step to 2 ns until 649860d, and
+the Ibias bench to 1 ns. A period's numerical scatter, against runs at 1 ns, is about 0.02% at
+2 ns, and most of the run time goes on the ramp, which needs no such step. The calib,
+calib_vs_load and supply benches now step at up to 5 ns, and the trim bench at up to 10 ns with a
+tenfold tighter relative tolerance (reltol = 1e-4). The drift, hand, startup and jitter benches
+keep 2 ns, Ibias keeps 1 ns for the shape of its current, and the standby bench's PREF settling
+run keeps its 20 ns.
 
 Figures of the long and short benches
 -------------------------------------
@@ -176,7 +250,7 @@ The long benches are the decks and post scripts of a4ef11e, run on this schemati
 ``studies/bench_length/long_decks.sh`` (``signoff sim`` of each bench at one corner). The runs at
 other steps rerun a sign-off run's own deck with only its step changed, with
 ``studies/bench_length/rerun_step.sh``. The 2eb3712 column is the sign-off run at 2eb3712, before
-any step changed, and the @PINNED_COMMIT@ column is the clean-clone run above.
+any step changed, and the e9ed79a column is the clean-clone run above.
 
 .. list-table::
    :header-rows: 1
@@ -185,19 +259,156 @@ any step changed, and the @PINNED_COMMIT@ column is the clean-clone run above.
      - Corner
      - Long, a4ef11e
      - Short, 2eb3712
-     - Now, @PINNED_COMMIT@
+     - Now, e9ed79a
      - Short at 1 ns
-@LONG_ROWS@
+   * - freq_trimmed (calib), MHz
+     - tt_25
+     - 1.00679
+     - 1.00679
+     - 1.00669
+     - 1.00691
+   * -
+     - ss_45
+     - 0.99365
+     - 0.99365
+     - 0.99362
+     - 0.99368
+   * - reset_depth (calib), mV
+     - tt_25
+     - 4.539
+     - 4.539
+     - 4.559
+     - 4.518
+   * -
+     - ss_45
+     - 3.298
+     - 3.298
+     - 3.334
+     - 3.414
+   * - freq_trimmed_mc (calib), MHz, farthest sample
+     - tt_25
+     - 0.99127 (sample 7)
+     - 0.99127 (sample 7)
+     - 0.99133 (sample 23)
+     - not run
+   * - trim_monotonic (trim), %
+     - tt_25
+     - 1.2594
+     - 1.2332
+     - 1.2528
+     - 1.2520
+   * -
+     - ss_45
+     - 1.2475
+     - 1.2591
+     - 1.2552
+     - 1.2514
+   * -
+     - ff_25
+     - not run
+     - 1.2666
+     - 1.2538
+     - 1.2651
+   * - trim_step (trim), %
+     - tt_25
+     - 2.0775
+     - 2.0592
+     - 2.0749
+     - 2.0700
+   * -
+     - ss_45
+     - 2.0752
+     - 2.0536
+     - 2.0758
+     - 2.0727
+   * -
+     - ff_25
+     - not run
+     - 2.0576
+     - 2.0733
+     - 2.0784
+   * - supply_sensitivity (supply), %
+     - tt_25
+     - 0.3973
+     - 0.3887
+     - 0.4342
+     - 0.4212
+   * -
+     - ss_45
+     - 0.4645
+     - 0.4746
+     - 0.4480
+     - 0.4553
+   * - supply_current (supply), uA
+     - tt_25
+     - 8.270
+     - 8.273
+     - 8.269
+     - 8.267
+   * -
+     - ss_45
+     - 7.697
+     - 7.701
+     - 7.702
+     - 7.697
+   * - temp_drift (drift, 25 C corners only), %
+     - tt_25
+     - 0.03057
+     - 0.03069
+     - 0.03069
+     - 0.04442
+   * -
+     - ss_25
+     - 0.07075
+     - 0.07665
+     - 0.07665
+     - 0.07770
+   * - hand_prediction (hand, tt_25 only), %
+     - tt_25
+     - 3.361
+     - 3.352
+     - 3.352
+     - not run
+   * - startup (startup), us
+     - tt_25
+     - 1.7235
+     - 1.7235
+     - 1.7235
+     - not run
+   * -
+     - ss_45
+     - 2.0023
+     - 2.0023
+     - 2.0023
+     - not run
+   * - period_jitter (jitter, trnoise), %
+     - tt_25
+     - 0.0291
+     - 0.0192
+     - 0.0238
+     - not run
+   * -
+     - ss_45
+     - 0.0198
+     - 0.0208
+     - 0.0233
+     - not run
 
-The long and short calib searches choose the same codes, so their figures at the chosen code are
-the same runs. The trim figures move by up to 0.026% between the long and short decks and between
-steps, which is the scatter of one period, and the step changes move no figure by more than the
-2 ns figure already differed from the 1 ns one. Two steps were tried and not kept. The trim and
-drift benches at 5 ns with the default tolerance moved the smallest trim step at ff_25 from 1.2651%
-(1 ns) to 1.1645% and the drift at ff_25 from 0.037% to 0.108% (sign-off run at 649860d), so the
-drift bench keeps 2 ns and the trim bench took the tighter tolerance instead. The supply and drift
-benches at 10 ns with the tighter tolerance spread by 1.4 to 18% where 1 ns gives 0.4%, because
-each of their points measures one period soon after an operating point.
+The long and short calib searches choose the same codes, so their figures at the chosen code come
+from the same final run. The trim figures move by up to 0.026% of frequency between the long and
+short decks, which is the scatter of one period. Against the runs at 1 ns, the benches whose step
+changed now lie within 0.022% of frequency (the trimmed frequency at tt_25, against 0.012% at 2 ns)
+and within 0.08 mV of reset depth (0.12 mV at 2 ns), and the trim and supply figures lie nearer to
+1 ns than they did at 2 ns. The jitter bench's trnoise differs from run to run, so its figure
+scatters by about 16% between runs of the same deck. The MSB fault's 15 to 16 step of about -10%
+and the reset fault's residue are far larger than any of these moves.
+
+Two steps were tried and not kept. The trim and drift benches at 5 ns with the default tolerance
+moved the smallest trim step at ff_25 from 1.2651% (1 ns) to 1.1645% and the drift at ff_25 from
+0.037% to 0.108% (sign-off run at 649860d), so the drift bench keeps 2 ns and the trim bench took the
+tighter tolerance instead. The supply and drift benches at 10 ns with the tighter tolerance spread
+by 1.2 to 18% where 1 ns gives 0.04 to 0.47%, because each of their points measures one period soon
+after an operating point.
 
 Faults
 ------

@@ -68,9 +68,9 @@ writes build/gds/CELL.gds, build/lef/CELL.lef and build/spice/CELL.spice for eve
 | design/ | cell lists and sizes that the generator reads |
 | benches/ | ngspice decks |
 | checks/ | the layout check for guard rings, end dummies and the MiM shield (doc/layout_check.rst), run under `$PYTHON_EXE` |
-| quench/ | Python: bench runner, hand analysis (`python3 -m quench.hand`, doc/hand_analysis.rst), the benches' post scripts, the calibration search (`python3 -m quench.calibrate`), the comparisons made after sign-off (`python3 -m quench.crosscheck`) and the documents' tables (`python3 -m quench.doc_figures`) |
+| quench/ | Python: bench runner, hand analysis (`python3 -m quench.hand`, doc/hand_analysis.rst), the benches' post scripts, the calibration search (`python3 -m quench.calibrate`), the comparisons made after sign-off (`python3 -m quench.crosscheck`), the documents' tables (`python3 -m quench.doc_figures`) and each bench's CPU time in a sign-off run (`python3 -m quench.bench_times`) |
 | xschem/ | the oscillator's schematic, one sheet and symbol per block, drawn with the kit's thick-oxide symbols |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | doc/ | block description, hand analysis, design review, studies, the CI times on two cores (doc/ci.rst) and the tables generated from one sign-off run (doc/figures/, by `python3 -m quench.doc_figures`) |
-| studies/ | decks and scripts of the studies in doc/studies |
+| studies/ | decks and scripts of the studies in doc/studies, and of the benches' lengths and time steps in doc/ci.rst |
 | tests/ | cargo and pytest tests; tests/cases/ holds our own inputs |

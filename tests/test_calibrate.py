@@ -172,7 +172,8 @@ def deck_search(folder, freqs):
     title, _, body = calibrate.deck_text().partition("\n")
     copy = folder / "calib.sp"
     copy.write_text(f"{title}\n.param vdd=3.3\n.include toy.spice\n{body}")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # the search decides under sign-off's settings, HSPICE compatibility mode included
+    (folder / ".spiceinit").write_text("\n".join(bench.SPICEINIT) + "\n")
     bench.simulate(copy, minutes=2)
     return calibrate.read_log(folder / "run.log", vdd=3.3)
 

@@ -26,16 +26,25 @@ if ! grep -Eq "^\s*tran $step " "$out/run.sp"; then
     exit 1
 fi
 
+# the process, supply and temperature that the deck runs at, for the post script (a row's `at`
+# can move the supply away from the corner's)
+process=$(sed -n '1s/^\* run at \([a-z]*\), .*/\1/p' "$out/run.sp")
+vdd=$(sed -n 's/^\.param vdd=\([0-9.]*\)$/\1/p' "$out/run.sp" | head -n 1)
+temp=$(sed -n 's/^\.temp \([0-9.-]*\)$/\1/p' "$out/run.sp" | head -n 1)
+if [ -z "$process" ] || [ -z "$vdd" ] || [ -z "$temp" ]; then
+    echo "$0: $source_folder/run.sp does not give its process, .param vdd and .temp" >&2
+    exit 1
+fi
+
 cd "$out"
 start=$(date +%s.%N)
 ngspice -b run.sp > run.log 2>&1 || { echo "$0: ngspice failed, see $out/run.log" >&2; exit 1; }
 echo "ngspice $(echo "$(date +%s.%N) - $start" | bc) s" > seconds.txt
 
-# the post script, as sign-off starts it, with the corner's numbers
+# the post script, as sign-off starts it
 post=$(sed -n "s/.*bash -e -o pipefail -c '\(.*\)'$/\1/p" "$source_folder/post.log.cmd")
 [ -n "$post" ] || { echo "$0: no post command in $source_folder/post.log.cmd" >&2; exit 1; }
-process=${corner%%_*}; temp=${corner##*_}
 cd "$root"
-SIGNOFF_DIR=$out SIGNOFF_CORNER=$corner SIGNOFF_PROCESS=$process SIGNOFF_VDD=3.3 SIGNOFF_TEMP=$temp SIGNOFF_SEED=1 \
+SIGNOFF_DIR=$out SIGNOFF_CORNER=$corner SIGNOFF_PROCESS=$process SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp SIGNOFF_SEED=1 \
     bash -e -o pipefail -c "$post" > "$out/post.log" 2>&1 || { echo "$0: post script failed, see $out/post.log" >&2; exit 1; }
 cat "$out/post.log"

@@ -32,6 +32,13 @@ def test_missing_run_folder_fails(tmp_path):
     assert done.returncode == 1 and "no " in done.stderr
 
 
+def test_deck_without_its_supply_fails(tmp_path):
+    # the post script's supply comes from the deck, never from the corner's name
+    run = sign_off_folder(tmp_path / "run", "* run at tt, 3.6 V, 25 C\n.temp 25\n.control\ntran 2n 5u\n.endc\n.end\n")
+    done = rerun(run, "trim", "tt_25", "1n", tmp_path / "out")
+    assert done.returncode == 1 and "does not give its process, .param vdd and .temp" in done.stderr
+
+
 def test_deck_without_a_step_to_change_fails(tmp_path):
     run = sign_off_folder(tmp_path / "run", "title\n.control\ntran 0.01u 5u\n.endc\n.end\n")
     done = rerun(run, "trim", "tt_25", "1n", tmp_path / "out")

@@ -12,17 +12,18 @@ export CARGO_TARGET_DIR ?= $(HOME)/.cache/cotile/target
 
 COTILE := build/bin/cotile
 PRIMITIVES := design/primitives.toml
+DESIGN := design/quench_osc.toml
 
 XSCHEM ?= xschem
 PDK_ROOT ?= /opt/pdk
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_NETLIST := build/xschem/quench_osc.spice
-XSCHEM_BLOCKS := qo_bias qo_trim qo_comp qo_reset qo_enable qo_gm
+XSCHEM_BLOCKS := qo_trim qo_cs qo_comp qo_reset qo_enable qo_gm
 XSCHEM_PORTS := VDD VSS IREF VREF EN TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] IBIAS VS
 # xschem will not start without $HOME/.xschem, and CI may leave HOME unset
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/xschem/home)
 
-.PHONY: all views cotile venv test test-rust test-python layout-check signoff crosscheck pending clean
+.PHONY: all views blocks cotile venv test test-rust test-python layout-check signoff crosscheck pending clean
 
 all: views
 
@@ -33,8 +34,12 @@ cotile:
 	mkdir -p $(CARGO_TARGET_DIR) build/bin
 	flock $(CARGO_TARGET_DIR)/.cotile.lock sh -c 'touch src/lib.rs && $(CARGO) build --release --locked && cp $(CARGO_TARGET_DIR)/release/cotile $(COTILE)'
 
-views: cotile $(XSCHEM_NETLIST)
+views: blocks $(XSCHEM_NETLIST)
 	$(COTILE) $(PRIMITIVES) --out build
+
+# the oscillator's block cells, drawn to the sizes of the design file
+blocks: cotile
+	$(COTILE) --blocks $(DESIGN) --out build
 
 # xschem has been seen to exit with 10 after writing a good netlist, so the run is judged by
 # the netlist it leaves: the top's ports, every block and a .ends for every .subckt
@@ -76,6 +81,7 @@ test-python: $(VPY)
 layout-check: views
 	@test -n "$(PYTHON_EXE)" || { echo "layout-check: PYTHON_EXE is not set"; exit 1; }
 	$(PYTHON_EXE) checks/layout_features.py --list $(PRIMITIVES) --gds build/gds
+	$(PYTHON_EXE) checks/layout_features.py --cells checks/blocks.toml --gds build/gds
 
 # SIGNOFF OPEN exits 0 and SIGNOFF FAIL exits 1; only a last line of SIGNOFF PASS is signed off
 signoff: views

@@ -26,6 +26,7 @@ TABLE_FEATURES = {
 }
 
 FEATURES = ("ring", "dummies", "shield")
+CELL_KEYS = ("name", "features", "not_mirror")
 
 # rows that are no mirror row, by the gate net of all their devices: the trim array's cascode
 # takes the summed current and needs no dummies of its own
@@ -86,6 +87,17 @@ def read_toml(path):
         raise InputError(f"{path}: not TOML ({error})")
 
 
+def net_names(path, name, table):
+    if "not_mirror" not in table:
+        return set()
+    nets = table["not_mirror"]
+    if not isinstance(nets, list) or not all(isinstance(net, str) for net in nets):
+        raise InputError(f"{path}: {name}: not_mirror must be a list of gate net names")
+    if "dummies" not in table["features"]:
+        raise InputError(f"{path}: {name}: not_mirror is given but dummies is not among the features")
+    return {net.casefold() for net in nets}
+
+
 def cells_from_description(path):
     description = read_toml(path)
     extra = set(description) - {"cell"}
@@ -96,17 +108,20 @@ def cells_from_description(path):
         raise InputError(f"{path}: no [[cell]] table")
     cells = []
     for number, table in enumerate(tables, 1):
-        if not isinstance(table, dict) or set(table) != {"name", "features"}:
-            raise InputError(f"{path}: [[cell]] number {number} needs exactly name and features")
+        if not isinstance(table, dict) or not {"name", "features"} <= set(table):
+            raise InputError(f"{path}: [[cell]] number {number} needs a name and features")
         name, features = table["name"], table["features"]
         if not isinstance(name, str) or not name:
             raise InputError(f"{path}: [[cell]] number {number} has no name")
+        extra = set(table) - set(CELL_KEYS)
+        if extra:
+            raise InputError(f"{path}: {name}: unknown key {', '.join(sorted(extra))} (known: {', '.join(CELL_KEYS)})")
         if not isinstance(features, list) or not all(isinstance(f, str) for f in features):
             raise InputError(f"{path}: {name}: features must be a list of names")
         unknown = [f for f in features if f not in FEATURES]
         if unknown:
             raise InputError(f"{path}: {name}: unknown feature {', '.join(unknown)} (known: {', '.join(FEATURES)})")
-        cells.append((name, features, set()))
+        cells.append((name, features, net_names(path, name, table)))
     return cells
 
 
@@ -124,7 +139,8 @@ def cells_from_list(path):
         for entry in entries:
             if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
                 raise InputError(f"{path}: an entry of [[{table}]] has no name")
-            cells.append((entry["name"], TABLE_FEATURES[table], NOT_MIRROR_ROWS.get(table, set())))
+            exempt = {net.casefold() for net in NOT_MIRROR_ROWS.get(table, ())}
+            cells.append((entry["name"], TABLE_FEATURES[table], exempt))
     if not cells:
         raise InputError(f"{path}: no cell")
     return cells
@@ -264,6 +280,10 @@ def same(net, other):
     return net is not None and other is not None and net.cluster_id == other.cluster_id
 
 
+def gate_net(terminals):
+    return terminals["G"].expanded_name() if terminals["G"] is not None else "open"
+
+
 def check_dummies(shapes, exempt):
     dbu = shapes.dbu
     gates = shapes.gates()
@@ -288,8 +308,13 @@ def check_dummies(shapes, exempt):
             return False, f"the device at {where(db.Box(point, point), dbu)} lies on no diffusion row"
         terminals = {terminal.name: device.net_for_terminal(terminal.id()) for terminal in device.device_class().terminal_definitions()}
         rows[heights.index((strip.bbox().bottom, strip.bbox().top))].append((point, terminals))
-    rows = [row for row in rows
-            if not all(terminals["G"] is not None and terminals["G"].expanded_name() in exempt for _, terminals in row)]
+
+    # xschem writes net names in lower case and the labels may not be, so they are folded
+    mirror_rows, spared = [], []
+    for row in rows:
+        no_mirror = all(gate_net(terminals).casefold() in exempt for _, terminals in row)
+        (spared if no_mirror else mirror_rows).append(row)
+    rows = mirror_rows
 
     live = []
     for number, row in enumerate(rows, 1):
@@ -303,7 +328,13 @@ def check_dummies(shapes, exempt):
             live.append(f"row {number} ends in a live gate at x={um(point.x, dbu)} um (gate {gate_name}, source {source}, drain {drain}, bulk {bulk})")
     if live:
         return False, "; ".join(live)
-    return True, f"{plural(len(rows), 'row')} of {plural(len(devices), 'gate')}, every row ends in a tied-off dummy"
+    verdict = plural(len(devices), "gate")
+    if rows:
+        verdict = f"{plural(len(rows), 'row')} of {verdict}, every row ends in a tied-off dummy"
+    if spared:
+        nets = sorted({gate_net(terminals) for row in spared for _, terminals in row})
+        verdict += f", no dummies needed in {plural(len(spared), 'row')} on {', '.join(nets)}"
+    return True, verdict
 
 
 # shield
@@ -359,13 +390,14 @@ def check_shield(shapes):
 
 
 def jobs_from(arguments):
-    if arguments.list:
-        if arguments.layout or arguments.description or not arguments.gds_folder:
-            raise InputError("--list DESIGN needs --gds FOLDER and nothing else")
+    if arguments.list or arguments.cells:
+        if (arguments.list and arguments.cells) or arguments.layout or arguments.description or not arguments.gds_folder:
+            raise InputError("--list DESIGN or --cells DESCRIPTION needs --gds FOLDER and nothing else")
         folder = Path(arguments.gds_folder)
-        return [(folder / f"{name}.gds", name, features, exempt) for name, features, exempt in cells_from_list(arguments.list)]
+        cells = cells_from_list(arguments.list) if arguments.list else cells_from_description(arguments.cells)
+        return [(folder / f"{name}.gds", name, features, exempt) for name, features, exempt in cells]
     if not (arguments.layout and arguments.description) or arguments.gds_folder:
-        raise InputError("give GDS DESCRIPTION.toml, or --list DESIGN --gds FOLDER")
+        raise InputError("give GDS DESCRIPTION.toml, --list DESIGN --gds FOLDER or --cells DESCRIPTION --gds FOLDER")
     return [(Path(arguments.layout), name, features, exempt) for name, features, exempt in cells_from_description(arguments.description)]
 
 
@@ -374,7 +406,8 @@ def main(argv=None):
     parser.add_argument("layout", nargs="?", metavar="GDS")
     parser.add_argument("description", nargs="?", metavar="DESCRIPTION.toml")
     parser.add_argument("--list", metavar="DESIGN", help="derive each cell's features from its table in this design list")
-    parser.add_argument("--gds", dest="gds_folder", metavar="FOLDER", help="folder of CELL.gds files, with --list")
+    parser.add_argument("--cells", metavar="DESCRIPTION", help="check the cells of this description, each in its own CELL.gds")
+    parser.add_argument("--gds", dest="gds_folder", metavar="FOLDER", help="folder of CELL.gds files, with --list or --cells")
     arguments = parser.parse_args(argv)
 
     # every input is read before any cell is judged

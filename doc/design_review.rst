@@ -332,8 +332,9 @@ outside the repository. The benches named in the last column will measure them a
      - medium
      - Each of the four groups sits in a well of its own tapped to its net, and the wells'
        capacitance is counted when the compensation is resized.
-     - Not built yet: LVS of qo_comp and qo_gm and the ibias rows after extraction, with the
-       layout (unbuilt:layout:quench_osc in signoff/pending).
+     - LVS of qo_comp in ``signoff run signoff/quench_osc.toml``, with the pair and its dummies
+       in a well tied to tail (doc/layout.rst). Not built yet: LVS of qo_gm and the ibias rows
+       after extraction (unbuilt:cell:qo_gm and unbuilt:layout:quench_osc in signoff/pending).
    * - 23
      - The checks of committed views need sign-off output that does not exist when pytest runs
      - The Verilog and datasheet comparisons read build/signoff/quench_osc, which sign-off

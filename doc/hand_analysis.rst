@@ -19,7 +19,9 @@ never scales currents by W/L. It runs ``quench/devices.sp``, one device of each 
 at every corner, and takes from it the reference gate voltage, the bias currents, the input pair's
 gm, the reset switch's on-resistance, the resistor's value and the transconductor's VSG from 0.05 to
 12.8 uA. The rest is arithmetic on those numbers. The IS array is the exception: every unit is the
-same 1.4/20 um device as the reference diode, so IS is exactly (N0 + code) * IREF / Nref.
+same 1.4/20 um device as the reference diode, so IS is exactly (N0 + code) * IREF / Nref. The
+reference units stand in the rows of the trim array, which is why the design file lists them under
+block qo_trim.
 
 The period
 ----------

@@ -34,8 +34,10 @@ bulk of an nMOS is the substrate, one net with every p-tap, and the bulk of a pM
 tied by its n-tap. A gate tied to only one side of its channel is no dummy, because the
 diode-connected unit of a mirror has its gate on its drain and would otherwise pass for one when it
 ends a row. A row spans breaks in the diffusion, because a pair with odd finger counts and the trim
-array cut it between units. In --list mode the trim array's cascode row (every gate on PCAS) is not
-a mirror row and needs no dummies. A description file names no table, so there every row counts.
+array cut it between units. A row whose gates are all on nets that are named as no mirror nets is
+left out, because it carries no matched current and needs no dummies. In --list mode this is the
+trim array's cascode row (every gate on PCAS). A description names such nets in its own
+``not_mirror`` list, described below, and without one every row counts.
 
 For the shield, a gap is where the space inside the met4 ring reaches the ring's own bounding box.
 An opening at a corner of that box means an L or a bar rather than a ring. A ring cut twice falls
@@ -76,9 +78,30 @@ features that each must have. Only the cells listed are checked::
     name = "pmirror_1to2"
     features = ["ring", "dummies"]
 
+The oscillator's block cells (qo_trim, qo_comp, qo_cs and later qo_gm, qo_reset and qo_enable) are
+each written to their own ``build/gds/NAME.gds``. They are described in ``checks/blocks.toml`` and
+checked with ``--cells``, which reads every cell of the description from the folder given::
+
+    $PYTHON_EXE checks/layout_features.py --cells checks/blocks.toml --gds build/gds
+
+    [[cell]]
+    name = "qo_comp"
+    features = ["ring", "dummies"]
+    not_mirror = ["pref", "enb", "o1"]
+
+A block holds switches, cascodes and logic beside its mirrors, and the rows of those need no
+dummies. The optional ``not_mirror`` key lists the gate nets of such rows, by the labels on their
+metal. A row is left out when every one of its gates is on a listed net, and a row with a single
+gate on another net is checked as a mirror row. The names are compared without regard to case,
+because xschem writes its nets in lower case while the layout labels may be in upper case (pcas
+matches PCAS). The key is accepted in a single-GDS description as well.
+
 A missing GDS, a GDS that KLayout cannot read (a truncated file, or a file of no layout format), a
 cell that the GDS does not hold, an unknown feature or table, and a description or design list that
-is not TOML text are reported on stderr with exit code 2, before any cell is checked.
+is not TOML text are reported on stderr with exit code 2, before any cell is checked. So are a
+``[[cell]]`` key other than name, features and not_mirror, a not_mirror that is not a list of
+strings, and a not_mirror on a cell without the dummies feature. In --cells mode a cell whose GDS
+is missing is such an error, never a skip, so a block that has not been drawn yet stops the check.
 
 Tests and the planted fault
 ---------------------------
@@ -96,6 +119,8 @@ inv_wp0p84_wn0p42_l0p5 tap or met1 cut by one grid step in its lower ring, and i
 pmirror_1to2           left dummy removed, right dummy removed
 ptrim_n8_w1_l1         either dummy of the lowest unit row removed, the right dummy of the highest
 diode row              a row of our own that ends in its diode-connected unit, on the right and on the left
+cascode row            a row of our own without dummies, every gate on pcas, and with its left or its
+                       right gate on bias instead
 mim_u11_2x2            met5 notched by one grid step over the first plate, and over the last
 MiM-like cell          clean, exit wire flush with the ring, met5 one grid step short of the capm, a closed
                        ring, two wires through the gap, an exit wire one grid step short of the ring's
@@ -103,6 +128,8 @@ MiM-like cell          clean, exit wire flush with the ring, met5 one grid step 
                        of the ring, a stray capm outside the ring on the left and on the right
 garbled input          the first half of a built GDS, a text file named .gds, and a GDS given in place
                        of the description or the design list
+block description      an unknown key, a not_mirror that is a string or holds a number, a not_mirror
+                       without the dummies feature, a cell whose GDS is missing
 ====================== ====================================================================================
 
 Sign-off plants ``tests/faults/guard_ring_deleted.patch``, which draws the single MOS cells without

@@ -96,6 +96,12 @@ own drain net (D0 to D4), and N0 always-on units whose drains join SUM. A single
 block above connect to D0 to D4 and to SUM. A unit is one finger, and every finger, dummy and
 cascode finger is its own line in the SPICE view.
 
+The oscillator's block qo_trim draws the array with the reference diode's units in the same rows
+(``TrimArray::with_reference``). They are dealt among the groups like another group, their drains
+run up into the row's PREF bar, and the straps of D0 to D4, SUM and PREF run down to the bottom
+of the array at a pitch of 0.67 um, where the block's risers take them (doc/layout.rst). The
+primitive matrix draws the array without them.
+
 .. list-table::
    :header-rows: 1
 

@@ -361,8 +361,8 @@ def design_tables(trim, sizes=SIZES):
     """The sizes that the generator draws, as TOML tables."""
     unit, nref, n0 = sizes["unit"], trim["nref"], trim["n0"]
     devices = [
-        ("qo_bias", "reference units", "pfet", unit, nref),
-        ("qo_bias", "reference cascode", "pfet", sizes["cascode"], sizes["cascode_reference"]),
+        ("qo_trim", "reference units", "pfet", unit, nref),
+        ("qo_trim", "reference cascode", "pfet", sizes["cascode"], sizes["cascode_reference"]),
         ("qo_trim", "always-on units", "pfet", unit, n0),
         ("qo_trim", "binary units, 1+2+4+8+16", "pfet", unit, 31),
         ("qo_trim", "dummy units", "pfet", unit, 2),
@@ -406,7 +406,7 @@ def design_tables(trim, sizes=SIZES):
         side = mim_side_um(c_ff)
         lines += ["[[capacitor]]", f'block = "{block}"', f'role = "{role}"', f"w = {side}", f"l = {side}",
                   "count = 1", ""]
-    lines += ["[[capacitor]]", 'block = "quench_osc"', 'role = "CS"', f"w = {sizes['cs_unit_um']}",
+    lines += ["[[capacitor]]", 'block = "qo_cs"', 'role = "CS"', f"w = {sizes['cs_unit_um']}",
               f"l = {sizes['cs_unit_um']}", f"count = {sizes['cs_units']}", ""]
     lines += ["[[resistor]]", 'block = "qo_gm"', 'role = "degeneration"', f"w = {sizes['resistor']['w']}",
               f"l = {sizes['resistor']['l']}", "count = 1", ""]

@@ -265,9 +265,13 @@ def check_noise_source(figure, deck=JITTER_DECK):
 
 
 # The hand analysis takes the first cycle as two settled periods at code 0 and leaves out the
-# step that EN rising puts on PREF, deeper since the dump path opens with EN too.
+# step that EN rising puts on PREF, deeper since the dump path opens with EN too. Nor does it
+# count the comparator's wiring, which the noise bench sees since it runs on the extracted cell.
 CROSSCHECK_MISSES = {"check_first_cycle": "the hand analysis leaves out the EN step on PREF, which shortens the "
-                                          "first cycle by about 27% at tt_25 (doc/design_review.rst, row 25)"}
+                                          "first cycle by about 27% at tt_25 (doc/design_review.rst, row 25)",
+                     "check_rms": "the noise bench runs on the extracted qo_comp, whose wiring puts about 7 fF on "
+                                  "the first stage's output o1, which the hand analysis leaves out; the noise "
+                                  "bandwidth falls from 218 MHz on the schematic to about 92 MHz (doc/layout.rst)"}
 
 CROSSCHECKS = [check_first_cycle, check_running_period, check_jitter, check_density, check_rms,
                check_density_param, check_noise_source]

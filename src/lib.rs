@@ -1,7 +1,10 @@
 //! Typed layout primitives for the SKY130 thick-oxide devices. Each primitive is one
 //! description from which its SPICE subcircuit, GDS cell and LEF macro are written.
 
+pub mod block;
+pub mod blocks;
 pub mod cell;
+pub mod design;
 pub mod error;
 pub mod geom;
 pub mod latchup;

@@ -1,14 +1,16 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: cotile LIST.toml [--out DIR]   write every cell of the list into DIR (default build)
-       cotile --names LIST.toml             print the cell names of the list";
+const USAGE: &str = "usage: cotile LIST.toml [--out DIR]            write every cell of the list into DIR (default build)
+       cotile --names LIST.toml                      print the cell names of the list
+       cotile --blocks DESIGN.toml [--out DIR]       write the oscillator's block cells drawn to the design file's sizes";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let mut list = None;
     let mut out = PathBuf::from("build");
     let mut names_only = false;
+    let mut blocks = false;
     let mut i = 0;
     while i < args.len() {
         match args[i].as_str() {
@@ -17,6 +19,7 @@ fn main() -> ExitCode {
                 i += 1;
             }
             "--names" => names_only = true,
+            "--blocks" => blocks = true,
             "-h" | "--help" => {
                 println!("{USAGE}");
                 return ExitCode::SUCCESS;
@@ -34,7 +37,12 @@ fn main() -> ExitCode {
         return ExitCode::from(2);
     };
 
-    let cells = match cotile::list::read(&list) {
+    let read = if blocks {
+        cotile::design::Design::read(&list).and_then(|design| cotile::blocks::build(&design))
+    } else {
+        cotile::list::read(&list)
+    };
+    let cells = match read {
         Ok(cells) => cells,
         Err(e) => {
             eprintln!("cotile: {e}");
@@ -51,6 +59,11 @@ fn main() -> ExitCode {
         if let Err(e) = c.write_views(&out) {
             eprintln!("cotile: {e}");
             return ExitCode::FAILURE;
+        }
+        if blocks {
+            let (w, h) = c.size();
+            let area = w as f64 * h as f64 / 1e6;
+            println!("cotile: {} is {} by {} um, {area:.0} um2", c.name(), cotile::geom::um_text(w), cotile::geom::um_text(h));
         }
     }
     println!("cotile: wrote {} cells into {}", cells.len(), out.display());

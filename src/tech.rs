@@ -234,6 +234,7 @@ pub mod rules {
     pub const VIA2_2: Rule = rule("via2.2", 200);
     pub const VIA2_5: Rule = rule("via2.5", 85); // met2 around via2, two adjacent edges
     pub const M3_1: Rule = rule("m3.1", 300);
+    pub const M3_2: Rule = rule("m3.2", 300);
     pub const M3_4: Rule = rule("m3.4", 65); // met3 around via2
     pub const M3_6: Rule = rule("m3.6", 240_000); // nm2
 

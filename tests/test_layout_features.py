@@ -160,3 +160,50 @@ def test_trim_dummy_missing_from_the_lowest_or_highest_unit_row(cases, tmp_path,
     assert result.returncode == 1, result.stdout + result.stderr
     assert "MISS ptrim_n8_w1_l1 dummies:" in result.stdout
     assert result.stdout.count("ends in a live gate") == 1 and f"{row} ends in a live gate" in result.stdout
+
+
+def describe_cells(path, *cells):
+    tables = []
+    for name, features, not_mirror in cells:
+        table = f'[[cell]]\nname = "{name}"\nfeatures = {json.dumps(features)}\n'
+        if not_mirror is not None:
+            table += f"not_mirror = {json.dumps(not_mirror)}\n"
+        tables.append(table)
+    path.write_text("\n".join(tables))
+    return path
+
+
+def test_rows_on_not_mirror_nets_need_no_dummies(cases, tmp_path):
+    python, folder = cases
+
+    # the rows are labelled pcas and the description names PCAS
+    rows = [(name, ["dummies"], ["PCAS"]) for name in ("row_pcas", "row_bias_left", "row_bias_right")]
+    result = run(python, "--cells", describe_cells(tmp_path / "rows.toml", *rows), "--gds", folder / "rows")
+    assert result.returncode == 1, result.stdout + result.stderr
+    verdicts = {line.split(":")[0]: line for line in result.stdout.splitlines()}
+    assert "ok   row_pcas dummies" in verdicts
+    assert "at x=1.250 um (gate bias," in verdicts["MISS row_bias_left dummies"]
+    assert "at x=5.750 um (gate bias," in verdicts["MISS row_bias_right dummies"]
+
+    # the other way round, and a single GDS with its description takes not_mirror too
+    trim = describe_cells(tmp_path / "trim.toml", ("ptrim_n8_w1_l1", ["dummies"], ["pcas"]))
+    result = run(python, BUILT / "ptrim_n8_w1_l1.gds", trim)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "ok   ptrim_n8_w1_l1 dummies:" in result.stdout and "on PCAS" in result.stdout
+
+
+@pytest.mark.parametrize("table, says", [
+    ('features = ["dummies"]\nmirror = ["pcas"]\n', "blocks.toml: row_pcas: unknown key mirror"),
+    ('features = ["dummies"]\nnot_mirror = "pcas"\n', "blocks.toml: row_pcas: not_mirror must be a list"),
+    ('features = ["dummies"]\nnot_mirror = ["pcas", 3]\n', "blocks.toml: row_pcas: not_mirror must be a list"),
+    ('features = ["ring"]\nnot_mirror = ["pcas"]\n', "blocks.toml: row_pcas: not_mirror is given but dummies is not"),
+    ('features = ["dummies"]\n\n[[cell]]\nname = "qo_trim"\nfeatures = ["dummies"]\n', "rows/qo_trim.gds: no such GDS"),
+])
+def test_bad_block_description_fails(cases, tmp_path, table, says):
+    python, folder = cases
+    blocks = tmp_path / "blocks.toml"
+    blocks.write_text(f'[[cell]]\nname = "row_pcas"\n{table}')
+    result = run(python, "--cells", blocks, "--gds", folder / "rows")
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert says in result.stderr
+    assert "ok " not in result.stdout

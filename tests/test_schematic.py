@@ -97,7 +97,14 @@ def test_top_ports_follow_the_port_table(netlist):
 
 def test_every_block_is_netlisted(netlist):
     blocks, _ = netlist
-    assert set(blocks) >= {"quench_osc", "qo_bias", "qo_trim", "qo_comp", "qo_reset", "qo_enable", "qo_gm"}
+    assert set(blocks) == {"quench_osc", "qo_trim", "qo_cs", "qo_comp", "qo_reset", "qo_enable", "qo_gm"}
+
+
+# LVS holds each layout cell to the subcircuit of the same name, port for port
+def test_cell_ports(netlist):
+    _, ports = netlist
+    assert ports["qo_trim"] == ["vdd", "vss", "iref", "pref", "t4", "t3", "t2", "t1", "t0", "enb", "vs"]
+    assert ports["qo_cs"] == ["vs", "vss"]
 
 
 def test_schematic_holds_the_sizes_of_the_design_file(netlist):

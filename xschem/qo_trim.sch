@@ -19,6 +19,7 @@ T {bit 4 inverter} 1560 440 0 0 0.3 0.3 {}
 T {cascode and enable switch} 1920 40 0 0 0.4 0.4 {}
 T {dump cascode} 2240 240 0 0 0.4 0.4 {}
 T {dump enable switch} 2360 500 0 0 0.3 0.3 {}
+T {reference diode and cascode} 2600 -160 0 0 0.4 0.4 {}
 N -20 -60 -40 -60 {lab=pref}
 N 20 -90 20 -110 {lab=vdd}
 N 20 -30 20 -10 {lab=sum}
@@ -127,7 +128,7 @@ N 1580 740 1560 740 {lab=t4}
 N 1620 640 1620 710 {lab=tb4}
 N 1620 770 1620 790 {lab=vss}
 N 1620 740 1730 740 {lab=vss}
-N 1940 140 1920 140 {lab=pcas}
+N 1940 140 1920 140 {lab=iref}
 N 1980 110 1980 90 {lab=sum}
 N 1980 170 1980 240 {lab=out}
 N 1980 140 2090 140 {lab=vdd}
@@ -135,7 +136,7 @@ N 1940 340 1920 340 {lab=enb}
 N 1980 240 1980 310 {lab=out}
 N 1980 370 1980 390 {lab=vs}
 N 1980 340 2090 340 {lab=vdd}
-N 2260 340 2240 340 {lab=pcas}
+N 2260 340 2240 340 {lab=iref}
 N 2300 310 2300 290 {lab=dump}
 N 2300 370 2300 390 {lab=dumpd}
 N 2300 390 2300 410 {lab=dumpd}
@@ -153,17 +154,25 @@ N 1240 540 1240 640 {lab=t3}
 N 1240 640 1240 740 {lab=t3}
 N 1560 540 1560 640 {lab=t4}
 N 1560 640 1560 740 {lab=t4}
+N 2620 -60 2600 -60 {lab=pref}
+N 2660 -90 2660 -110 {lab=vdd}
+N 2660 -30 2660 40 {lab=pref}
+N 2660 -60 2770 -60 {lab=vdd}
+N 2620 140 2600 140 {lab=iref}
+N 2660 40 2660 110 {lab=pref}
+N 2660 170 2660 190 {lab=iref}
+N 2660 140 2770 140 {lab=vdd}
 C {devices/iopin.sym} -400 -120 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -80 0 1 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -40 0 0 {name=p3 lab=pref}
-C {devices/ipin.sym} -400 0 0 0 {name=p4 lab=pcas}
+C {devices/iopin.sym} -400 -40 0 1 {name=p3 lab=iref}
+C {devices/opin.sym} 3000 -80 0 0 {name=p4 lab=pref}
 C {devices/ipin.sym} -400 40 0 0 {name=p5 lab=t4}
 C {devices/ipin.sym} -400 80 0 0 {name=p6 lab=t3}
 C {devices/ipin.sym} -400 120 0 0 {name=p7 lab=t2}
 C {devices/ipin.sym} -400 160 0 0 {name=p8 lab=t1}
 C {devices/ipin.sym} -400 200 0 0 {name=p9 lab=t0}
 C {devices/ipin.sym} -400 240 0 0 {name=p10 lab=enb}
-C {devices/opin.sym} 2760 -120 0 0 {name=p11 lab=vs}
+C {devices/opin.sym} 3000 -120 0 0 {name=p11 lab=vs}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -60 0 0 {name=Mu0[45:0]
 L=20
 W=1.4
@@ -662,13 +671,13 @@ C {devices/lab_pin.sym} 1620 490 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1730 540 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 790 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1730 740 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1920 140 0 0 {name=l79 sig_type=std_logic lab=pcas}
+C {devices/lab_pin.sym} 1920 140 0 0 {name=l79 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1980 90 0 1 {name=l80 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 2090 140 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1920 340 0 0 {name=l82 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1980 390 0 1 {name=l83 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 2090 340 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2240 340 0 0 {name=l85 sig_type=std_logic lab=pcas}
+C {devices/lab_pin.sym} 2240 340 0 0 {name=l85 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 2300 290 0 1 {name=l86 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 2300 490 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2300 390 0 1 {name=l107 sig_type=std_logic lab=dumpd}
@@ -705,3 +714,38 @@ C {devices/lab_pin.sym} 600 640 0 0 {name=l101 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 920 640 0 0 {name=l102 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 1240 640 0 0 {name=l103 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 1560 640 0 0 {name=l104 sig_type=std_logic lab=t4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2640 -60 0 0 {name=Mref[24:0]
+L=20
+W=1.4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2640 140 0 0 {name=Mrefc[1:0]
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2600 -60 0 0 {name=l108 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 2660 -110 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2770 -60 0 1 {name=l110 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2600 140 0 0 {name=l111 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 2660 190 0 1 {name=l112 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 2770 140 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2660 40 0 1 {name=l114 sig_type=std_logic lab=pref}

@@ -17,12 +17,12 @@ T {vdd} -10 -95 0 0 0.2 0.2 {}
 B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
 L 4 0 100 0 120 {}
 T {vss} -10 83 0 0 0.2 0.2 {}
-B 5 -102.5 -72.5 -97.5 -67.5 {name=pref dir=in}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=iref dir=inout}
 L 4 -100 -70 -80 -70 {}
-T {pref} -75 -75 0 0 0.2 0.2 {}
-B 5 -102.5 -52.5 -97.5 -47.5 {name=pcas dir=in}
-L 4 -100 -50 -80 -50 {}
-T {pcas} -75 -55 0 0 0.2 0.2 {}
+T {iref} -75 -75 0 0 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=pref dir=out}
+L 4 80 -20 100 -20 {}
+T {pref} 75 -25 0 1 0.2 0.2 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=t4 dir=in}
 L 4 -100 -30 -80 -30 {}
 T {t4} -75 -35 0 0 0.2 0.2 {}
@@ -41,8 +41,8 @@ T {t0} -75 45 0 0 0.2 0.2 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=enb dir=in}
 L 4 -100 70 -80 70 {}
 T {enb} -75 65 0 0 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=vs dir=out}
-L 4 80 0 100 0 {}
-T {vs} 75 -5 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=vs dir=out}
+L 4 80 20 100 20 {}
+T {vs} 75 15 0 1 0.2 0.2 {}
 T {@symname} -80 -118 0 0 0.25 0.25 {}
 T {@name} -80 -136 0 0 0.25 0.25 {}

@@ -4,31 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {bias and enable} -60 -300 0 0 0.4 0.4 {}
-T {ramp current} 440 -300 0 0 0.4 0.4 {}
+T {enable} -60 60 0 0 0.4 0.4 {}
+T {reference and ramp current} 440 -300 0 0 0.4 0.4 {}
 T {ramp capacitor} 860 -300 0 0 0.4 0.4 {}
 T {comparator and reset} 1240 -300 0 0 0.4 0.4 {}
 T {transconductor} 1240 120 0 0 0.4 0.4 {}
-N 0 -180 0 -200 {lab=VDD}
-N -100 -120 -120 -120 {lab=IREF}
-N 100 -120 120 -120 {lab=pref}
 N 0 140 0 120 {lab=VDD}
 N 0 260 0 280 {lab=VSS}
 N -100 200 -120 200 {lab=EN}
 N 100 200 120 200 {lab=enb}
 N 500 -180 500 -200 {lab=VDD}
 N 500 60 500 80 {lab=VSS}
-N 400 -130 380 -130 {lab=pref}
-N 400 -110 380 -110 {lab=IREF}
+N 400 -130 380 -130 {lab=IREF}
 N 400 -90 380 -90 {lab=TRIM[4]}
 N 400 -70 380 -70 {lab=TRIM[3]}
 N 400 -50 380 -50 {lab=TRIM[2]}
 N 400 -30 380 -30 {lab=TRIM[1]}
 N 400 -10 380 -10 {lab=TRIM[0]}
 N 400 10 380 10 {lab=enb}
-N 600 -60 620 -60 {lab=VS}
-N 900 -70 900 -90 {lab=VS}
-N 900 -10 900 10 {lab=VSS}
+N 600 -80 620 -80 {lab=pref}
+N 600 -40 620 -40 {lab=VS}
+N 900 -100 900 -120 {lab=VS}
+N 900 20 900 40 {lab=VSS}
 N 1300 -200 1300 -220 {lab=VDD}
 N 1300 -40 1300 -20 {lab=VSS}
 N 1200 -150 1180 -150 {lab=VS}
@@ -58,33 +55,29 @@ C {devices/ipin.sym} -500 -40 0 0 {name=p5 lab=EN}
 C {devices/ipin.sym} -500 0 0 0 {name=p6 lab=TRIM[4:0]}
 C {devices/opin.sym} 2200 -200 0 0 {name=p7 lab=IBIAS}
 C {devices/opin.sym} 2200 -160 0 0 {name=p8 lab=VS}
-C {qo_bias.sym} 0 -120 0 0 {name=xbias}
 C {qo_enable.sym} 0 200 0 0 {name=xenable}
 C {qo_trim.sym} 500 -60 0 0 {name=xtrim}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -40 0 0 {name=CS[3:0] model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {qo_cs.sym} 900 -40 0 0 {name=xcs}
 C {qo_comp.sym} 1300 -120 0 0 {name=xcomp}
 C {qo_reset.sym} 1800 -120 0 0 {name=xreset}
 C {qo_gm.sym} 1300 300 0 0 {name=xgm}
-C {devices/lab_pin.sym} 0 -200 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -120 -120 0 0 {name=l2 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 120 -120 0 1 {name=l3 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 0 120 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 280 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -120 200 0 0 {name=l6 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l7 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 500 -200 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 80 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 -130 0 0 {name=l10 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 380 -110 0 0 {name=l11 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 380 -130 0 0 {name=l10 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 380 -90 0 0 {name=l12 sig_type=std_logic lab=TRIM[4]}
 C {devices/lab_pin.sym} 380 -70 0 0 {name=l13 sig_type=std_logic lab=TRIM[3]}
 C {devices/lab_pin.sym} 380 -50 0 0 {name=l14 sig_type=std_logic lab=TRIM[2]}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l15 sig_type=std_logic lab=TRIM[1]}
 C {devices/lab_pin.sym} 380 -10 0 0 {name=l16 sig_type=std_logic lab=TRIM[0]}
 C {devices/lab_pin.sym} 380 10 0 0 {name=l17 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 620 -60 0 1 {name=l18 sig_type=std_logic lab=VS}
-C {devices/lab_pin.sym} 900 -90 0 1 {name=l19 sig_type=std_logic lab=VS}
-C {devices/lab_pin.sym} 900 10 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 -80 0 1 {name=l3 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 620 -40 0 1 {name=l18 sig_type=std_logic lab=VS}
+C {devices/lab_pin.sym} 900 -120 0 1 {name=l19 sig_type=std_logic lab=VS}
+C {devices/lab_pin.sym} 900 40 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 -220 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1300 -20 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l23 sig_type=std_logic lab=VS}

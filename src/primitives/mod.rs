@@ -1,3 +1,4 @@
+pub mod device_row;
 pub mod gate;
 pub mod mim;
 pub mod mirror;
@@ -9,6 +10,7 @@ pub mod row;
 pub mod strap;
 pub mod trim;
 
+pub use device_row::DeviceRow;
 pub use gate::{Function, Gate};
 pub use mim::Mim;
 pub use mirror::Mirror;

@@ -26,6 +26,8 @@ pub enum Slot {
     Always,
     /// a unit of bit k, drain on Dk (2^k units in the group)
     Group(u8),
+    /// a unit of the reference diode, drain on PREF
+    Reference,
 }
 
 /// The binary-weighted pMOS mirror of the oscillator's trim: groups of 1, 2, 4, 8 and 16 units
@@ -37,6 +39,12 @@ pub struct TrimArray {
     pub always: u32,
     pub per_row: u32,
     pub cascode: Mos,
+    /// reference diode units in the same rows, drain and gate on PREF
+    pub reference: u32,
+    /// pitch of the straps on the left
+    pub strap_pitch: Nm,
+    /// straps run down to the cascode's source bar, where a block takes them
+    pub straps_down: bool,
 }
 
 impl TrimArray {
@@ -65,16 +73,37 @@ impl TrimArray {
         if per_row > units + 1 {
             return illegal(format!("units_per_row = {per_row} is more than the {units} units of the array"));
         }
-        Ok(TrimArray { unit, always, per_row, cascode })
+        Ok(TrimArray { unit, always, per_row, cascode, reference: 0, strap_pitch: COLUMN_M1 + M1_2.value, straps_down: false })
     }
 
-    /// Every unit but the dummies: 31 binary and N0 always-on
+    /// The array with `count` units of the reference diode dealt among the trim units, straps
+    /// at `strap_pitch` run down to the bottom of the array, and PREF's strap as well.
+    pub fn with_reference(mut self, count: u32, strap_pitch: Nm) -> Result<TrimArray> {
+        self.reference = count;
+        self.strap_pitch = strap_pitch.max(COLUMN_M1 + M1_2.value);
+        self.straps_down = true;
+        let rows = self.units().div_ceil(self.per_row);
+        if rows > MAX_ROWS {
+            return illegal(format!("{} units in rows of {} take {rows} rows, and an array has at most {MAX_ROWS}", self.units(), self.per_row));
+        }
+        let spare = rows * self.per_row - self.units();
+        let odd = [1, self.always, count, spare].iter().filter(|n| *n % 2 == 1).count();
+        if odd > 2 {
+            return illegal(format!(
+                "n0 = {}, {count} reference units and {spare} spare dummies: more than one count besides the 1-unit group is odd, so the array cannot be point-symmetric",
+                self.always
+            ));
+        }
+        Ok(self)
+    }
+
+    /// Every unit but the dummies: 31 binary, N0 always-on and the reference units
     pub fn units(&self) -> u32 {
-        BINARY_UNITS + self.always
+        BINARY_UNITS + self.always + self.reference
     }
 
     pub fn placement(&self) -> Vec<Vec<Slot>> {
-        placement(self.always, self.per_row)
+        placement_with(self.always, self.reference, self.per_row)
     }
 
     pub fn cell(&self, name: &str) -> Result<Cell> {
@@ -114,7 +143,7 @@ impl TrimArray {
         let strap_order = [BITS as usize, 0, 1, 2, 3, 4];
         let strap_x = |track: usize| -> Nm {
             let j = strap_order.iter().position(|t| *t == track).unwrap() as Nm;
-            left - M1_2.value - COLUMN_M1 / 2 - j * (COLUMN_M1 + M1_2.value)
+            left - M1_2.value - COLUMN_M1 / 2 - j * self.strap_pitch
         };
         let mut strap_span: Vec<Option<(Nm, Nm)>> = vec![None; nets.tracks.len()];
         for row in &rows {
@@ -135,6 +164,11 @@ impl TrimArray {
         layout.wire(Layer::Met1, Rect::new(sum_x - COLUMN_M1 / 2, bar.y0, bar.x0, bar.y1), sum);
         let sum_span = strap_span[BITS as usize].expect("every array has always-on units");
         strap_span[BITS as usize] = Some((bar.y0, sum_span.1));
+        if self.straps_down {
+            for span in strap_span.iter_mut() {
+                *span = span.map(|(_, top)| (bar.y0, top));
+            }
+        }
 
         let min_strap = snap_up(M1_6.value / COLUMN_M1) + GRID;
         let mut straps = Vec::new();
@@ -162,6 +196,7 @@ impl TrimArray {
             pref_span = Some(pref_span.map_or(span, |(a, b)| (a.min(span.0), b.max(span.1))));
         }
         let (p0, p1) = pref_span.unwrap();
+        let p0 = if self.straps_down { bar.y0 } else { p0 };
         let pref_strap = Rect::new(pref_x - COLUMN_M1 / 2, p0, pref_x + COLUMN_M1 / 2, p1);
         layout.wire(Layer::Met2, pref_strap, pref);
 
@@ -219,8 +254,11 @@ impl TrimArray {
             lay.add(Layer::Diff, Rect::new(x0, 0, x0 + pair, w), None);
             for (side, slot) in two.iter().enumerate() {
                 let track = track_of(*slot);
-                let drain = track.map_or(nets.vdd, |t| nets.tracks[t]);
-                let gate = if track.is_some() { nets.pref } else { nets.vdd };
+                let drain = match slot {
+                    Slot::Reference => nets.pref,
+                    _ => track.map_or(nets.vdd, |t| nets.tracks[t]),
+                };
+                let gate = if *slot == Slot::Dummy { nets.vdd } else { nets.pref };
                 circuit.add_mos(MosKind::P, drain, gate, nets.vdd, nets.vdd, w, l);
                 let x = x0 + SD / 2 + side as Nm * 2 * (l + SD);
                 columns.push((x, drain, track));
@@ -243,8 +281,13 @@ impl TrimArray {
         let gy1 = gy0 + LICON_1.value;
         let active: Vec<Nm> = (0..slots.len()).filter(|i| slots[*i] != Slot::Dummy).map(gate_x).collect();
         draw_gate_contacts(&mut lay, &active, l, gy0);
+
+        // the reference units' drains run up into the gate bar, which reaches over them
+        let diodes: Vec<Nm> = columns.iter().filter(|c| c.1 == nets.pref).map(|c| c.0).collect();
         let first = *active.first().expect("a row holds at least one unit");
         let last = active[active.len() - 1] + l;
+        let first = diodes.iter().map(|x| x - COLUMN_M1 / 2).fold(first, Nm::min);
+        let last = diodes.iter().map(|x| x + COLUMN_M1 / 2).fold(last, Nm::max);
         lay.wire(Layer::Li, Rect::new(first, gy0, last, gy1), nets.pref);
         let gate_bar = Rect::new(first, gy0 - M1_4.value, last, gy1 + M1_4.value);
 
@@ -268,10 +311,13 @@ impl TrimArray {
         // met1 columns and the source bar
         let sb1 = column_bottom(nets.tracks.len() - 1) - M1_2.value;
         let sb0 = sb1 - BAR;
-        for (x, _, track) in &columns {
-            let net = track.map_or(nets.vdd, |t| nets.tracks[t]);
-            let bottom = track.map_or(sb0, column_bottom);
-            lay.wire(Layer::Met1, Rect::new(x - COLUMN_M1 / 2, bottom, x + COLUMN_M1 / 2, li_top), net);
+        for (x, drain, track) in &columns {
+            let (net, bottom, top) = match track {
+                Some(t) => (nets.tracks[*t], column_bottom(*t), li_top),
+                None if *drain == nets.pref => (nets.pref, li_bottom, gy1 + M1_4.value),
+                None => (nets.vdd, sb0, li_top),
+            };
+            lay.wire(Layer::Met1, Rect::new(x - COLUMN_M1 / 2, bottom, x + COLUMN_M1 / 2, top), net);
         }
 
         // dummy gates, tied down to the source bar
@@ -309,6 +355,7 @@ fn track_of(slot: Slot) -> Option<usize> {
         Slot::Dummy => None,
         Slot::Group(k) => Some(k as usize),
         Slot::Always => Some(BITS as usize),
+        Slot::Reference => None,
     }
 }
 
@@ -359,16 +406,26 @@ impl UnitRow {
 /// first half of the array in proportion to each group's size, which interleaves the groups.
 /// `per_row` must be even, which [`TrimArray::new`] checks.
 pub fn placement(always: u32, per_row: u32) -> Vec<Vec<Slot>> {
+    placement_with(always, 0, per_row)
+}
+
+/// The same with `reference` units of the reference diode dealt among them like a group.
+pub fn placement_with(always: u32, reference: u32, per_row: u32) -> Vec<Vec<Slot>> {
     assert!(per_row >= 2 && per_row % 2 == 0, "units_per_row must be even");
     let columns = per_row as usize;
-    let units = (BINARY_UNITS + always) as usize;
+    let units = (BINARY_UNITS + always + reference) as usize;
     let rows = units.div_ceil(columns);
     let total = rows * columns;
     let mut kinds: Vec<(Slot, usize)> = vec![(Slot::Group(4), 16), (Slot::Always, always as usize)];
+    if reference > 0 {
+        kinds.push((Slot::Reference, reference as usize));
+    }
     for k in (0..BITS - 1).rev() {
         kinds.push((Slot::Group(k), 1 << k));
     }
     kinds.push((Slot::Dummy, total - units));
+    let odd = kinds.iter().filter(|(_, n)| n % 2 == 1).count();
+    assert!(odd <= 2, "{odd} kinds of odd count cannot be placed point-symmetrically");
     let mut grid: Vec<Option<Slot>> = vec![None; total];
     let mirror = |p: usize| total - 1 - p;
 

@@ -156,6 +156,35 @@ def diode_row(name, flip):
     layout.write(str(name))
 
 
+def cascode_row(path, odd=None):
+    """A pMOS row of four gates on pcas and no dummies, as a block's cascode row is drawn. With odd,
+    the gate at that end is on bias instead."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(path.stem)
+
+    def draw(layer, *boxes):
+        for box in boxes:
+            cell.shapes(layout.layer(*layer)).insert(db.Box(*box))
+
+    gates = [1000, 2500, 4000, 5500]
+    draw(NWELL, (-1000, -3000, 8000, 3000))
+    draw(DIFF, (0, 0, 7000, 2000))
+    for x in gates:
+        draw(POLY, (x, -1600, x + 500, 2500))
+        draw(LICON, (x + 150, -1450, x + 350, -1250))
+
+    # the gates are joined by li below the row, the odd one has its own pad
+    bias = {"left": gates[0], "right": gates[-1]}.get(odd)
+    shared = [x for x in gates if x != bias]
+    draw(LI, (shared[0], -1500, shared[-1] + 500, -1200))
+    cell.shapes(layout.layer(*LI_LABEL)).insert(db.Text("pcas", db.Trans(shared[0] + 250, -1350)))
+    if bias is not None:
+        draw(LI, (bias, -1500, bias + 500, -1200))
+        cell.shapes(layout.layer(*LI_LABEL)).insert(db.Text("bias", db.Trans(bias + 250, -1350)))
+    layout.write(str(path))
+
+
 # MiM shield
 
 def mim(name, short=False, closed=False, wires=1, corner=False, exit_top=14000, slit=False, second_gap=False, stray=None):
@@ -226,6 +255,10 @@ def main(folder, out):
     trim_end_cases(folder, out)
     diode_row(out / "diode_right.gds", flip=False)
     diode_row(out / "diode_left.gds", flip=True)
+    (out / "rows").mkdir(exist_ok=True)
+    cascode_row(out / "rows/row_pcas.gds")
+    cascode_row(out / "rows/row_bias_left.gds", odd="left")
+    cascode_row(out / "rows/row_bias_right.gds", odd="right")
     mim(out / "mim_clean.gds")
     mim(out / "mim_flush.gds", exit_top=13000)
     mim(out / "mim_short.gds", short=True)

@@ -1,0 +1,162 @@
+Layout of the oscillator's blocks
+=================================
+
+Every block of the oscillator is one generated cell, drawn by the generator from the sizes in
+design/quench_osc.toml, which the hand analysis writes. Nothing is drawn by hand. Each cell is
+listed in signoff/quench_osc.toml with the xschem netlist as its schematic, so that DRC and LVS
+judge each block on its own before the top is assembled. Three cells are built so far. The
+transconductor (qo_gm), the reset path (qo_reset), the enable inverter (qo_enable) and the top
+(quench_osc) are not, and each stands in signoff/pending as an unbuilt row.
+
+========= ===================== ============ ==================================================
+Cell      Size                  Area         Holds
+========= ===================== ============ ==================================================
+qo_trim   211.25 by 93.59 um    19,771 um2   the trim array and the reference diode, their
+                                             cascodes, the steering and enable switches and the
+                                             bit inverters
+qo_comp   32.56 by 16.185 um    527 um2      the comparator
+qo_cs     26.48 by 26.48 um     701 um2      the timing capacitor CS
+========= ===================== ============ ==================================================
+
+The sizes are those that ``cotile --blocks`` prints and the areas those of signoff's LVS figures
+(``CELL.area_um2``) in the sign-off run at COMMIT. The three cells add up to about 21,000 um2,
+which already passes the 20,000 um2 of the area row (a stretch row) before qo_gm and the top's
+wiring are added. Nearly all of it is the trim array, whose 102 units of 1.4/20 um hold only
+2,860 um2 of gate.
+
+The block layer
+---------------
+
+A block (src/block.rs) is built from primitive cells, each placed at a point with its ports
+joined by name to nets of the block. The primitive's inner nets stay its own, its devices are
+copied into the block's subcircuit under the instance's name, and its labels become pins that
+the block routes to. The block is written as one flat GDS cell, one SPICE subcircuit and one LEF
+macro, exactly as a primitive is.
+
+Placement keeps the instances' bounding boxes 0.4 um apart (the wide met4 spacing, which also
+keeps an n-well 0.43 um from a neighbouring p-tap) and two n-wells 2 um apart (Magic's spacing
+of thick-oxide wells that must not merge). One hvi shape covers every instance's, so the gaps
+between rings need not keep the hvi spacing.
+
+Nets between instances are routed in two layers, since no primitive of these blocks uses met2
+outside its rows or met3 at all:
+
+* a *foot* on a met1 pin: a via1 with its met1 grown by via.5a along the pin and via.4a across
+  it, and a via2 stacked on it, or a via2 straight onto the primitive's own met2 where the first
+  via1 would otherwise merge with a second;
+* a met3 *riser* from the foot, straight up or down, optionally after a short jog on met3;
+* a met2 *lane* in a channel between rows of instances, one lane per net, at a pitch of 0.51 um.
+
+Risers of different nets must keep 0.67 um between centres wherever they run side by side,
+which the block checks as it draws them. Two risers of one net that would come too close share
+one via2 and are joined on met3.
+
+When the block is finished, the generator follows the metal and the cuts of every net and
+refuses the cell, with a message and no file written, where:
+
+* a port of an instance is joined to no net, or a join names a port the instance lacks;
+* two instances overlap, or stand closer than the spacing above;
+* a net's metal falls into pieces, or two nets touch;
+* a port of the block has no label, or risers of two nets run too close;
+* the design file lacks a size that the block draws, or gives it another device type or count.
+
+tests/blocks.rs holds a case of each, with the case just inside and just past the well spacing.
+The connectivity that the generator follows ignores diffusion and poly and treats a via3 over a
+capm as landing on the top plate. It is a guard against our own routing mistakes, and LVS stays
+the judge.
+
+The trim array and the reference (qo_trim)
+------------------------------------------
+
+.. image:: figures/layout_qo_trim.png
+   :width: 100%
+
+The 25 units of the reference diode stand in the same rows as the 46 always-on units and the
+1, 2, 4, 8 and 16-unit groups, 13 rows of 8 units with a dummy at each end of every row and two
+spare slots filled with dummies. Sharing the rows puts the reference under the same gradients
+as the units that copy it, and saves the ring that a separate diode would need. The slots are
+dealt point-symmetrically about the array's centre, so the centroid of every group with an even
+count lies exactly at the centre, and the 1-unit group and the reference (the two odd counts) sit
+within one slot of it. The reference units' drains run up into their row's PREF gate bar. The
+whole array, its cascode row of five 4/1 um fingers (SUM to OUT) and one n-tap row under every
+unit row share one n-well ring at VDD.
+
+Below the array, a channel of 13 lanes carries the bits, their complements, PREF, IREF and VDD.
+Under it stand, from the left, the five bit inverters, the row of the ten steering switches with
+the enable and dump-enable switches, and the row of the three dump cascodes and the two reference
+cascodes (all 4/1 um, gates on IREF). A second channel of 10 lanes at the bottom carries the
+group drains D0 to D4, SUM, OUT, the dump nodes and VSS. The switch row alternates the on and off
+switch of each bit around the group's drain (SUM, D0, dump, D1, SUM and so on), so that SUM and
+the dump node each need one met2 track in the row.
+
+The band under the array (two channels and the small devices, 20 um high) runs the array's full
+width, so about 4,000 um2 of the cell is lanes and empty space, and the unit rows themselves are
+four times taller than their 1.4 um gate, mostly for their six met2 tracks. Both are the first
+places to look when the area row is worked on.
+
+The merge needed a change of the xschem hierarchy, so that this layout cell has exactly one
+schematic subcircuit: qo_bias is gone, and qo_trim holds the reference units and cascodes with
+the ports ``vdd vss iref pref t4 t3 t2 t1 t0 enb vs``. The trim cascodes' gates, which the top
+used to tie to IREF through the port pcas, sit on iref inside the block. The flattened netlist
+of quench_osc holds the same 179 devices on the same nets as before the change.
+
+The comparator (qo_comp)
+------------------------
+
+.. image:: figures/layout_qo_comp.png
+   :width: 100%
+
+The pMOS input pair is the pair primitive with one 5/2 um finger per unit, in the order dummy,
+A, B, B, A, dummy, with the diffusion cut between the sides (an odd finger count cannot share
+every source). Its n-well ring is tied to the tail node, as the schematic ties the pair's bodies,
+and the dummies' gates, sources and drains sit on the tail as well. Beside it stand the tail
+source and the gain stage's pMOS load (both 3/1 um on PREF, one row with VDD in the middle) and
+the 1/0.5 um tail enable switch, each row in its own n-well ring at VDD. Under the pair the nMOS
+mirror load (1/1 um) stands as dummy, diode, break, output, dummy in a p-tap ring, and the 2/1 um
+gain stage has a ring of its own under the tail source. dia, o1 and out cross between the rows on
+three lanes, and tail and tsw run over the top.
+
+The noise bench holds qo_comp alone, so sign-off runs it on the extracted cell. The extraction
+puts about 7 fF of wiring on o1, the first stage's output (1.6 to 1.8 fF each to dia, tail and
+vss, 0.9 fF to vs and 0.8 fF to out, by ``signoff extract signoff/quench_osc.toml qo_comp``).
+Most of it lies inside the pair primitive, where the DA and DB tracks run side by side under
+the diffusion. With the lanes first drawn (dia nearest the nMOS, the gain stage under the tail
+source) it was 7.6 fF. Moving the gain stage under the pair and giving o1 the shortest lane took
+0.7 fF off, but put 0.5 fF more between o1 and out, which the gain stage multiplies, so the noise
+bandwidth moved by under 1%. The first stage's unity-gain frequency at tt_25 falls from 139 MHz on
+the schematic to 58 MHz on the extracted cell (noise bandwidth 218 and 92 MHz), while the noise
+density at 1 MHz stays at 99.7 nV/rtHz. The schematic's figures come from the same noise deck
+with the xschem netlist in place of the extracted cell. The hand analysis counts no wiring on o1, so ``make crosscheck`` lists its noise
+bandwidth comparison (check_rms) as a miss until the first stage's node takes a wiring allowance,
+which the extracted top will size.
+
+The capacitor (qo_cs)
+---------------------
+
+.. image:: figures/layout_qo_cs.png
+   :width: 40%
+
+CS is the shielded MiM primitive as a cell of its own: four 11 um units in a 2 by 2 array at the
+capm.2a spacing, one met3 bottom plate at VSS, the top plates joined on met4, a met5 plane at VSS
+over the array and a met4 ring at VSS around it with one gap, through which VS leaves on met4.
+xschem draws the four units in the subcircuit qo_cs (ports ``vs vss``), which the top
+instantiates.
+
+Checks
+------
+
+In the sign-off run at COMMIT, each of the three cells is clean in the kit's KLayout deck and in
+Magic's, and LVS matches it with its xschem subcircuit: qo_trim with 136 devices and 11 ports,
+qo_comp with 12 devices and 7 ports, and qo_cs with 4 devices and 2 ports. The layout check
+(``checks/layout_features.py --cells checks/blocks.toml``, doc/layout_check.rst) confirms the
+rings of qo_trim and qo_comp, the end dummies of every unit row, of the pair and of the mirror
+load, and the shield of qo_cs. Rows of switches, cascodes, inverters and single devices are named
+in checks/blocks.toml as no mirror rows.
+
+The comparator-short fault (tests/faults/comparator_inputs_shorted.patch) adds a met1 strap from
+the pair's A gate bar (VREF) to its B gate bar (VS) in the layout of qo_comp only. It is drawn
+with no net, as a stray shape would be, so the generator's own connectivity does not see it, and
+sign-off's LVS of qo_comp must fail with the two ports shorted. It runs on every CI run.
+
+The pictures are drawn from the GDS that ``make blocks`` writes at COMMIT, by
+``$PYTHON_EXE doc/layout_png.py build/gds/CELL.gds CELL doc/figures/layout_CELL.png``.

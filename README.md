@@ -28,7 +28,7 @@ KLayout, xschem and `signoff`, with the sky130A PDK under `$PDK_ROOT`.
 | Configuration | What it judges |
 |---|---|
 | signoff/primitives.toml | every primitive of design/primitives.toml: DRC (KLayout and Magic), LVS against its own SPICE, extraction, LEF, and the mirror ratio after extraction (benches/mirror.sp) |
-| signoff/quench_osc.toml | the oscillator against its specification, on its xschem schematic until the layout exists; most rows are still open |
+| signoff/quench_osc.toml | the oscillator against its specification, on its xschem schematic until the top is laid out; DRC and LVS of each block cell that has a layout against its xschem subcircuit; most rows are still open |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list, signoff/pending, which `make test` prints at the end. No
@@ -60,11 +60,24 @@ sky130 are refused with a message, and nothing is written.
 
 writes build/gds/CELL.gds, build/lef/CELL.lef and build/spice/CELL.spice for every cell.
 
+## Block cells
+
+The oscillator's blocks are composed of primitive instances by the block layer (src/block.rs,
+doc/layout.rst), drawn to the sizes of design/quench_osc.toml, which the hand analysis writes:
+
+    build/bin/cotile --blocks design/quench_osc.toml --out build      # make blocks
+
+writes the same three views of qo_trim (the trim array with the reference diode), qo_comp and
+qo_cs, and prints each cell's size and area. A block that leaves a port unjoined or a net in
+pieces, shorts two nets, places two instances closer than their rings allow, or asks for a size
+that the design file lacks is refused with a message, and nothing is written.
+`$PYTHON_EXE doc/layout_png.py GDS CELL OUT.png` draws a cell for the documents.
+
 ## Repository
 
 | Path | Contains |
 |---|---|
-| Cargo.toml, src/ | the generator: technology, geometry, netlist, primitives, the command line |
+| Cargo.toml, src/ | the generator: technology, geometry, netlist, primitives, the block layer and the oscillator's block cells, the command line |
 | design/ | cell lists and sizes that the generator reads |
 | benches/ | ngspice decks |
 | checks/ | the layout check for guard rings, end dummies and the MiM shield (doc/layout_check.rst), run under `$PYTHON_EXE` |

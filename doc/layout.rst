@@ -19,7 +19,7 @@ qo_cs     26.48 by 26.48 um     701 um2      the timing capacitor CS
 ========= ===================== ============ ==================================================
 
 The sizes are those that ``cotile --blocks`` prints and the areas those of signoff's LVS figures
-(``CELL.area_um2``) in the sign-off run at COMMIT. The three cells add up to about 21,000 um2,
+(``CELL.area_um2``) in the sign-off run at 2b7d933. The three cells add up to about 21,000 um2,
 which already passes the 20,000 um2 of the area row (a stretch row) before qo_gm and the top's
 wiring are added. Nearly all of it is the trim array, whose 102 units of 1.4/20 um hold only
 2,860 um2 of gate.
@@ -38,8 +38,8 @@ keeps an n-well 0.43 um from a neighbouring p-tap) and two n-wells 2 um apart (M
 of thick-oxide wells that must not merge). One hvi shape covers every instance's, so the gaps
 between rings need not keep the hvi spacing.
 
-Nets between instances are routed in two layers, since no primitive of these blocks uses met2
-outside its rows or met3 at all:
+Nets between instances are routed in two layers, since no MOS primitive uses met2 outside its
+rows or met3 at all:
 
 * a *foot* on a met1 pin: a via1 with its met1 grown by via.5a along the pin and via.4a across
   it, and a via2 stacked on it, or a via2 straight onto the primitive's own met2 where the first
@@ -47,20 +47,23 @@ outside its rows or met3 at all:
 * a met3 *riser* from the foot, straight up or down, optionally after a short jog on met3;
 * a met2 *lane* in a channel between rows of instances, one lane per net, at a pitch of 0.51 um.
 
-Risers of different nets must keep 0.67 um between centres wherever they run side by side,
-which the block checks as it draws them. Two risers of one net that would come too close share
-one via2 and are joined on met3.
+Risers of different nets keep 0.67 um between centres wherever they run side by side. Two risers
+of one net that would come too close share one via2 and are joined on met3.
 
 When the block is finished, the generator follows the metal and the cuts of every net and
 refuses the cell, with a message and no file written, where:
 
 * a port of an instance is joined to no net, or a join names a port the instance lacks;
 * two instances overlap, or stand closer than the spacing above;
-* a net's metal falls into pieces, or two nets touch;
-* a port of the block has no label, or risers of two nets run too close;
-* the design file lacks a size that the block draws, or gives it another device type or count.
+* a net's metal falls into pieces, or two nets touch, through a shape, a cut or a capm;
+* shapes of two nets on met1, met2 or met3 come closer than m1.2, m2.2 or m3.2 allow, measured on
+  the diagonal at corners;
+* a port of the block has no label, or its label lies on no shape of its net on that layer;
+* the design file lacks a size that the block draws, or gives it another device type or count
+  (for qo_trim's dummy units, the count of the array's spare slots).
 
-tests/blocks.rs holds a case of each, with the case just inside and just past the well spacing.
+tests/blocks.rs and the tests in src/block.rs hold a case of each, with cases just inside and
+just past the well spacing and the metal spacing.
 The connectivity that the generator follows ignores diffusion and poly and treats a via3 over a
 capm as landing on the top plate. It is a guard against our own routing mistakes, and LVS stays
 the judge.
@@ -113,8 +116,8 @@ and the dummies' gates, sources and drains sit on the tail as well. Beside it st
 source and the gain stage's pMOS load (both 3/1 um on PREF, one row with VDD in the middle) and
 the 1/0.5 um tail enable switch, each row in its own n-well ring at VDD. Under the pair the nMOS
 mirror load (1/1 um) stands as dummy, diode, break, output, dummy in a p-tap ring, and the 2/1 um
-gain stage has a ring of its own under the tail source. dia, o1 and out cross between the rows on
-three lanes, and tail and tsw run over the top.
+gain stage in a ring of its own beside it. o1, dia and out cross between the rows on three
+lanes, and tail and tsw run over the top.
 
 The noise bench holds qo_comp alone, so sign-off runs it on the extracted cell. The extraction
 puts about 7 fF of wiring on o1, the first stage's output (1.6 to 1.8 fF each to dia, tail and
@@ -145,7 +148,7 @@ instantiates.
 Checks
 ------
 
-In the sign-off run at COMMIT, each of the three cells is clean in the kit's KLayout deck and in
+In the sign-off run at 2b7d933, each of the three cells is clean in the kit's KLayout deck and in
 Magic's, and LVS matches it with its xschem subcircuit: qo_trim with 136 devices and 11 ports,
 qo_comp with 12 devices and 7 ports, and qo_cs with 4 devices and 2 ports. The layout check
 (``checks/layout_features.py --cells checks/blocks.toml``, doc/layout_check.rst) confirms the
@@ -158,5 +161,5 @@ the pair's A gate bar (VREF) to its B gate bar (VS) in the layout of qo_comp onl
 with no net, as a stray shape would be, so the generator's own connectivity does not see it, and
 sign-off's LVS of qo_comp must fail with the two ports shorted. It runs on every CI run.
 
-The pictures are drawn from the GDS that ``make blocks`` writes at COMMIT, by
+The pictures are drawn from the GDS that ``make blocks`` writes at 2b7d933, by
 ``$PYTHON_EXE doc/layout_png.py build/gds/CELL.gds CELL doc/figures/layout_CELL.png``.

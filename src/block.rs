@@ -10,7 +10,7 @@ use crate::geom::{bbox, um_text, Nm, Point, Rect};
 use crate::layout::Layout;
 use crate::netlist::{Circuit, Device, NetId};
 use crate::primitives::strap::{area_side, CUTS};
-use crate::tech::rules::{CT_1, LI_5, M1_5, M2_2, M3_2, VIA2_1A, VIA_1A, VIA_4A, VIA_5A};
+use crate::tech::rules::{CT_1, LI_5, M1_2, M1_5, M2_2, M3_2, VIA2_1A, VIA_1A, VIA_4A, VIA_5A};
 use crate::tech::{Layer, Rule};
 use crate::Cell;
 
@@ -102,13 +102,11 @@ pub struct Block {
     pub circuit: Circuit,
     pub layout: Layout,
     instances: Vec<(String, Rect, bool)>,
-    risers: Vec<(Nm, Nm, Nm, NetId)>,
-    conflicts: Vec<String>,
 }
 
 impl Block {
     pub fn new(name: &str) -> Block {
-        Block { circuit: Circuit::new(name), layout: Layout::default(), instances: Vec::new(), risers: Vec::new(), conflicts: Vec::new() }
+        Block { circuit: Circuit::new(name), layout: Layout::default(), instances: Vec::new() }
     }
 
     pub fn name(&self) -> &str {
@@ -294,28 +292,8 @@ impl Block {
     /// A met3 riser from a foot up or down to a met2 lane at `lane`, with the via2 there.
     pub fn riser(&mut self, foot: Point, lane: Nm, net: NetId) {
         let end = Point { x: foot.x, y: lane };
-        self.keep_apart(foot.x, foot.y, lane, net);
         self.path(Layer::Met3, RISER, &[foot, end], net);
         self.via2(end, net);
-    }
-
-    /// Records a riser, and a conflict with any riser of another net that runs beside it closer
-    /// than m3.2 allows.
-    fn keep_apart(&mut self, x: Nm, ya: Nm, yb: Nm, net: NetId) {
-        let (y0, y1) = (ya.min(yb) - RISER / 2, ya.max(yb) + RISER / 2);
-        for (ox, oy0, oy1, other) in &self.risers {
-            if *other != net && (ox - x).abs() < RISER_PITCH && y0 < oy1 + M3_2.value && *oy0 < y1 + M3_2.value {
-                self.conflicts.push(format!(
-                    "the met3 risers of {} and {} at x = {} and {} um run closer than {}",
-                    self.circuit.net_name(net),
-                    self.circuit.net_name(*other),
-                    um_text(x),
-                    um_text(*ox),
-                    M3_2.name
-                ));
-            }
-        }
-        self.risers.push((x, y0, y1, net));
     }
 
     /// A met2 lane at height y from x0 to x1.
@@ -345,7 +323,6 @@ impl Block {
             match xs.iter().find(|other| (**other - foot.x).abs() < RISER_PITCH) {
                 Some(other) => {
                     let end = Point { x: foot.x, y: lane };
-                    self.keep_apart(foot.x, foot.y, lane, net);
                     self.path(Layer::Met3, RISER, &[foot, end, Point { x: *other, y: lane }], net);
                 }
                 None => {
@@ -362,18 +339,27 @@ impl Block {
     /// no two nets into one. One hvi covers every instance's, so that the gaps between their
     /// rings need not keep the hvi spacing.
     pub fn finish(mut self) -> Result<Cell> {
-        if let Some(conflict) = self.conflicts.first() {
-            return self.refuse(conflict.clone());
-        }
         for port in &self.circuit.ports {
-            if !self.layout.labels.iter().any(|l| l.net == *port) {
+            let Some(label) = self.layout.labels.iter().find(|l| l.net == *port) else {
                 return self.refuse(format!("port {} has no label", self.circuit.net_name(*port)));
+            };
+            let at = Rect::new(label.at.x, label.at.y, label.at.x, label.at.y);
+            if !self.layout.on(label.layer).any(|s| s.net == Some(*port) && s.rect.contains(&at)) {
+                return self.refuse(format!(
+                    "the label of port {} at {} lies on no {} of its net",
+                    self.circuit.net_name(*port),
+                    place(&at),
+                    label.layer.deck_name()
+                ));
             }
         }
         if let Some(hvi) = bbox(self.layout.on(Layer::Hvi).map(|s| &s.rect).collect::<Vec<_>>()) {
             self.layout.add(Layer::Hvi, hvi, None);
         }
         connectivity(&self.layout, &self.circuit).map_err(|m| Error::Illegal(format!("{}: {m}", self.name())))?;
+        for (layer, rule) in [(Layer::Met1, M1_2), (Layer::Met2, M2_2), (Layer::Met3, M3_2)] {
+            spacing(&self.layout, &self.circuit, layer, rule).map_err(|m| Error::Illegal(format!("{}: {m}", self.name())))?;
+        }
         Cell::new(self.circuit, self.layout)
     }
 }
@@ -431,6 +417,42 @@ fn place(r: &Rect) -> String {
     format!("({}, {}) um", um_text(r.x0), um_text(r.y0))
 }
 
+/// Refuses a layout in which shapes of two nets on one metal come closer than the layer's
+/// spacing without touching (touching shapes are a short, which the connectivity reports). Corners
+/// are measured on the diagonal, as the decks measure them.
+pub fn spacing(layout: &Layout, circuit: &Circuit, layer: Layer, rule: Rule) -> std::result::Result<(), String> {
+    let shapes: Vec<(Rect, NetId)> = layout.on(layer).filter_map(|s| s.net.map(|n| (s.rect, n))).collect();
+    let mut bins = Bins::new();
+    for (i, (rect, _)) in shapes.iter().enumerate() {
+        bins.insert(&rect.grow(rule.value), i);
+    }
+    for (i, (a, net_a)) in shapes.iter().enumerate() {
+        for j in bins.near(a) {
+            let (b, net_b) = &shapes[j];
+            if j <= i || net_a == net_b || touch(a, b) {
+                continue;
+            }
+            let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
+            let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
+            if dx * dx + dy * dy < rule.value * rule.value {
+                let first = if a.x0 <= b.x0 { a } else { b };
+                let mut names = [circuit.net_name(*net_a), circuit.net_name(*net_b)];
+                names.sort();
+                return Err(format!(
+                    "{} of {} and {} near {} lie closer than the {} um of {}",
+                    layer.deck_name(),
+                    names[0],
+                    names[1],
+                    place(first),
+                    um_text(rule.value),
+                    rule.name
+                ));
+            }
+        }
+    }
+    Ok(())
+}
+
 /// Refuses a layout whose metal and cuts leave a net of the circuit in more than one piece, or
 /// join two nets. A via3 over a capm lands on the capacitor's top plate, not on the met3 under it.
 pub fn connectivity(layout: &Layout, circuit: &Circuit) -> std::result::Result<(), String> {
@@ -465,17 +487,25 @@ pub fn connectivity(layout: &Layout, circuit: &Circuit) -> std::result::Result<(
             }
         }
     }
+    // a cut joins every shape it touches below and above; a via3 on a capm joins the top plate
+    // instead, so the met4 over one capm is one node
     let capm: Vec<Rect> = layout.on(Layer::Capm).map(|s| s.rect).collect();
+    let mut plates: Vec<Option<usize>> = vec![None; capm.len()];
     for (k, cut_layer) in CUT_ABOVE.iter().enumerate() {
         let (below, above) = (METALS[k], METALS[k + 1]);
         for cut in layout.on(*cut_layer).map(|s| s.rect) {
-            if *cut_layer == Layer::Via3 && capm.iter().any(|c| c.overlaps(&cut)) {
-                continue;
-            }
-            let lower: Vec<usize> = bins[&below].near(&cut).into_iter().filter(|j| shapes[*j].1.overlaps(&cut)).collect();
             let upper: Vec<usize> = bins[&above].near(&cut).into_iter().filter(|j| shapes[*j].1.overlaps(&cut)).collect();
-            if let (Some(a), Some(b)) = (lower.first(), upper.first()) {
-                join(&mut parent, *a, *b, &cut, *cut_layer)?;
+            let plate = if *cut_layer == Layer::Via3 { capm.iter().position(|c| c.overlaps(&cut)) } else { None };
+            let lower: Vec<usize> = match plate {
+                Some(p) => plates[p].into_iter().collect(),
+                None => bins[&below].near(&cut).into_iter().filter(|j| shapes[*j].1.overlaps(&cut)).collect(),
+            };
+            let touched: Vec<usize> = lower.iter().chain(&upper).copied().collect();
+            for pair in touched.windows(2) {
+                join(&mut parent, pair[0], pair[1], &cut, *cut_layer)?;
+            }
+            if let (Some(p), Some(first)) = (plate, upper.first()) {
+                plates[p].get_or_insert(*first);
             }
         }
     }
@@ -556,6 +586,38 @@ mod tests {
         let (mut layout, circuit) = wired(&[(Layer::Met3, plate.grow(140), 1), (Layer::Met4, plate, 0)], &[(Layer::Via3, Rect::new(900, 900, 1100, 1100))]);
         layout.add(Layer::Capm, plate, None);
         assert_eq!(connectivity(&layout, &circuit), Ok(()));
+    }
+
+    #[test]
+    fn a_via_over_two_nets_is_a_short() {
+        let (layout, circuit) = wired(
+            &[(Layer::Met1, Rect::new(0, 0, 100, 300), 0), (Layer::Met1, Rect::new(120, 0, 400, 300), 1), (Layer::Met2, Rect::new(0, 0, 300, 300), 0)],
+            &[(Layer::Via, Rect::new(25, 75, 175, 225))],
+        );
+        assert!(connectivity(&layout, &circuit).unwrap_err().contains("are shorted on via"));
+    }
+
+    #[test]
+    fn two_nets_on_one_capm_are_a_short() {
+        let plate = Rect::new(0, 0, 4000, 2000);
+        let (mut layout, circuit) = wired(
+            &[(Layer::Met4, Rect::new(0, 0, 1500, 2000), 0), (Layer::Met4, Rect::new(2500, 0, 4000, 2000), 1)],
+            &[(Layer::Via3, Rect::new(500, 900, 700, 1100)), (Layer::Via3, Rect::new(3000, 900, 3200, 1100))],
+        );
+        layout.add(Layer::Capm, plate, None);
+        assert!(connectivity(&layout, &circuit).unwrap_err().contains("are shorted on via3"));
+    }
+
+    #[test]
+    fn spacing_is_measured_on_the_diagonal_at_corners() {
+        let a = Rect::new(0, 0, 300, 300);
+        for (b, legal) in [(Rect::new(400, 400, 800, 800), true), (Rect::new(395, 395, 800, 800), false), (Rect::new(440, 0, 800, 300), true), (Rect::new(435, 0, 800, 300), false)] {
+            for order in [[a, b], [b, a]] {
+                let (layout, circuit) = wired(&[(Layer::Met2, order[0], 0), (Layer::Met2, order[1], 1)], &[]);
+                let found = spacing(&layout, &circuit, Layer::Met2, M2_2);
+                assert_eq!(found.is_ok(), legal, "{b:?}: {found:?}");
+            }
+        }
     }
 
     #[test]

@@ -199,7 +199,74 @@ fn risers_of_two_nets_side_by_side_are_refused() {
     block.join(b, top, &[Tap::at_x(bar, bar.center().x)]);
     block.join(a, top + 2000, &[Tap::top(placed.pin("D"))]);
     let m = refusal(block.finish());
-    assert!(m.contains("the met3 risers of a and b"), "{m}");
+    assert!(m.contains("of a and b") && m.contains("lie closer than"), "{m}");
+}
+
+/// Net a rises at x = 0; net b's foot sits 0.5 um beside it and jogs 2.5 um away before rising.
+fn jog_block(jog: i64) -> cotile::Result<Cell> {
+    let mut block = Block::new("jog");
+    let (a, b) = (block.port("a"), block.port("b"));
+    let pin_a = Rect::new(-130, 0, 130, 2000);
+    let pin_b = Rect::new(370 + jog, 2500, 630 + jog, 4500);
+    block.wire(Layer::Met1, pin_a, a);
+    block.wire(Layer::Met1, pin_b, b);
+    block.label(Layer::Met1, pin_a, a);
+    block.label(Layer::Met1, pin_b, b);
+    block.join(a, 6000, &[Tap::top(pin_a)]);
+    block.join(b, 8000, &[Tap::at_y(pin_b, 3000).jog(2500)]);
+    block.finish()
+}
+
+#[test]
+fn a_foot_beside_another_nets_riser_is_refused_though_it_jogs_away() {
+    let m = refusal(jog_block(0));
+    assert!(m.contains("m3 of a and b near") && m.contains("0.3 um of m3.2"), "{m}");
+    assert!(jog_block(300).is_ok(), "0.43 um between the met3, past m3.2");
+}
+
+#[test]
+fn a_label_on_no_metal_of_its_net_is_refused() {
+    let mut block = Block::new("floating");
+    let a = block.port("a");
+    let pin = Rect::new(0, 0, 300, 300);
+    block.wire(Layer::Met1, pin, a);
+    block.label(Layer::Met2, pin, a);
+    let m = refusal(block.finish());
+    assert!(m.contains("the label of port a at (0.15, 0.15) um lies on no m2 of its net"), "{m}");
+}
+
+#[test]
+fn the_dummy_count_and_the_reference_count_are_checked() {
+    let text = design_text();
+    let nine = text.replace("role = \"dummy units\"\ntype = \"pfet\"\nw = 1.4\nl = 20\ncount = 2", "role = \"dummy units\"\ntype = \"pfet\"\nw = 1.4\nl = 20\ncount = 9");
+    assert_ne!(nine, text);
+    let m = refusal(trim::cell(&Design::parse(&nine).unwrap()));
+    assert!(m.contains("gives 9 dummy units, and the array's spare slots hold 2"), "{m}");
+    let huge = text.replace("nref = 25", "nref = 4294967295").replace("role = \"reference units\"\ntype = \"pfet\"\nw = 1.4\nl = 20\ncount = 25", "role = \"reference units\"\ntype = \"pfet\"\nw = 1.4\nl = 20\ncount = 4294967295");
+    let m = refusal(trim::cell(&Design::parse(&huge).unwrap()));
+    assert!(m.contains("nref = 4294967295: the reference units number 1 to 64"), "{m}");
+}
+
+#[test]
+fn every_label_of_the_blocks_sits_on_its_net() {
+    let design = design();
+    for cell in [comp::cell(&design).unwrap(), trim::cell(&design).unwrap(), cs::cell(&design).unwrap()] {
+        for label in &cell.layout.labels {
+            let at = Rect::new(label.at.x, label.at.y, label.at.x, label.at.y);
+            let on = cell.layout.on(label.layer).any(|s| s.net == Some(label.net) && s.rect.contains(&at));
+            assert!(on, "{}: label {} on {:?}", cell.name(), cell.circuit.net_name(label.net), label.layer);
+        }
+    }
+}
+
+#[test]
+fn other_cascode_sizes_keep_their_feet_clear() {
+    let mut text = design_text();
+    for role in ["reference cascode", "dump cascode"] {
+        text = text.replace(&format!("role = \"{role}\"\ntype = \"pfet\"\nw = 4\nl = 1"), &format!("role = \"{role}\"\ntype = \"pfet\"\nw = 2\nl = 2"));
+    }
+    assert_ne!(text, design_text());
+    trim::cell(&Design::parse(&text).unwrap()).unwrap();
 }
 
 #[test]

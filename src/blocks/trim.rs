@@ -5,6 +5,7 @@ use crate::geom::{Nm, Point, Rect};
 use crate::netlist::{MosKind, NetId};
 use crate::primitives::device_row::Slot;
 use crate::primitives::{DeviceRow, Function, Gate, Mos, TrimArray};
+use crate::tech::rules::M2_2;
 use crate::tech::Layer;
 use crate::Cell;
 
@@ -47,9 +48,15 @@ pub fn cell(design: &Design) -> Result<Cell> {
 
     // cells
     let unit = Mos::new(P, reference.w_um(), reference.l_um(), 1)?;
-    let array_cell = TrimArray::new(unit, trim.n0, PER_ROW, Mos::new(P, cascode.w_um(), cascode.l_um(), 5)?)?
-        .with_reference(trim.nref, RISER_PITCH)?
-        .cell("array")?;
+    let array = TrimArray::new(unit, trim.n0, PER_ROW, Mos::new(P, cascode.w_um(), cascode.l_um(), 5)?)?.with_reference(trim.nref, RISER_PITCH)?;
+    if dummy.count != array.spare() {
+        return illegal(format!(
+            "{NAME}: the design file gives {} dummy units, and the array's spare slots hold {}",
+            dummy.count,
+            array.spare()
+        ));
+    }
+    let array_cell = array.cell("array")?;
     let cascode_cell = DeviceRow::new(
         P,
         dump_cascode.w_um(),
@@ -126,10 +133,13 @@ pub fn cell(design: &Design) -> Result<Cell> {
 
     // channel 2: the drains of the steering switches down to the lanes, the array's straps
     // and cascode output down past the small devices
-    // The drains' feet sit 0.8 um under the gate bars, clear of the row's met2 tracks below them
-    // and of the gates' feet above, whose risers go the other way.
-    let bar_y = switches.pin("tb0").y0;
-    let low = |pin| Tap::at_y(pin, bar_y - 800);
+    // The drains' feet sit just clear of the row's met2 tracks below them, and so under the
+    // gates' feet, whose risers go the other way.
+    let above_tracks = |p: &Placed, nets: &[&str]| -> Nm {
+        nets.iter().flat_map(|n| p.shapes(n, Layer::Met2)).map(|r| r.y1).max().expect("a row with tracks") + M2_2.value + RISER / 2
+    };
+    let switch_feet = above_tracks(&switches, &["sum", "dump"]);
+    let low = |pin| Tap::at_y(pin, switch_feet);
     let column = |p: &Placed, port: &str| -> Rect {
         p.shapes(port, Layer::Met1).into_iter().filter(|r| r.height() > r.width()).min_by_key(|r| r.x0).expect("a met1 column")
     };
@@ -141,7 +151,7 @@ pub fn cell(design: &Design) -> Result<Cell> {
     block.join(sum, lane2(5), &[Tap::at_y(strap, strap.y0), low(column(&switches, "sum"))]);
     let cascode_out = column(&array, "OUT");
     block.join(out, lane2(6), &[Tap::at_y(cascode_out, cascode_out.y0), low(switches.pin("out"))]);
-    let cascode_low = cascodes.pin("iref").y0 - 3000;
+    let cascode_low = above_tracks(&cascodes, &["dump", "dumpd", "pref"]);
     block.join(dump, lane2(7), &[low(column(&switches, "dump")), Tap::at_y(column(&cascodes, "dump"), cascode_low)]);
     block.join(dumpd, lane2(8), &[low(switches.pin("dumpd")), Tap::at_y(column(&cascodes, "dumpd"), cascode_low)]);
     let mut vss_taps = vec![low(switches.pin("vss"))];

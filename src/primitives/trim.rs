@@ -79,6 +79,9 @@ impl TrimArray {
     /// The array with `count` units of the reference diode dealt among the trim units, straps
     /// at `strap_pitch` run down to the bottom of the array, and PREF's strap as well.
     pub fn with_reference(mut self, count: u32, strap_pitch: Nm) -> Result<TrimArray> {
+        if count == 0 || count > MAX_ALWAYS {
+            return illegal(format!("nref = {count}: the reference units number 1 to {MAX_ALWAYS}"));
+        }
         self.reference = count;
         self.strap_pitch = strap_pitch.max(COLUMN_M1 + M1_2.value);
         self.straps_down = true;
@@ -100,6 +103,11 @@ impl TrimArray {
     /// Every unit but the dummies: 31 binary, N0 always-on and the reference units
     pub fn units(&self) -> u32 {
         BINARY_UNITS + self.always + self.reference
+    }
+
+    /// Slots of the last rows that hold dummies because the units do not fill them
+    pub fn spare(&self) -> u32 {
+        self.units().div_ceil(self.per_row) * self.per_row - self.units()
     }
 
     pub fn placement(&self) -> Vec<Vec<Slot>> {

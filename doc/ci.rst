@@ -51,13 +51,27 @@ test, the layout check, the primitives' sign-off and ``make crosscheck``.
      - 762
      - 316
      - 205
-   * - e9ed79a, now
+   * - e9ed79a, schematic only
      - 2
      - 1374
      - 127
      - 744
      - 301
      - 202
+   * - 2b7d933, the first three block cells
+     - 2
+     - 1359
+     - 116
+     - 712
+     - 332
+     - 199
+   * - f2a0b30, now
+     - 2
+     - 1480
+     - 130
+     - 779
+     - 342
+     - 229
    * - 2eb3712, after the repairs
      - 8
      - 536
@@ -65,7 +79,7 @@ test, the layout check, the primitives' sign-off and ``make crosscheck``.
      - 214
      - 150
      - not recorded
-   * - e9ed79a, now
+   * - e9ed79a, schematic only
      - 8
      - 468
      - 45
@@ -75,8 +89,9 @@ test, the layout check, the primitives' sign-off and ``make crosscheck``.
 
 The issue that asked for this work gives 43 minutes on two cores and 18 minutes on eight for a
 commit before a4ef11e. Every run above ended with exit 0 and SIGNOFF OPEN. ``make crosscheck``,
-which a4ef11e did not have yet, held 18 of its 19 comparisons in each of the other runs, with one
-listed miss.
+which a4ef11e did not have yet, held 18 of its 19 comparisons in each run on the schematic alone,
+with one listed miss. From 2b7d933 on, the noise bench runs on the extracted comparator, and
+crosscheck holds 17 of 19 with two listed misses (doc/layout.rst).
 
 CPU time of each bench
 ----------------------
@@ -187,6 +202,22 @@ With L = 0 that allows r up to 3.13 and 2.56, and every 100 s of L lowers both b
 scale, the primitives' sign-off took 105 s on two cores at e9ed79a, 50 s of it DRC, LVS and
 extraction of its 40 small cells. r is measured once the layout exists, on the calib bench at
 tt_25.
+
+Block cells
+-----------
+
+At 2b7d933 the first three block cells (qo_trim, qo_comp and qo_cs, doc/layout.rst) joined the
+oscillator's sign-off. Their DRC, LVS and extraction take 10, 2 and 2 s in the pinned run, the
+layout check of the three cells a few seconds, and cargo's block tests under a second. The
+comparator-short fault rebuilds the crate and the blocks in its copy of the project and runs the
+LVS of qo_comp, which lengthened the faults check from about 300 s to 332 s on two cores. In all,
+the block cells add under a minute, inside the run-to-run scatter of the spec check. f2a0b30
+changed only the generator's checks and the placement of a few feet in qo_trim, and its pinned run
+took 121 s longer than 2b7d933's, 67 s of it in the spec check and 14 s in pytest, whose benches
+and tests of the schematic did not change. We take that as the machine's scatter between runs.
+At f2a0b30 the oscillator's simulations take 1121 s of the 1480 s and everything else 359 s, so
+the extracted netlist's slowdown r may reach 2.89 for 60 minutes and 2.36 for 50, less 0.09 for
+every further 100 s of layout checks.
 
 How the benches were shortened
 ------------------------------

@@ -19,8 +19,8 @@ qo_cs     26.48 by 26.48 um     701 um2      the timing capacitor CS
 ========= ===================== ============ ==================================================
 
 The sizes are those that ``cotile --blocks`` prints and the areas those of signoff's LVS figures
-(``CELL.area_um2``) in the sign-off run at 2b7d933. The three cells add up to about 21,000 um2,
-which already passes the 20,000 um2 of the area row (a stretch row) before qo_gm and the top's
+(``CELL.area_um2``) in the clean-clone CI run at f2a0b30 (doc/ci.rst). The three cells add up
+to about 21,000 um2, which already passes the 20,000 um2 of the area row (a stretch row) before qo_gm and the top's
 wiring are added. Nearly all of it is the trim array, whose 102 units of 1.4/20 um hold only
 2,860 um2 of gate.
 
@@ -148,8 +148,8 @@ instantiates.
 Checks
 ------
 
-In the sign-off run at 2b7d933, each of the three cells is clean in the kit's KLayout deck and in
-Magic's, and LVS matches it with its xschem subcircuit: qo_trim with 136 devices and 11 ports,
+In the clean-clone CI run at f2a0b30, each of the three cells is clean in the kit's KLayout deck
+and in Magic's, and LVS matches it with its xschem subcircuit: qo_trim with 136 devices and 11 ports,
 qo_comp with 12 devices and 7 ports, and qo_cs with 4 devices and 2 ports. The layout check
 (``checks/layout_features.py --cells checks/blocks.toml``, doc/layout_check.rst) confirms the
 rings of qo_trim and qo_comp, the end dummies of every unit row, of the pair and of the mirror
@@ -161,5 +161,5 @@ the pair's A gate bar (VREF) to its B gate bar (VS) in the layout of qo_comp onl
 with no net, as a stray shape would be, so the generator's own connectivity does not see it, and
 sign-off's LVS of qo_comp must fail with the two ports shorted. It runs on every CI run.
 
-The pictures are drawn from the GDS that ``make blocks`` writes at 2b7d933, by
+The pictures are drawn from the GDS that ``make blocks`` writes at f2a0b30, by
 ``$PYTHON_EXE doc/layout_png.py build/gds/CELL.gds CELL doc/figures/layout_CELL.png``.

@@ -86,6 +86,13 @@ test, the layout check, the primitives' sign-off and ``make crosscheck``.
      - 181
      - 107
      - 135
+   * - 29d5806, with the three block cells
+     - 8
+     - 633
+     - 45
+     - 227
+     - 216
+     - 145
 
 The issue that asked for this work gives 43 minutes on two cores and 18 minutes on eight for a
 commit before a4ef11e. Every run above ended with exit 0 and SIGNOFF OPEN. ``make crosscheck``,
@@ -217,7 +224,10 @@ took 121 s longer than 2b7d933's, 67 s of it in the spec check and 14 s in pytes
 and tests of the schematic did not change. We take that as the machine's scatter between runs.
 At f2a0b30 the oscillator's simulations take 1121 s of the 1480 s and everything else 359 s, so
 the extracted netlist's slowdown r may reach 2.89 for 60 minutes and 2.36 for 50, less 0.09 for
-every further 100 s of layout checks.
+every further 100 s of layout checks. On all eight cores the faults check took 216 s at 29d5806
+against 107 s at e9ed79a, almost all of it in the two trim MSB faults, whose runs ended 190 to
+200 s after the faults started while the comparator fault was done in 14 s. We have not found why
+yet, since the pinned runs grew by only 31 to 41 s.
 
 How the benches were shortened
 ------------------------------

@@ -226,8 +226,10 @@ At f2a0b30 the oscillator's simulations take 1121 s of the 1480 s and everything
 the extracted netlist's slowdown r may reach 2.89 for 60 minutes and 2.36 for 50, less 0.09 for
 every further 100 s of layout checks. On all eight cores the faults check took 216 s at 29d5806
 against 107 s at e9ed79a, almost all of it in the two trim MSB faults, whose runs ended 190 to
-200 s after the faults started while the comparator fault was done in 14 s. We have not found why
-yet, since the pinned runs grew by only 31 to 41 s.
+200 s after the faults started while the comparator fault was done in 14 s. Each of their six
+trim runs took 29 to 65 s, about as long as the spec check's own, but the runs overlapped only
+two or three at a time. We have not found why signoff did not start them together. The pinned
+runs grew by only 31 to 41 s, where every run waits for one of two cores anyway.
 
 How the benches were shortened
 ------------------------------

@@ -9,8 +9,7 @@ use crate::error::{Error, Result};
 use crate::geom::{bbox, um_text, Nm, Point, Rect};
 use crate::layout::Layout;
 use crate::netlist::{Circuit, Device, NetId};
-use crate::primitives::strap::{area_side, CUTS};
-use crate::tech::rules::{CT_1, LI_5, M1_2, M1_5, M2_2, M3_2, VIA2_1A, VIA_1A, VIA_4A, VIA_5A};
+use crate::tech::rules::{M1_2, M2_2, M3_2, VIA2_1A, VIA_1A, VIA_4A, VIA_5A};
 use crate::tech::{Layer, Rule};
 use crate::Cell;
 
@@ -197,11 +196,8 @@ impl Block {
         }
         let mut pins = Vec::new();
         for label in &layout.labels {
-            let shape = layout
-                .on(label.layer)
-                .find(|s| s.net == Some(label.net) && s.rect.x0 <= label.at.x && label.at.x <= s.rect.x1 && s.rect.y0 <= label.at.y && label.at.y <= s.rect.y1)
-                .expect("a label sits on a shape of its net");
-            pins.push((cell.circuit.net_name(label.net).to_string(), label.layer, shape.rect));
+            let shape = layout.under(label).expect("a label sits on a shape of its net");
+            pins.push((cell.circuit.net_name(label.net).to_string(), label.layer, shape));
         }
         let mut shapes = Vec::new();
         for shape in &mut layout.shapes {
@@ -227,34 +223,6 @@ impl Block {
             assert!(a.x == b.x || a.y == b.y, "a path runs straight between its points");
             self.layout.wire(layer, Rect::new(a.x - half, a.y - half, b.x + half, b.y + half), net);
         }
-    }
-
-    /// Vias from `from` up to `to`, centred on `at`, with a pad on every metal between, grown
-    /// where the metal's minimum area needs it. Returns the pad on `to`.
-    pub fn stack(&mut self, at: Point, from: Layer, to: Layer, net: NetId) -> Rect {
-        let mut top = Rect::new(at.x, at.y, at.x, at.y);
-        for level in CUTS.iter().filter(|c| c.below >= from && c.above <= to) {
-            let half = level.size / 2;
-            self.layout.add(level.cut, Rect::new(at.x - half, at.y - half, at.x + half, at.y + half), None);
-            for metal in [level.below, level.above] {
-                let side = (level.size + 2 * level.enclosure).max(if metal == from || metal == to { 0 } else { area_side(metal) });
-                let pad = Rect::new(at.x - side / 2, at.y - side / 2, at.x + side / 2, at.y + side / 2);
-                self.layout.wire(metal, pad, net);
-                if metal == to {
-                    top = pad;
-                }
-            }
-        }
-        top
-    }
-
-    /// A contact from li up to met1 at `at`, with the li and met1 around it.
-    pub fn mcon(&mut self, at: Point, net: NetId) {
-        let half = CT_1.value / 2;
-        let cut = Rect::new(at.x - half, at.y - half, at.x + half, at.y + half);
-        self.layout.add(Layer::Mcon, cut, None);
-        self.layout.wire(Layer::Li, cut.grow(LI_5.value), net);
-        self.layout.wire(Layer::Met1, cut.grow(M1_5.value), net);
     }
 
     pub fn label(&mut self, layer: Layer, rect: Rect, net: NetId) {
@@ -343,8 +311,8 @@ impl Block {
             let Some(label) = self.layout.labels.iter().find(|l| l.net == *port) else {
                 return self.refuse(format!("port {} has no label", self.circuit.net_name(*port)));
             };
-            let at = Rect::new(label.at.x, label.at.y, label.at.x, label.at.y);
-            if !self.layout.on(label.layer).any(|s| s.net == Some(*port) && s.rect.contains(&at)) {
+            if self.layout.under(label).is_none() {
+                let at = Rect::new(label.at.x, label.at.y, label.at.x, label.at.y);
                 return self.refuse(format!(
                     "the label of port {} at {} lies on no {} of its net",
                     self.circuit.net_name(*port),

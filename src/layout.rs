@@ -41,6 +41,12 @@ impl Layout {
         self.shapes.iter().filter(move |s| s.layer == layer)
     }
 
+    /// The shape of the label's net, on its layer, that the label's point lies on.
+    pub fn under(&self, label: &Label) -> Option<Rect> {
+        let at = Rect::new(label.at.x, label.at.y, label.at.x, label.at.y);
+        self.on(label.layer).find(|s| s.net == Some(label.net) && s.rect.contains(&at)).map(|s| s.rect)
+    }
+
     pub fn layer_bbox(&self, layer: Layer) -> Option<Rect> {
         bbox(self.on(layer).map(|s| &s.rect))
     }

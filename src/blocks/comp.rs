@@ -1,6 +1,7 @@
 use crate::block::{Block, Placed, Tap, INSTANCE_GAP, LANE_PITCH, RISER, WELL_GAP};
+use crate::blocks::same_size;
 use crate::design::Design;
-use crate::error::{illegal, Result};
+use crate::error::Result;
 use crate::geom::{Nm, Point, Rect};
 use crate::netlist::MosKind;
 use crate::primitives::device_row::Slot;
@@ -10,9 +11,6 @@ use crate::Cell;
 
 pub const NAME: &str = "qo_comp";
 
-fn on(net: &str) -> Slot {
-    Slot::On(net.to_string())
-}
 
 /// The comparator: the pMOS pair in a well of its own on the tail, with the tail source and its
 /// enable switch beside it, and the nMOS mirror load and the gain stage under the pair. The tail
@@ -25,24 +23,22 @@ pub fn cell(design: &Design) -> Result<Cell> {
     let load = design.mos(NAME, "mirror load", N, 2)?;
     let gain = design.mos(NAME, "gain stage", N, 1)?;
     let gain_load = design.mos(NAME, "gain stage load", P, 1)?;
-    if (tail.w, tail.l) != (gain_load.w, gain_load.l) {
-        return illegal(format!("{NAME}: the tail and the gain stage load share one row, so they must be one size"));
-    }
+    same_size(NAME, &tail, &gain_load, "the tail and the gain stage load")?;
 
     let pair_cell = Pair::new(P, pair.w_um(), pair.l_um(), 1)?.cell("pair")?;
-    let bias_cell = DeviceRow::new(P, tail.w_um(), tail.l_um(), vec![on("pref"), on("pref")], &["out", "vdd", "tsw"], "vdd", "vdd")?.cell("bias")?;
-    let switch_cell = DeviceRow::new(P, switch.w_um(), switch.l_um(), vec![on("enb")], &["tail", "tsw"], "vdd", "vdd")?.cell("switch")?;
+    let bias_cell = DeviceRow::new(P, tail.w_um(), tail.l_um(), vec![Slot::on("pref"), Slot::on("pref")], &["out", "vdd", "tsw"], "vdd", "vdd")?.cell("bias")?;
+    let switch_cell = DeviceRow::new(P, switch.w_um(), switch.l_um(), vec![Slot::on("enb")], &["tail", "tsw"], "vdd", "vdd")?.cell("switch")?;
     let load_cell = DeviceRow::new(
         N,
         load.w_um(),
         load.l_um(),
-        vec![Slot::Dummy, on("dia"), Slot::Break, on("dia"), Slot::Dummy],
+        vec![Slot::Dummy, Slot::on("dia"), Slot::Break, Slot::on("dia"), Slot::Dummy],
         &["vss", "vss", "dia", "o1", "vss", "vss"],
         "vss",
         "vss",
     )?
     .cell("load")?;
-    let gain_cell = DeviceRow::new(N, gain.w_um(), gain.l_um(), vec![on("o1")], &["out", "vss"], "vss", "vss")?.cell("gain")?;
+    let gain_cell = DeviceRow::new(N, gain.w_um(), gain.l_um(), vec![Slot::on("o1")], &["out", "vss"], "vss", "vss")?.cell("gain")?;
 
     let mut block = Block::new(NAME);
     let vdd = block.port("vdd");

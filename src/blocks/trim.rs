@@ -1,5 +1,6 @@
 use crate::block::{Block, Placed, Tap, INSTANCE_GAP, LANE_PITCH, RISER, RISER_PITCH, WELL_GAP};
-use crate::design::{Design, Sized};
+use crate::blocks::same_size;
+use crate::design::Design;
 use crate::error::{illegal, Result};
 use crate::geom::{Nm, Point, Rect};
 use crate::netlist::{MosKind, NetId};
@@ -14,16 +15,7 @@ pub const NAME: &str = "qo_trim";
 /// Units in each row of the array: 13 rows of 8, two of them spare dummies
 pub const PER_ROW: u32 = 8;
 
-fn on(net: &str) -> Slot {
-    Slot::On(net.to_string())
-}
 
-fn same_size(a: &Sized, b: &Sized, what: &str) -> Result<()> {
-    if (a.w, a.l) != (b.w, b.l) {
-        return illegal(format!("{NAME}: {what} share one row, so they must be one size"));
-    }
-    Ok(())
-}
 
 /// The trim array and the reference diode in one n-well, the cascodes of the dump path and of
 /// the reference in a row of their own, the steering and enable switches in another, and the
@@ -42,9 +34,9 @@ pub fn cell(design: &Design) -> Result<Cell> {
     let inverter_p = design.mos(NAME, "bit inverters, p", P, 5)?;
     let inverter_n = design.mos(NAME, "bit inverters, n", N, 5)?;
     for other in [&always, &binary, &dummy] {
-        same_size(&reference, other, "the reference, trim and dummy units")?;
+        same_size(NAME, &reference, other, "the reference, trim and dummy units")?;
     }
-    same_size(&dump_cascode, &reference_cascode, "the dump and reference cascodes")?;
+    same_size(NAME, &dump_cascode, &reference_cascode, "the dump and reference cascodes")?;
 
     // cells
     let unit = Mos::new(P, reference.w_um(), reference.l_um(), 1)?;
@@ -61,7 +53,7 @@ pub fn cell(design: &Design) -> Result<Cell> {
         P,
         dump_cascode.w_um(),
         dump_cascode.l_um(),
-        vec![on("iref"), on("iref"), on("iref"), Slot::Break, on("iref"), on("iref")],
+        vec![Slot::on("iref"), Slot::on("iref"), Slot::on("iref"), Slot::Break, Slot::on("iref"), Slot::on("iref")],
         &["dump", "dumpd", "dump", "dumpd", "pref", "iref", "pref"],
         "vdd",
         "vdd",
@@ -73,14 +65,14 @@ pub fn cell(design: &Design) -> Result<Cell> {
         let (on_gate, off_gate) = (format!("tb{k}"), format!("t{k}"));
         let drain = ["d0", "d1", "d2", "d3", "d4"][k];
         if k % 2 == 0 {
-            slots.extend([on(&on_gate), on(&off_gate)]);
+            slots.extend([Slot::on(&on_gate), Slot::on(&off_gate)]);
             columns.extend([drain, "dump"]);
         } else {
-            slots.extend([on(&off_gate), on(&on_gate)]);
+            slots.extend([Slot::on(&off_gate), Slot::on(&on_gate)]);
             columns.extend([drain, "sum"]);
         }
     }
-    slots.extend([Slot::Break, on("enb"), Slot::Break, on("enb")]);
+    slots.extend([Slot::Break, Slot::on("enb"), Slot::Break, Slot::on("enb")]);
     columns.extend(["out", "vs", "dumpd", "vss"]);
     let switch_cell = DeviceRow::new(P, switch.w_um(), switch.l_um(), slots, &columns, "vdd", "vdd")?.cell("switches")?;
     let inverter_cell = Gate::new(Function::Inv, inverter_n.w_um(), inverter_n.l_um(), inverter_p.w_um(), inverter_p.l_um())?.cell("inverter")?;

@@ -19,6 +19,12 @@ pub enum Slot {
     Break,
 }
 
+impl Slot {
+    pub fn on(net: &str) -> Slot {
+        Slot::On(net.to_string())
+    }
+}
+
 /// A row of thick-oxide devices of one W and L on named nets, in a guard ring on the body net:
 /// the small devices of a block that need no array of their own (switches, cascodes, a mirror
 /// load). Columns sit between the slots, one more than slots. Every net of the row is a port

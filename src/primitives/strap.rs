@@ -14,16 +14,16 @@ pub const MAX_LENGTH: Nm = 1_000_000;
 pub const STRAP_LAYERS: [Layer; 4] = [Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4];
 
 /// A cut layer between two metals, with one enclosure that suits both of them on every side.
-pub struct CutLevel {
-    pub cut: Layer,
-    pub below: Layer,
-    pub above: Layer,
-    pub size: Nm,
-    pub space: Nm,
-    pub enclosure: Nm,
+struct CutLevel {
+    cut: Layer,
+    below: Layer,
+    above: Layer,
+    size: Nm,
+    space: Nm,
+    enclosure: Nm,
 }
 
-pub const CUTS: [CutLevel; 3] = [
+const CUTS: [CutLevel; 3] = [
     CutLevel { cut: Layer::Via, below: Layer::Met1, above: Layer::Met2, size: VIA_1A.value, space: VIA_2.value, enclosure: max(VIA_5A.value, M2_5.value) },
     CutLevel { cut: Layer::Via2, below: Layer::Met2, above: Layer::Met3, size: VIA2_1A.value, space: VIA2_2.value, enclosure: max(VIA2_5.value, M3_4.value) },
     CutLevel { cut: Layer::Via3, below: Layer::Met3, above: Layer::Met4, size: VIA3_1.value, space: VIA3_2.value, enclosure: max(VIA3_5.value, M4_3.value) },
@@ -57,7 +57,7 @@ fn area_rule(layer: Layer) -> Rule {
 
 /// Side of the smallest square pad, on a 10 nm step so that it centres on the grid, that meets
 /// the layer's minimum area.
-pub fn area_side(layer: Layer) -> Nm {
+fn area_side(layer: Layer) -> Nm {
     let area = area_rule(layer).value;
     let mut side = 2 * GRID;
     while side * side < area {

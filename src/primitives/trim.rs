@@ -89,7 +89,7 @@ impl TrimArray {
         if rows > MAX_ROWS {
             return illegal(format!("{} units in rows of {} take {rows} rows, and an array has at most {MAX_ROWS}", self.units(), self.per_row));
         }
-        let spare = rows * self.per_row - self.units();
+        let spare = self.spare();
         let odd = [1, self.always, count, spare].iter().filter(|n| *n % 2 == 1).count();
         if odd > 2 {
             return illegal(format!(

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Layout features that LVS cannot see: guard rings, end dummies and the MiM shield."""
+"""Layout features that LVS cannot see: guard rings, end dummies, the MiM shield and the wells of
+source-tied pMOS."""
 
 import argparse
 import sys
@@ -25,8 +26,8 @@ TABLE_FEATURES = {
     "strap": [],
 }
 
-FEATURES = ("ring", "dummies", "shield")
-CELL_KEYS = ("name", "features", "not_mirror")
+FEATURES = ("ring", "dummies", "shield", "wells")
+CELL_KEYS = ("name", "features", "not_mirror", "wells")
 
 # rows that are no mirror row, by the gate net of all their devices: the trim array's cascode
 # takes the summed current and needs no dummies of its own
@@ -98,6 +99,25 @@ def net_names(path, name, table):
     return {net.casefold() for net in nets}
 
 
+def well_nets(path, name, table):
+    asked = "wells" in table["features"]
+    if "wells" not in table:
+        if asked:
+            raise InputError(f"{path}: {name}: the wells feature needs a wells list of source net names")
+        return []
+    nets = table["wells"]
+    if not isinstance(nets, list) or not nets or not all(isinstance(net, str) and net for net in nets):
+        raise InputError(f"{path}: {name}: wells must be a non-empty list of source net names")
+    if not asked:
+        raise InputError(f"{path}: {name}: wells is given but wells is not among the features")
+    seen = set()
+    for net in nets:
+        if net.casefold() in seen:
+            raise InputError(f"{path}: {name}: wells lists {net} more than once")
+        seen.add(net.casefold())
+    return nets
+
+
 def cells_from_description(path):
     description = read_toml(path)
     extra = set(description) - {"cell"}
@@ -121,7 +141,7 @@ def cells_from_description(path):
         unknown = [f for f in features if f not in FEATURES]
         if unknown:
             raise InputError(f"{path}: {name}: unknown feature {', '.join(unknown)} (known: {', '.join(FEATURES)})")
-        cells.append((name, features, net_names(path, name, table)))
+        cells.append((name, features, net_names(path, name, table), well_nets(path, name, table)))
     return cells
 
 
@@ -140,7 +160,7 @@ def cells_from_list(path):
             if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
                 raise InputError(f"{path}: an entry of [[{table}]] has no name")
             exempt = {net.casefold() for net in NOT_MIRROR_ROWS.get(table, ())}
-            cells.append((entry["name"], TABLE_FEATURES[table], exempt))
+            cells.append((entry["name"], TABLE_FEATURES[table], exempt, []))
     if not cells:
         raise InputError(f"{path}: no cell")
     return cells
@@ -171,6 +191,7 @@ class Shapes:
         self.layout = layout
         self.cell = cell
         self.dbu = layout.dbu
+        self.extracted = None
         self.regions = {}
         for name, (number, datatype) in LAYERS.items():
             index = layout.find_layer(number, datatype)
@@ -185,6 +206,11 @@ class Shapes:
 
     def resistors(self):
         return self["poly"] & self["poly_res"]
+
+    def extractor(self):
+        if self.extracted is None:
+            self.extracted = extract(self.layout, self.cell)
+        return self.extracted
 
 
 def holes_of(region):
@@ -242,7 +268,14 @@ def extract(layout, cell):
         if index is not None:
             labels[name] = extractor.make_text_layer(index, f"{name}_label")
 
-    nwell, diff, tap, poly = layers["nwell"], layers["diff"], layers["tap"], layers["poly"]
+    # a resistor's body is no wire, and a via3 over a capm lands on the capacitor's top plate
+    nwell, diff, tap = layers["nwell"], layers["diff"], layers["tap"]
+    poly = layers["poly"] - layers["poly_res"]
+    extractor.register(poly, "poly_wire")
+    capm = layers["capm"]
+    via3_plate, via3_met3 = layers["via3"] & capm, layers["via3"] - capm
+    extractor.register(via3_plate, "via3_plate")
+    extractor.register(via3_met3, "via3_met3")
     pdiff, ndiff = diff & nwell, diff - nwell
     pgate, ngate = pdiff & poly, ndiff & poly
     psd, nsd = pdiff - pgate, ndiff - ngate
@@ -263,6 +296,14 @@ def extract(layout, cell):
     for lower, cut, upper in STACK:
         for name in (cut, upper):
             extractor.connect(layers[name])
+        if cut == "via3":
+            for region in (capm, via3_plate, via3_met3):
+                extractor.connect(region)
+            extractor.connect(layers["met3"], via3_met3)
+            extractor.connect(capm, via3_plate)
+            extractor.connect(via3_met3, layers["met4"])
+            extractor.connect(via3_plate, layers["met4"])
+            continue
         extractor.connect(layers[lower], layers[cut])
         extractor.connect(layers[cut], layers[upper])
     for name, label in labels.items():
@@ -289,7 +330,7 @@ def check_dummies(shapes, exempt):
     gates = shapes.gates()
     if gates.is_empty():
         return False, "no gate to check"
-    extractor = extract(shapes.layout, shapes.cell)
+    extractor = shapes.extractor()
     circuit = extractor.netlist().circuit_by_name(shapes.cell.name)
     devices = [] if circuit is None else list(circuit.each_device())
     if len(devices) != gates.count():
@@ -389,20 +430,145 @@ def check_shield(shapes):
     return True, f"{plural(capm.count(), 'capm shape')} under met5 and inside a met4 ring whose one gap lets one wire out"
 
 
+# source-tied wells
+
+class Well:
+    def __init__(self, polygon, net, labels):
+        self.polygon = polygon
+        self.net = net
+        self.labels = labels
+        self.names = sorted({text.string for text in labels}, key=str.casefold)
+        self.devices = []
+
+    def holds(self, name):
+        return any(text.string.casefold() == name.casefold() for text in self.labels)
+
+    def called(self):
+        return " and ".join(self.names) if self.names else self.net.expanded_name()
+
+
+def labels_of(extractor, net):
+    # texts_of_net and layer_index came with KLayout 0.30
+    texts = []
+    for name in LABELS:
+        layer = extractor.layer_by_name(f"{name}_label")
+        if layer is not None:
+            texts += list(extractor.texts_of_net(net, extractor.layer_index(layer), True).each())
+    return texts
+
+
+def terminals_of(device):
+    return {terminal.name: device.net_for_terminal(terminal.id()) for terminal in device.device_class().terminal_definitions()}
+
+
+def terminal_names(terminals):
+    return ", ".join(f"{role} {terminals[key].expanded_name() if terminals[key] else 'open'}"
+                     for role, key in (("gate", "G"), ("source", "S"), ("drain", "D"), ("bulk", "B")))
+
+
+def no_well(name, circuit, extractor, wells, dbu):
+    """Why a listed net has no well of its own, and where to look."""
+    key = name.casefold()
+    labelled = [(net, text) for net in circuit.each_net() for text in labels_of(extractor, net) if text.string.casefold() == key]
+    if not labelled:
+        message = f"no label names {name}, so its well cannot be found"
+        bare = [well for well in wells if not well.names and well.devices]
+        if bare:
+            message += ", " + ", ".join(f"the unlabelled n-well at {where(well.polygon.bbox(), dbu)} holds {plural(len(well.devices), 'gate')}" for well in bare)
+        return message
+
+    # the group may sit in a well on another net, found by a diffusion on the listed net
+    nets = {net.cluster_id for net, _ in labelled}
+    for well in wells:
+        for point, terminals in well.devices:
+            if any(terminals[key] is not None and terminals[key].cluster_id in nets for key in ("S", "D")):
+                return f"{name} taps no n-well, its pMOS at {where(db.Box(point, point), dbu)} sits in the n-well of {well.called()}"
+    position = labelled[0][1].position()
+    return f"{name} taps no n-well and no pMOS has a diffusion on it (label at {where(db.Box(position, position), dbu)})"
+
+
+def well_fault(name, well, gates, dbu):
+    here = where(well.polygon.bbox(), dbu)
+    if len({label.casefold() for label in well.names}) > 1:
+        return f"the n-well at {here} is tapped to {well.called()}, so it joins them"
+    count = gates.interacting(db.Region(well.polygon)).count()
+    if not count:
+        return f"the n-well of {name} at {here} holds no pMOS gate"
+    if count != len(well.devices):
+        return f"the n-well of {name} at {here} holds {plural(count, 'gate')} but {plural(len(well.devices), 'pMOS device')} extracted"
+
+    # source and drain are the same to the extractor, so either side on the well's net will do
+    loose = [(point, terminals) for point, terminals in well.devices
+             if not same(terminals["B"], well.net) or not (same(terminals["S"], well.net) or same(terminals["D"], well.net))]
+    if loose:
+        point, terminals = min(loose, key=lambda member: (member[0].x, member[0].y))
+        verb = "has" if len(loose) == 1 else "have"
+        return (f"{plural(len(loose), 'pMOS device')} in the n-well of {name} at {here} {verb} no source on {name}, "
+                f"first at {where(db.Box(point, point), dbu)} ({terminal_names(terminals)})")
+    return None
+
+
+def check_wells(shapes, nets):
+    dbu = shapes.dbu
+    if not nets:
+        return False, "no source net is listed"
+    extractor = shapes.extractor()
+    circuit = extractor.netlist().circuit_by_name(shapes.cell.name)
+    if circuit is None:
+        return False, "no netlist extracted"
+
+    # every merged n-well with its net and the labels on that net
+    nwell = extractor.layer_by_name("nwell")
+    wells = []
+    for net in circuit.each_net():
+        for polygon in extractor.shapes_of_net(net, nwell, True).merged().each():
+            wells.append(Well(polygon, net, labels_of(extractor, net)))
+
+    # each pMOS goes to the well that holds its gate
+    for device in circuit.each_device():
+        if device.device_class().name != "PMOS":
+            continue
+        centre = device.trans.disp
+        point = db.Point(round(centre.x / dbu), round(centre.y / dbu))
+        well = next((well for well in wells if well.polygon.inside(point)), None)
+        if well is not None:
+            well.devices.append((point, terminals_of(device)))
+
+    gates = shapes.gates() & shapes["nwell"]
+    faults, tally = [], []
+    for name in nets:
+        own = [well for well in wells if well.holds(name)]
+        if not own:
+            faults.append(no_well(name, circuit, extractor, wells, dbu))
+        elif len(own) > 1:
+            faults.append(f"{name} taps {plural(len(own), 'n-well')}, at {' and '.join(where(well.polygon.bbox(), dbu) for well in own)}")
+        else:
+            fault = well_fault(name, own[0], gates, dbu)
+            if fault:
+                faults.append(fault)
+            area = own[0].polygon.area() * dbu * dbu
+            tally.append(f"{name} 1 well of {plural(len(own[0].devices), 'gate')}, {area:.1f} um2")
+
+    # two nets that share a well report the same fault
+    if faults:
+        return False, "; ".join(dict.fromkeys(faults))
+    return True, f"{plural(len(nets), 'source-tied well')}: {'; '.join(tally)}"
+
+
 def jobs_from(arguments):
     if arguments.list or arguments.cells:
         if (arguments.list and arguments.cells) or arguments.layout or arguments.description or not arguments.gds_folder:
             raise InputError("--list DESIGN or --cells DESCRIPTION needs --gds FOLDER and nothing else")
         folder = Path(arguments.gds_folder)
         cells = cells_from_list(arguments.list) if arguments.list else cells_from_description(arguments.cells)
-        return [(folder / f"{name}.gds", name, features, exempt) for name, features, exempt in cells]
+        return [(folder / f"{cell[0]}.gds", *cell) for cell in cells]
     if not (arguments.layout and arguments.description) or arguments.gds_folder:
         raise InputError("give GDS DESCRIPTION.toml, --list DESIGN --gds FOLDER or --cells DESCRIPTION --gds FOLDER")
-    return [(Path(arguments.layout), name, features, exempt) for name, features, exempt in cells_from_description(arguments.description)]
+    return [(Path(arguments.layout), *cell) for cell in cells_from_description(arguments.description)]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Confirm guard rings, end dummies and MiM shields in GDS cells.")
+    parser = argparse.ArgumentParser(description="Confirm guard rings, end dummies, MiM shields and source-tied wells in GDS cells.")
     parser.add_argument("layout", nargs="?", metavar="GDS")
     parser.add_argument("description", nargs="?", metavar="DESCRIPTION.toml")
     parser.add_argument("--list", metavar="DESIGN", help="derive each cell's features from its table in this design list")
@@ -414,19 +580,20 @@ def main(argv=None):
     cells = []
     layouts = {}
     try:
-        for path, name, features, exempt in jobs_from(arguments):
+        for path, name, features, exempt, wells in jobs_from(arguments):
             if path not in layouts:
                 layouts[path] = read_gds(path)
-            cells.append((layouts[path], find_cell(layouts[path], name, path), features, exempt))
+            cells.append((layouts[path], find_cell(layouts[path], name, path), features, exempt, wells))
     except InputError as error:
         print(f"layout_features: {error}", file=sys.stderr)
         return 2
 
     missed = checked = 0
-    for layout, cell, features, exempt in cells:
+    for layout, cell, features, exempt, wells in cells:
         cell.flatten(False)
         shapes = Shapes(layout, cell)
-        checks = {"ring": check_ring, "dummies": partial(check_dummies, exempt=exempt), "shield": check_shield}
+        checks = {"ring": check_ring, "dummies": partial(check_dummies, exempt=exempt), "shield": check_shield,
+                  "wells": partial(check_wells, nets=wells)}
         if not features:
             print(f"ok   {cell.name}: present, no feature to check")
         for feature in features:

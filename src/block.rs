@@ -9,7 +9,7 @@ use crate::error::{Error, Result};
 use crate::geom::{bbox, um_text, Nm, Point, Rect};
 use crate::layout::Layout;
 use crate::netlist::{Circuit, Device, NetId};
-use crate::tech::rules::{M1_2, M2_2, M3_2, VIA2_1A, VIA_1A, VIA_4A, VIA_5A};
+use crate::tech::rules::{CAPM_2B, CAPM_3, M1_2, M2_2, M2_4, M2_5, M3_2, VIA2_1A, VIA_1A, VIA_4A, VIA_5A};
 use crate::tech::{Layer, Rule};
 use crate::Cell;
 
@@ -67,33 +67,75 @@ pub struct Tap {
     pub pin: Rect,
     pub near: Point,
     pub jog: Nm,
-    /// the pin is met2 wide enough round `near` for a via2 with its pad
-    pub on_met2: bool,
+    /// how far the foot's via2 stands from its via1 along met2, where the via2's pad would
+    /// come too near a neighbour's
+    pub reach: Nm,
+    pub on: Landing,
+}
+
+/// The layer that a tap's riser starts from
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Landing {
+    /// a met1 pin, under a foot of via1 and via2
+    Met1,
+    /// met2 wide enough round `near` for a via2 with its pad
+    Met2,
+    /// met3, which the riser joins as it stands
+    Met3,
 }
 
 impl Tap {
     /// At the top of a column
     pub fn top(pin: Rect) -> Tap {
-        Tap { pin, near: Point { x: 0, y: Nm::MAX }, jog: 0, on_met2: false }
+        Tap { pin, near: Point { x: 0, y: Nm::MAX }, jog: 0, reach: 0, on: Landing::Met1 }
     }
 
     /// Near a height on a column
     pub fn at_y(pin: Rect, y: Nm) -> Tap {
-        Tap { pin, near: Point { x: 0, y }, jog: 0, on_met2: false }
+        Tap { pin, near: Point { x: 0, y }, jog: 0, reach: 0, on: Landing::Met1 }
     }
 
     /// Near x on a bar
     pub fn at_x(pin: Rect, x: Nm) -> Tap {
-        Tap { pin, near: Point { x, y: 0 }, jog: 0, on_met2: false }
+        Tap { pin, near: Point { x, y: 0 }, jog: 0, reach: 0, on: Landing::Met1 }
     }
 
     /// A via2 straight onto the met2 of a pin at `at`, where its pad clears the other nets
     pub fn via2(at: Point) -> Tap {
-        Tap { pin: Rect::new(at.x, at.y, at.x, at.y), near: at, jog: 0, on_met2: true }
+        Tap { pin: Rect::new(at.x, at.y, at.x, at.y), near: at, jog: 0, reach: 0, on: Landing::Met2 }
+    }
+
+    /// A riser straight from met3 at `at`
+    pub fn met3(at: Point) -> Tap {
+        Tap { pin: Rect::new(at.x, at.y, at.x, at.y), near: at, jog: 0, reach: 0, on: Landing::Met3 }
     }
 
     pub fn jog(self, jog: Nm) -> Tap {
         Tap { jog, ..self }
+    }
+
+    pub fn reach(self, reach: Nm) -> Tap {
+        Tap { reach, ..self }
+    }
+
+    /// The x of the riser that `Block::join` stands on this tap
+    pub fn riser_x(&self) -> Nm {
+        let foot = match self.on {
+            Landing::Met1 => via1_at(self.pin, self.near).x + self.reach,
+            Landing::Met2 | Landing::Met3 => self.near.x,
+        };
+        foot + self.jog
+    }
+}
+
+/// Where a foot's via1 stands on a met1 pin: on a column's centre line as near `near` as its
+/// ends allow, on a bar as low as via.4a allows and as near `near` as its ends allow.
+fn via1_at(pin: Rect, near: Point) -> Point {
+    let (cut, across, along) = (VIA_1A.value, VIA_4A.value, VIA_5A.value);
+    if pin.height() > pin.width() {
+        Point { x: pin.center().x, y: near.y.clamp(pin.y0 + along + cut / 2, pin.y1 - along - cut / 2) }
+    } else {
+        Point { x: near.x.clamp(pin.x0 + along + cut / 2, pin.x1 - along - cut / 2), y: pin.y0 + across + cut / 2 }
     }
 }
 
@@ -233,18 +275,21 @@ impl Block {
     /// grown along the pin by via.5a and across it by via.4a (on a bar, as low as that allows),
     /// and a via2 stacked on it. Returns the centre, where the riser starts on met3.
     pub fn foot(&mut self, pin: Rect, near: Point, net: NetId) -> Point {
+        let at = self.via1(pin, near, net);
+        self.via2(at, net);
+        at
+    }
+
+    /// The via1 of a foot with its met1 and its met2 pad, which is no wider than the via needs.
+    pub fn via1(&mut self, pin: Rect, near: Point, net: NetId) -> Point {
         let (cut, across, along) = (VIA_1A.value, VIA_4A.value, VIA_5A.value);
         let upright = pin.height() > pin.width();
-        let at = if upright {
-            Point { x: pin.center().x, y: near.y.clamp(pin.y0 + along + cut / 2, pin.y1 - along - cut / 2) }
-        } else {
-            Point { x: near.x.clamp(pin.x0 + along + cut / 2, pin.x1 - along - cut / 2), y: pin.y0 + across + cut / 2 }
-        };
+        let at = via1_at(pin, near);
         let via = Rect::new(at.x - cut / 2, at.y - cut / 2, at.x + cut / 2, at.y + cut / 2);
         self.layout.add(Layer::Via, via, None);
         let patch = if upright { via.grow_xy(across, along) } else { via.grow_xy(along, across) };
         self.layout.wire(Layer::Met1, patch, net);
-        self.via2(at, net);
+        self.layout.wire(Layer::Met2, via.grow_xy(M2_4.value, M2_5.value), net);
         at
     }
 
@@ -273,11 +318,20 @@ impl Block {
     pub fn join(&mut self, net: NetId, lane: Nm, taps: &[Tap]) {
         let mut xs: Vec<Nm> = Vec::new();
         for tap in taps {
-            let mut foot = if tap.on_met2 {
-                self.via2(tap.near, net);
-                tap.near
-            } else {
-                self.foot(tap.pin, tap.near, net)
+            let mut foot = match tap.on {
+                Landing::Met1 if tap.reach != 0 => {
+                    let at = self.via1(tap.pin, tap.near, net);
+                    let end = Point { x: at.x + tap.reach, y: at.y };
+                    self.path(Layer::Met2, VIA_1A.value + 2 * M2_4.value, &[at, end], net);
+                    self.via2(end, net);
+                    end
+                }
+                Landing::Met1 => self.foot(tap.pin, tap.near, net),
+                Landing::Met2 => {
+                    self.via2(tap.near, net);
+                    tap.near
+                }
+                Landing::Met3 => tap.near,
             };
 
             // a jog sideways on met3 first, where the foot sits too near another net's riser
@@ -303,6 +357,46 @@ impl Block {
         self.lane(lane, x0, x1, net);
     }
 
+    /// Joins nets across a channel of `lanes` lanes whose lowest lies at `base`, one lane to a
+    /// net. Each net has taps above the channel, whose risers come down to its lane, and taps
+    /// below, whose risers go up. Where a net comes down near where another goes up, it takes a
+    /// lane at least two above the other's, so that the via2 pads at the two risers' ends keep
+    /// m3.2. Returns the top of the highest lane.
+    pub fn channel(&mut self, base: Nm, lanes: usize, nets: &[(NetId, Vec<Tap>, Vec<Tap>)]) -> Result<Nm> {
+        let count = nets.len();
+        let near = |a: &[Tap], b: &[Tap]| a.iter().any(|t| b.iter().any(|u| (t.riser_x() - u.riser_x()).abs() < RISER_PITCH));
+        let mut above: Vec<Vec<usize>> = vec![Vec::new(); count];
+        for (i, (_, from_above, _)) in nets.iter().enumerate() {
+            for (j, (_, _, from_below)) in nets.iter().enumerate() {
+                if i != j && near(from_above, from_below) {
+                    above[i].push(j);
+                }
+            }
+        }
+
+        // lowest lane first, in the order given where nothing decides
+        let mut lane: Vec<Option<usize>> = vec![None; count];
+        let mut next = 0;
+        for _ in 0..count {
+            let Some(i) = (0..count).find(|i| lane[*i].is_none() && above[*i].iter().all(|j| lane[*j].is_some())) else {
+                let mut stuck: Vec<&str> = (0..count).filter(|i| lane[*i].is_none()).map(|i| self.circuit.net_name(nets[i].0)).collect();
+                stuck.sort();
+                return self.refuse(format!("the channel at {} um cannot stack the lanes of {}: each comes down where another goes up", um_text(base), stuck.join(", ")));
+            };
+            let k = above[i].iter().map(|j| lane[*j].unwrap() + 2).fold(next, usize::max);
+            lane[i] = Some(k);
+            next = k + 1;
+        }
+        if next > lanes {
+            return self.refuse(format!("the channel at {} um needs {next} lanes, {} more than the {lanes} it was given", um_text(base), next - lanes));
+        }
+        for (i, (net, from_above, from_below)) in nets.iter().enumerate() {
+            let taps: Vec<Tap> = from_above.iter().chain(from_below).copied().collect();
+            self.join(*net, base + RISER / 2 + lane[i].unwrap() as Nm * LANE_PITCH, &taps);
+        }
+        Ok(base + lanes as Nm * LANE_PITCH - M2_2.value)
+    }
+
     /// The cell, once every port is labelled and the metal joins each net into one piece and
     /// no two nets into one. One hvi covers every instance's, so that the gaps between their
     /// rings need not keep the hvi spacing.
@@ -325,6 +419,7 @@ impl Block {
             self.layout.add(Layer::Hvi, hvi, None);
         }
         connectivity(&self.layout, &self.circuit).map_err(|m| Error::Illegal(format!("{}: {m}", self.name())))?;
+        plates(&self.layout, &self.circuit).map_err(|m| Error::Illegal(format!("{}: {m}", self.name())))?;
         for (layer, rule) in [(Layer::Met1, M1_2), (Layer::Met2, M2_2), (Layer::Met3, M3_2)] {
             spacing(&self.layout, &self.circuit, layer, rule).map_err(|m| Error::Illegal(format!("{}: {m}", self.name())))?;
         }
@@ -414,6 +509,43 @@ pub fn spacing(layout: &Layout, circuit: &Circuit, layer: Layer, rule: Rule) -> 
                     place(first),
                     um_text(rule.value),
                     rule.name
+                ));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// Refuses met3 of another net, or another net's bottom plate, within capm.2b of a MiM
+/// capacitor's bottom plate (its capm grown by capm.3). Met3 of the plate's own net may join it
+/// anywhere, and the units of one array share their plate.
+pub fn plates(layout: &Layout, circuit: &Circuit) -> std::result::Result<(), String> {
+    let met3: Vec<(Rect, Option<NetId>)> = layout.on(Layer::Met3).map(|s| (s.rect, s.net)).collect();
+    let plates: Vec<(Rect, Option<NetId>)> = layout
+        .on(Layer::Capm)
+        .map(|c| (c.rect.grow(CAPM_3.value), met3.iter().find(|(r, _)| r.overlaps(&c.rect)).and_then(|(_, n)| *n)))
+        .collect();
+    let name = |n: Option<NetId>| n.map_or("no net".to_string(), |n| circuit.net_name(n).to_string());
+    let apart = |a: &Rect, b: &Rect| {
+        let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
+        let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
+        dx * dx + dy * dy >= CAPM_2B.value * CAPM_2B.value
+    };
+    for (i, (plate, net)) in plates.iter().enumerate() {
+        for (other, other_net) in &plates[i + 1..] {
+            if other_net != net && !apart(plate, other) {
+                return Err(format!("the bottom plates at {} and {} lie closer than the {} um of {}", place(plate), place(other), um_text(CAPM_2B.value), CAPM_2B.name));
+            }
+        }
+        for (rect, other_net) in &met3 {
+            if other_net != net && !apart(plate, rect) {
+                return Err(format!(
+                    "m3 of {} near {} lies closer than the {} um of {} to the bottom plate of {}",
+                    name(*other_net),
+                    place(rect),
+                    um_text(CAPM_2B.value),
+                    CAPM_2B.name,
+                    name(*net)
                 ));
             }
         }

@@ -46,6 +46,35 @@ impl Cell {
         self.layout.bbox().map_or((0, 0), |b| (b.width(), b.height()))
     }
 
+    /// Each n-well of the cell with the net of its taps and its area in nm2, as the well's
+    /// capacitance to the substrate adds to that net. A well whose taps carry no net is named by
+    /// None.
+    pub fn wells(&self) -> Vec<(Option<NetId>, i128)> {
+        let wells: Vec<Rect> = self.layout.on(Layer::Nwell).map(|s| s.rect).collect();
+        let mut group: Vec<usize> = (0..wells.len()).collect();
+        for i in 0..wells.len() {
+            for j in 0..i {
+                let (a, b) = (&wells[i], &wells[j]);
+                let joined = a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1;
+                let (gi, gj) = (group[i], group[j]);
+                if joined && gi != gj {
+                    group.iter_mut().filter(|g| **g == gi).for_each(|g| *g = gj);
+                }
+            }
+        }
+        let mut found = Vec::new();
+        let mut roots: Vec<usize> = group.clone();
+        roots.sort_unstable();
+        roots.dedup();
+        for root in roots {
+            let members: Vec<Rect> = (0..wells.len()).filter(|i| group[*i] == root).map(|i| wells[i]).collect();
+            let taps: Vec<Rect> = self.layout.on(Layer::Tap).filter(|t| members.iter().any(|w| w.contains(&t.rect))).map(|t| t.rect).collect();
+            let net = self.layout.on(Layer::Li).filter(|s| taps.iter().any(|t| t.overlaps(&s.rect))).find_map(|s| s.net);
+            found.push((net, union_area(&members)));
+        }
+        found
+    }
+
     pub fn spice(&self) -> String {
         self.circuit.spice()
     }
@@ -165,4 +194,39 @@ fn write_atomic(path: &Path, bytes: &[u8]) -> Result<()> {
     let tmp = path.with_extension("partial");
     fs::write(&tmp, bytes).map_err(|e| Error::Output(format!("{}: {e}", tmp.display())))?;
     fs::rename(&tmp, path).map_err(|e| Error::Output(format!("{}: {e}", path.display())))
+}
+
+/// The area that a set of rectangles covers, each point counted once.
+fn union_area(rects: &[Rect]) -> i128 {
+    let mut xs: Vec<Nm> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    let mut ys: Vec<Nm> = rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
+    xs.sort_unstable();
+    xs.dedup();
+    ys.sort_unstable();
+    ys.dedup();
+    let mut area = 0i128;
+    for x in xs.windows(2) {
+        for y in ys.windows(2) {
+            let cell = Rect::new(x[0], y[0], x[1], y[1]);
+            if rects.iter().any(|r| r.contains(&cell)) {
+                area += cell.area();
+            }
+        }
+    }
+    area
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn overlapping_wells_count_their_shared_area_once() {
+        let (a, b) = (Rect::new(0, 0, 10, 10), Rect::new(5, 5, 15, 15));
+        assert_eq!(union_area(&[a, b]), 175);
+        assert_eq!(union_area(&[b, a]), 175);
+        assert_eq!(union_area(&[a, Rect::new(20, 0, 30, 10)]), 200);
+        assert_eq!(union_area(&[a, a]), 100);
+        assert_eq!(union_area(&[]), 0);
+    }
 }

@@ -64,6 +64,18 @@ fn main() -> ExitCode {
             let (w, h) = c.size();
             let area = w as f64 * h as f64 / 1e6;
             println!("cotile: {} is {} by {} um, {area:.0} um2", c.name(), cotile::geom::um_text(w), cotile::geom::um_text(h));
+            let wells = c.wells();
+            if !wells.is_empty() {
+                let name = |net: Option<cotile::netlist::NetId>| net.map_or("no net", |n| c.circuit.net_name(n));
+                let um2 = |nm2: i128| nm2 as f64 / 1e6;
+                let mut own: Vec<String> = wells.iter().filter(|(n, _)| name(*n) != "vdd").map(|(n, a)| format!("{} {:.1} um2", name(*n), um2(*a))).collect();
+                own.sort();
+                let supply: Vec<i128> = wells.iter().filter(|(n, _)| name(*n) == "vdd").map(|(_, a)| *a).collect();
+                if !supply.is_empty() {
+                    own.push(format!("{} on vdd, {:.1} um2 in all", supply.len(), um2(supply.iter().sum())));
+                }
+                println!("cotile: {} n-wells: {}", c.name(), own.join(", "));
+            }
         }
     }
     println!("cotile: wrote {} cells into {}", cells.len(), out.display());

@@ -256,6 +256,7 @@ pub mod rules {
     // MiM capacitor (cap_mim_m3_1)
     pub const CAPM_1: Rule = rule("capm.1", 1000);
     pub const CAPM_2A: Rule = rule("capm.2a", 840);
+    pub const CAPM_2B: Rule = rule("capm.2b", 1200); // bottom plate to another plate or to unrelated met3
     pub const CAPM_3: Rule = rule("capm.3", 140); // met3 around capm
     pub const CAPM_4: Rule = rule("capm.4", 140); // capm around via3
     pub const CAPM_5: Rule = rule("capm.5", 140); // capm to via3 outside it

@@ -1,13 +1,14 @@
 use std::path::Path;
 
 use cotile::block::{Block, Tap, WELL_GAP};
-use cotile::blocks::{comp, cs, trim};
+use cotile::blocks::{comp, cs, enable, gm, reset, trim};
 use cotile::design::Design;
 use cotile::geom::{Point, Rect};
 use cotile::netlist::{Device, MosKind};
 use cotile::primitives::device_row::Slot;
 use cotile::primitives::trim::{centroid_offset, placement_with};
-use cotile::primitives::{DeviceRow, Mos, TrimArray};
+use cotile::primitives::{DeviceRow, Mim, Mos, TrimArray};
+use cotile::tech::rules::{CAPM_2B, CAPM_3};
 use cotile::tech::Layer;
 use cotile::{Cell, Error};
 
@@ -321,4 +322,165 @@ fn device_rows_are_checked() {
     assert!(refusal(DeviceRow::new(MosKind::N, 0.3, 0.5, vec![on("a")], &["s", "d"], "vss", "vss")).contains("0.42"));
     let row = DeviceRow::new(MosKind::P, 1.0, 0.5, vec![on("a"), Slot::Break, on("a")], &["s", "x", "y", "s"], "s", "vdd").unwrap().cell("r").unwrap();
     assert_eq!(row.circuit.mosfets().count(), 2);
+}
+
+#[test]
+fn the_transconductor_reset_and_enable_draw_the_design_files_sizes() {
+    let design = design();
+    let gm = gm::cell(&design).unwrap();
+    assert_eq!(count(&gm, MosKind::P, 10_000, 1000), 4 + 1 + 1, "the replica's four fingers, the transconductor and the shunt");
+    assert_eq!(count(&gm, MosKind::P, 1000, 2000), 3, "the follower bias and the sink bias's two fingers");
+    assert_eq!(count(&gm, MosKind::N, 2000, 4000), 2);
+    assert_eq!(count(&gm, MosKind::P, 2000, 4000), 1);
+    let caps: Vec<(i64, i64)> = gm.circuit.devices.iter().filter_map(|d| if let Device::Mim(c) = d { Some((c.w, c.l)) } else { None }).collect();
+    assert_eq!(caps, vec![(6920, 6920), (3390, 3390), (1430, 1430)]);
+    assert_eq!(gm.circuit.devices.iter().filter(|d| matches!(d, Device::Resistor(r) if r.l == 36_000)).count(), 1);
+    assert_eq!(reset::cell(&design).unwrap().circuit.mosfets().count(), 8);
+    assert_eq!(enable::cell(&design).unwrap().circuit.mosfets().count(), 2);
+
+    let ports = |cell: &Cell| cell.circuit.ports.iter().map(|p| cell.circuit.net_name(*p).to_string()).collect::<Vec<_>>().join(" ");
+    assert_eq!(ports(&gm), "vdd vss vs vref pref en enb ibias");
+    assert_eq!(ports(&reset::cell(&design).unwrap()), "vdd vss cmp en vs vsw");
+    assert_eq!(ports(&enable::cell(&design).unwrap()), "vdd vss en enb");
+}
+
+#[test]
+fn the_source_tied_groups_sit_in_wells_of_their_own() {
+    let gm = gm::cell(&design()).unwrap();
+    let mut nets: Vec<String> = gm.wells().iter().map(|(n, _)| n.map_or("none".to_string(), |n| gm.circuit.net_name(n).to_string())).collect();
+    nets.sort();
+    assert_eq!(nets, ["lift", "lower", "upper", "vdd", "vdd", "vdd", "vdd"]);
+
+    // one ring's well is its one n-well rectangle
+    let row = DeviceRow::new(MosKind::P, 2.0, 4.0, vec![Slot::on("g")], &["d", "s"], "s", "s").unwrap().cell("r").unwrap();
+    let drawn: Vec<Rect> = row.layout.on(Layer::Nwell).map(|s| s.rect).collect();
+    assert_eq!(drawn.len(), 1);
+    assert_eq!(row.wells(), vec![(row.circuit.nets.iter().position(|n| n == "s").map(cotile::netlist::NetId), drawn[0].area())]);
+}
+
+#[test]
+fn the_transconductors_sizes_must_fit_its_drawing() {
+    let text = design_text();
+    let wide_sink = text.replace("role = \"sink bias\"\ntype = \"pfet\"\nw = 2\nl = 2", "role = \"sink bias\"\ntype = \"pfet\"\nw = 3\nl = 2");
+    assert_ne!(wide_sink, text);
+    assert!(refusal(gm::cell(&Design::parse(&wide_sink).unwrap())).contains("two fingers of the follower bias"));
+    let replica = text.replace("role = \"replica\"\ntype = \"pfet\"\nw = 40", "role = \"replica\"\ntype = \"pfet\"\nw = 30");
+    assert_ne!(replica, text);
+    assert!(refusal(gm::cell(&Design::parse(&replica).unwrap())).contains("4 fingers of the transconductor"));
+    let oblong = text.replace("role = \"VS to sense\"\nw = 3.39\nl = 3.39", "role = \"VS to sense\"\nw = 3.39\nl = 4");
+    assert_ne!(oblong, text);
+    assert!(refusal(gm::cell(&Design::parse(&oblong).unwrap())).contains("drawn square, not 3.39 by 4 um"));
+}
+
+#[test]
+fn a_diode_column_at_the_end_of_its_row_joins_the_gate_bar() {
+    for columns in [["g", "s", "d"], ["d", "s", "g"]] {
+        let row = DeviceRow::new(MosKind::N, 2.0, 4.0, vec![Slot::on("g"), Slot::on("g")], &columns, "s", "s").unwrap().cell("r").unwrap();
+        assert_eq!(cotile::block::connectivity(&row.layout, &row.circuit), Ok(()), "{columns:?}");
+    }
+}
+
+#[test]
+fn a_bare_mim_keeps_its_pad_off_the_bottom_plate() {
+    let cell = Mim::new(3.39, 1, 1).unwrap().bare_cell("c").unwrap();
+    assert_eq!(cotile::block::plates(&cell.layout, &cell.circuit), Ok(()));
+    assert_eq!(cotile::block::connectivity(&cell.layout, &cell.circuit), Ok(()));
+    let plate = cell.layout.on(Layer::Met3).map(|s| s.rect).max_by_key(|r| r.area()).unwrap();
+    let pad = cell.layout.on(Layer::Met3).map(|s| s.rect).min_by_key(|r| r.area()).unwrap();
+    assert_eq!(pad.x0 - plate.x1, CAPM_2B.value);
+    assert!(matches!(cell.circuit.devices[..], [Device::Mim(ref c)] if cell.circuit.net_name(c.top) == "C"));
+}
+
+/// A bottom plate on net a and a met3 shape of net b `gap` to its right, drawn in either order.
+fn plate_and_wire(gap: i64, wire_first: bool) -> std::result::Result<(), String> {
+    let mut circuit = cotile::netlist::Circuit::new("p");
+    let (a, b) = (circuit.port("a"), circuit.port("b"));
+    let mut layout = cotile::layout::Layout::default();
+    let capm = Rect::new(0, 0, 2000, 2000);
+    let plate = capm.grow(CAPM_3.value);
+    let wire = Rect::new(plate.x1 + gap, 0, plate.x1 + gap + 300, 2000);
+    if wire_first {
+        layout.wire(Layer::Met3, wire, b);
+    }
+    layout.add(Layer::Capm, capm, None);
+    layout.wire(Layer::Met3, plate, a);
+    if !wire_first {
+        layout.wire(Layer::Met3, wire, b);
+    }
+    cotile::block::plates(&layout, &circuit)
+}
+
+#[test]
+fn met3_of_another_net_keeps_off_a_bottom_plate() {
+    for first in [true, false] {
+        assert_eq!(plate_and_wire(CAPM_2B.value, first), Ok(()));
+        let m = plate_and_wire(CAPM_2B.value - 5, first).unwrap_err();
+        assert!(m.contains("m3 of b near (3.335, 0) um lies closer than the 1.2 um of capm.2b to the bottom plate of a"), "{m}");
+    }
+}
+
+/// Net a comes down at x = 0 from above and net b goes up at `apart` from below, and each has a
+/// second tap far off, so that a lane runs. Crossed, a goes up at x = 20 um where b comes down
+/// 0.3 um beside it.
+fn channel(apart: i64, a_first: bool, crossed: bool) -> cotile::Result<Vec<(String, i64)>> {
+    let mut block = Block::new("channel");
+    let (a, b) = (block.port("a"), block.port("b"));
+    let pins: Vec<(cotile::netlist::NetId, Rect)> = vec![
+        (a, Rect::new(-130, 20_000, 130, 22_000)),
+        (b, Rect::new(apart - 130, 0, apart + 130, 2000)),
+        (a, Rect::new(20_000, if crossed { 0 } else { 20_000 }, 20_260, if crossed { 2000 } else { 22_000 })),
+        (b, Rect::new(if crossed { 20_300 } else { 30_000 }, if crossed { 20_000 } else { 0 }, if crossed { 20_560 } else { 30_260 }, if crossed { 22_000 } else { 2000 })),
+    ];
+    for (net, pin) in &pins {
+        block.wire(Layer::Met1, *pin, *net);
+        block.label(Layer::Met1, *pin, *net);
+    }
+    let tap = |pin: Rect, high: bool| if high { Tap::at_y(pin, pin.y0) } else { Tap::top(pin) };
+    let side = |k: usize| pins[k].1.y0 > 10_000;
+    let net_a = (a, vec![tap(pins[0].1, true)].into_iter().chain(side(2).then(|| tap(pins[2].1, true))).collect::<Vec<_>>(), (!side(2)).then(|| tap(pins[2].1, false)).into_iter().collect::<Vec<_>>());
+    let net_b = (b, side(3).then(|| tap(pins[3].1, true)).into_iter().collect::<Vec<_>>(), vec![tap(pins[1].1, false)].into_iter().chain((!side(3)).then(|| tap(pins[3].1, false))).collect::<Vec<_>>());
+    let nets = if a_first { vec![net_a, net_b] } else { vec![net_b, net_a] };
+    block.channel(5000, 4, &nets)?;
+    let lanes: Vec<(String, i64)> = block.layout.on(Layer::Met2).filter(|s| s.rect.width() > 5000).map(|s| (block.circuit.net_name(s.net.unwrap()).to_string(), s.rect.center().y)).collect();
+    block.finish()?;
+    Ok(lanes)
+}
+
+#[test]
+fn a_net_that_comes_down_where_another_goes_up_takes_a_lane_two_higher() {
+    for a_first in [true, false] {
+        let lanes = channel(300, a_first, false).unwrap();
+        let y = |net: &str| lanes.iter().find(|(n, _)| n == net).unwrap().1;
+        assert_eq!(y("a") - y("b"), 2 * cotile::block::LANE_PITCH, "{lanes:?}");
+        let apart = channel(cotile::block::RISER_PITCH, a_first, false).unwrap();
+        let y = |net: &str| apart.iter().find(|(n, _)| n == net).unwrap().1;
+        assert_eq!((y("a") - y("b")).abs(), cotile::block::LANE_PITCH, "risers a pitch apart share no constraint: {apart:?}");
+    }
+}
+
+#[test]
+fn a_channel_whose_lanes_cannot_be_stacked_is_refused() {
+    for a_first in [true, false] {
+        let m = refusal(channel(300, a_first, true));
+        assert!(m.contains("cannot stack the lanes of a, b"), "{m}");
+    }
+    let mut block = Block::new("few");
+    // n1 comes down where n0 goes up, and n2 where n1 goes up, so n2 needs the fifth lane
+    let column = |x: i64, high: bool| if high { Tap::at_y(Rect::new(x, 9000, x + 260, 10_000), 9000) } else { Tap::top(Rect::new(x, 0, x + 260, 1000)) };
+    let nets: Vec<_> = [(-50_000, 0), (300, 20_000), (20_300, 50_000)]
+        .iter()
+        .enumerate()
+        .map(|(k, (down, up))| (block.port(&format!("n{k}")), vec![column(*down, true)], vec![column(*up, false)]))
+        .collect();
+    let m = refusal(block.channel(2000, 4, &nets));
+    assert!(m.contains("needs 5 lanes, 1 more than the 4 it was given"), "{m}");
+}
+
+#[test]
+fn a_tap_that_reaches_stands_its_riser_aside() {
+    let column = Rect::new(1000, 0, 1260, 2000);
+    assert_eq!(Tap::top(column).riser_x(), 1130);
+    assert_eq!(Tap::top(column).reach(-670).riser_x(), 460);
+    assert_eq!(Tap::top(column).reach(670).jog(100).riser_x(), 1900);
+    assert_eq!(Tap::met3(Point { x: 7, y: 9 }).riser_x(), 7);
 }

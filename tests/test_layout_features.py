@@ -207,3 +207,96 @@ def test_bad_block_description_fails(cases, tmp_path, table, says):
     assert result.returncode == 2, result.stdout + result.stderr
     assert says in result.stderr
     assert "ok " not in result.stdout
+
+
+# source-tied wells
+
+WELL_CASES = ROOT / "tests/cases/well_cases.py"
+
+
+@pytest.fixture(scope="module")
+def wells(tmp_path_factory):
+    python = klayout_python()
+    folder = tmp_path_factory.mktemp("well_cases")
+    made = subprocess.run([python, WELL_CASES, folder], capture_output=True, text=True, timeout=120)
+    assert made.returncode == 0, made.stderr
+    return python, folder
+
+
+def describe_wells(path, features, nets):
+    table = f'[[cell]]\nname = "wells_case"\nfeatures = {json.dumps(features)}\n'
+    path.write_text(table + f"wells = {json.dumps(nets)}\n")
+    return path
+
+
+def test_source_tied_wells_pass_with_their_areas(wells, tmp_path):
+    python, folder = wells
+    result = run(python, folder / "wells_clean.gds", describe_wells(tmp_path / "wells.toml", ["wells"], ["a", "b"]))
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # the wells are drawn 10.5 um by 4 um and 7.5 um by 4 um, the vdd well is not listed
+    assert "ok   wells_case wells: 2 source-tied wells: a 1 well of 4 gates, 42.0 um2; b 1 well of 2 gates, 30.0 um2" in result.stdout
+
+
+# the check reads a poly resistor's body as no wire and a via3 on a capm as landing on the top plate
+@pytest.mark.parametrize("layout", ["wells_resistor.gds", "wells_mim.gds"])
+def test_resistor_and_mim_capacitor_keep_their_wells_apart(wells, tmp_path, layout):
+    python, folder = wells
+    result = run(python, folder / layout, describe_wells(tmp_path / "wells.toml", ["wells"], ["a", "b"]))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "ok   wells_case wells: 2 source-tied wells: a 1 well of 2 gates, 30.0 um2; b 1 well of 2 gates, 30.0 um2" in result.stdout
+
+
+@pytest.mark.parametrize("layout, says", [
+    ("wells_in_vdd.gds", "a taps no n-well, its pMOS at (3.750, 2.000) um sits in the n-well of vdd"),
+    ("wells_shared.gds", "the n-well at (0.000, 0.000) um is tapped to a and b, so it joins them"),
+    ("wells_twice.gds", "a taps 2 n-wells, at (0.000, 0.000) um and (10.000, 0.000) um"),
+    ("wells_twice_joined.gds", "a taps 2 n-wells, at (0.000, 0.000) um and (10.000, 0.000) um"),
+    ("wells_foreign.gds", "1 pMOS device in the n-well of a at (0.000, 0.000) um has no source on a, first at (13.250, 2.000) um"),
+    pytest.param("wells_foreign_drain.gds", "has no source on a", marks=pytest.mark.xfail(strict=True, reason=(
+        "the extractor does not tell source from drain, so a pMOS with its source on vdd and its drain on "
+        "the well's net passes as one of the group"))),
+    ("wells_resistor_plain.gds", "a taps 2 n-wells, at (0.000, 0.000) um and (10.000, 0.000) um; b taps 2 n-wells"),
+    ("wells_mim_no_capm.gds", "a taps 2 n-wells, at (0.000, 0.000) um and (10.000, 0.000) um; b taps 2 n-wells"),
+    *[pytest.param(layout, "so it joins them", marks=pytest.mark.xfail(strict=True, reason=(
+        "two wells on one net are reported as a and b each tapping two n-wells, so a short between the "
+        "wells of a and b is not named as a join"))) for layout in ("wells_resistor_plain.gds", "wells_mim_no_capm.gds")],
+])
+def test_well_fault_is_missed(wells, tmp_path, layout, says):
+    python, folder = wells
+    result = run(python, folder / layout, describe_wells(tmp_path / "wells.toml", ["wells"], ["a", "b"]))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "MISS wells_case wells:" in result.stdout
+    assert says in result.stdout
+
+
+@pytest.mark.parametrize("layout", ["wells_clean.gds", "wells_in_vdd.gds", "wells_shared.gds", "wells_twice.gds", "wells_foreign.gds",
+                                    "wells_resistor.gds", "wells_resistor_plain.gds", "wells_mim.gds", "wells_mim_no_capm.gds"])
+def test_well_verdict_does_not_depend_on_the_order_of_the_nets(wells, tmp_path, layout):
+    python, folder = wells
+    verdicts = []
+    for nets in (["a", "b"], ["b", "a"]):
+        result = run(python, folder / layout, describe_wells(tmp_path / "wells.toml", ["wells"], nets))
+        line = next(line for line in result.stdout.splitlines() if line.startswith(("ok ", "MISS ")))
+        status, message = line.split(": ", 1)
+        faults = sorted(message.split("; ")) if status.startswith("MISS") else []
+        verdicts.append((result.returncode, status, faults))
+    assert verdicts[0] == verdicts[1]
+
+
+@pytest.mark.parametrize("table, says", [
+    ('features = ["ring"]\nwells = ["a"]\n', "wells.toml: wells_case: wells is given but wells is not among the features"),
+    ('features = ["wells"]\n', "wells.toml: wells_case: the wells feature needs a wells list"),
+    ('features = ["wells"]\nwells = []\n', "wells.toml: wells_case: wells must be a non-empty list"),
+    ('features = ["wells"]\nwells = ["a", 3]\n', "wells.toml: wells_case: wells must be a non-empty list"),
+    ('features = ["wells"]\nwells = "a"\n', "wells.toml: wells_case: wells must be a non-empty list"),
+    ('features = ["wells"]\nwells = ["a", "A"]\n', "wells.toml: wells_case: wells lists A more than once"),
+])
+def test_bad_well_description_fails(wells, tmp_path, table, says):
+    python, folder = wells
+    description = tmp_path / "wells.toml"
+    description.write_text(f'[[cell]]\nname = "wells_case"\n{table}')
+    result = run(python, folder / "wells_clean.gds", description)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert says in result.stderr
+    assert "ok " not in result.stdout

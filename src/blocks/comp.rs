@@ -1,8 +1,8 @@
 use crate::block::{Block, Placed, Tap, INSTANCE_GAP, LANE_PITCH, RISER, WELL_GAP};
-use crate::blocks::same_size;
+use crate::blocks::{bridge, same_size};
 use crate::design::Design;
 use crate::error::Result;
-use crate::geom::{Nm, Point, Rect};
+use crate::geom::{Nm, Point};
 use crate::netlist::MosKind;
 use crate::primitives::device_row::Slot;
 use crate::primitives::{DeviceRow, Pair};
@@ -90,8 +90,8 @@ pub fn cell(design: &Design) -> Result<Cell> {
     block.join(tail_net, top_lane(1), &[Tap::top(switch.pin("tail")), Tap::at_x(ring_top, ring_top.x0)]);
 
     // the supplies' rings joined along their bottom sides
-    bridge(&mut block, &switch, &bias, "vdd", vdd);
-    bridge(&mut block, &load, &gain, "vss", vss);
+    bridge(&mut block, (&switch, "vdd"), (&bias, "vdd"), vdd);
+    bridge(&mut block, (&load, "vss"), (&gain, "vss"), vss);
 
     block.label(Layer::Met1, pair.pin("GB"), vs);
     block.label(Layer::Met1, pair.pin("GA"), vref);
@@ -101,13 +101,6 @@ pub fn cell(design: &Design) -> Result<Cell> {
     block.label(Layer::Met1, switch.pin("vdd"), vdd);
     block.label(Layer::Met1, gain.pin("vss"), vss);
     block.label(Layer::Met1, gain_bar, o1);
+    block.label(Layer::Met1, ring_top, tail_net);
     block.finish()
-}
-
-/// A met1 strap between the bottom sides of two rings on one net, side by side at one height.
-fn bridge(block: &mut Block, left: &Placed, right: &Placed, port: &str, net: crate::netlist::NetId) {
-    let bottom = |p: &Placed| p.shapes(port, Layer::Met1).into_iter().min_by_key(|r| (r.y0, -r.width())).expect("a ring");
-    let (a, b) = (bottom(left), bottom(right));
-    assert_eq!((a.y0, a.y1), (b.y0, b.y1), "the rings' bottom sides are level");
-    block.wire(Layer::Met1, Rect::new(a.x0, a.y0, b.x1, a.y1), net);
 }

@@ -160,6 +160,47 @@ impl Mim {
     }
 }
 
+impl Mim {
+    /// The array without its shield, for a capacitor whose bottom plate is not at VSS: the top
+    /// plates (C) on a met4 sheet that leaves to the right, down a via3 onto a met3 pad, and the
+    /// bottom plate (B) on met3. No metal of another net may pass over it, and met3 of any other
+    /// net, the pad too, keeps capm.2b from the bottom plate.
+    pub fn bare_cell(&self, name: &str) -> Result<Cell> {
+        let mut circuit = Circuit::new(name);
+        let c = circuit.port("C");
+        let b = circuit.port("B");
+        let mut layout = Layout::default();
+        let units = self.units();
+        let array = bbox(units.iter()).expect("an array has a unit");
+        let cut = VIA3_1.value;
+        let cut_pitch = VIA3_1.value + VIA3_2.value;
+        for u in &units {
+            circuit.add_mim(c, b, self.unit, self.unit);
+            layout.add(Layer::Capm, *u, None);
+            for x in cut_positions(u.x0 + CAPM_4.value, u.x1 - CAPM_4.value, cut, cut_pitch) {
+                for y in cut_positions(u.y0 + CAPM_4.value, u.y1 - CAPM_4.value, cut, cut_pitch) {
+                    layout.add(Layer::Via3, Rect::new(x, y, x + cut, y + cut), None);
+                }
+            }
+        }
+        let plate = array.grow(CAPM_3.value);
+        layout.wire(Layer::Met3, plate, b);
+        layout.label(Layer::Met3, plate, b);
+
+        // the top plate's exit, level with the middle of the array
+        let pad_side = cut + 2 * VIA3_5.value;
+        let y = snap_down(array.center().y - pad_side / 2);
+        let pad = Rect::new(plate.x1 + CAPM_2B.value, y, plate.x1 + CAPM_2B.value + pad_side, y + pad_side);
+        layout.wire(Layer::Met4, array, c);
+        layout.wire(Layer::Met4, Rect::new(array.x0, pad.y0, pad.x1, pad.y1), c);
+        layout.wire(Layer::Met3, pad, c);
+        let via = pad.grow(-VIA3_5.value);
+        layout.add(Layer::Via3, via, None);
+        layout.label(Layer::Met3, pad, c);
+        Cell::new(circuit, layout)
+    }
+}
+
 /// The shield of an array whose capm shapes fill `array`: a met4 ring SHIELD_GAP outside the
 /// top plates, cut across its bottom side where the exit (an x range) leaves, and a met5 plane
 /// over the ring's outer edge.

@@ -185,6 +185,16 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
                 }
             }
         }
+        // a diode column at either end of its bar is taken into the bar
+        for (net, bar) in &mut gate_bars {
+            for (j, column_net) in spec.columns.iter().enumerate() {
+                let x = column_x(j);
+                if column_net == net && (x < bar.x0 || x > bar.x1) {
+                    bar.x0 = bar.x0.min(x - COLUMN_M1 / 2);
+                    bar.x1 = bar.x1.max(x + COLUMN_M1 / 2);
+                }
+            }
+        }
         for (net, bar) in &gate_bars {
             lay.wire(Layer::Li, Rect::new(bar.x0, y0, bar.x1, y1), *net);
             lay.wire(Layer::Met1, *bar, *net);

@@ -9,7 +9,7 @@ use crate::error::{Error, Result};
 use crate::geom::{bbox, um_text, Nm, Point, Rect};
 use crate::layout::Layout;
 use crate::netlist::{Circuit, Device, NetId};
-use crate::tech::rules::{CAPM_2B, CAPM_3, M1_2, M2_2, M2_4, M2_5, M3_2, VIA2_1A, VIA_1A, VIA_4A, VIA_5A};
+use crate::tech::rules::{CAPM_2A, CAPM_2B, CAPM_3, M1_2, M2_2, M2_4, M2_5, M3_2, VIA2_1A, VIA_1A, VIA_4A, VIA_5A};
 use crate::tech::{Layer, Rule};
 use crate::Cell;
 
@@ -118,13 +118,18 @@ impl Tap {
         Tap { reach, ..self }
     }
 
+    /// Where the foot's first cut stands: the via1 on a met1 pin, else the via2 or the riser
+    pub fn foot(&self) -> Point {
+        match self.on {
+            Landing::Met1 => via1_at(self.pin, self.near),
+            Landing::Met2 | Landing::Met3 => self.near,
+        }
+    }
+
     /// The x of the riser that `Block::join` stands on this tap
     pub fn riser_x(&self) -> Nm {
-        let foot = match self.on {
-            Landing::Met1 => via1_at(self.pin, self.near).x + self.reach,
-            Landing::Met2 | Landing::Met3 => self.near.x,
-        };
-        foot + self.jog
+        let reach = if self.on == Landing::Met1 { self.reach } else { 0 };
+        self.foot().x + reach + self.jog
     }
 }
 
@@ -374,21 +379,24 @@ impl Block {
             }
         }
 
-        // lowest lane first, in the order given where nothing decides
+        // each net, once every net that it must pass over has a lane, takes the lowest free lane
+        // that lies two above all of theirs; nets bound to no other come last, into the gaps
+        let bound: Vec<bool> = (0..count).map(|i| !above[i].is_empty() || above.iter().any(|a| a.contains(&i))).collect();
         let mut lane: Vec<Option<usize>> = vec![None; count];
-        let mut next = 0;
         for _ in 0..count {
-            let Some(i) = (0..count).find(|i| lane[*i].is_none() && above[*i].iter().all(|j| lane[*j].is_some())) else {
-                let mut stuck: Vec<&str> = (0..count).filter(|i| lane[*i].is_none()).map(|i| self.circuit.net_name(nets[i].0)).collect();
-                stuck.sort();
-                return self.refuse(format!("the channel at {} um cannot stack the lanes of {}: each comes down where another goes up", um_text(base), stuck.join(", ")));
+            let ready = |i: &usize| lane[*i].is_none() && above[*i].iter().all(|j| lane[*j].is_some());
+            let Some(i) = (0..count).filter(|i| bound[*i]).find(ready).or_else(|| (0..count).find(ready)) else {
+                let stuck = (0..count).find(|i| lane[*i].is_none()).expect("a net without a lane");
+                let mut names: Vec<&str> = cycle(&above, stuck, &lane).iter().map(|i| self.circuit.net_name(nets[*i].0)).collect();
+                names.sort();
+                return self.refuse(format!("the channel at {} um cannot stack the lanes of {}: each comes down where another goes up", um_text(base), names.join(", ")));
             };
-            let k = above[i].iter().map(|j| lane[*j].unwrap() + 2).fold(next, usize::max);
-            lane[i] = Some(k);
-            next = k + 1;
+            let floor = above[i].iter().map(|j| lane[*j].unwrap() + 2).max().unwrap_or(0);
+            lane[i] = (floor..).find(|k| !lane.contains(&Some(*k)));
         }
-        if next > lanes {
-            return self.refuse(format!("the channel at {} um needs {next} lanes, {} more than the {lanes} it was given", um_text(base), next - lanes));
+        let needed = lane.iter().map(|k| k.unwrap() + 1).max().unwrap_or(0);
+        if needed > lanes {
+            return self.refuse(format!("the channel at {} um needs {needed} lanes, {} more than the {lanes} it was given", um_text(base), needed - lanes));
         }
         for (i, (net, from_above, from_below)) in nets.iter().enumerate() {
             let taps: Vec<Tap> = from_above.iter().chain(from_below).copied().collect();
@@ -424,6 +432,20 @@ impl Block {
             spacing(&self.layout, &self.circuit, layer, rule).map_err(|m| Error::Illegal(format!("{}: {m}", self.name())))?;
         }
         Cell::new(self.circuit, self.layout)
+    }
+}
+
+/// The nets of a loop of `above` among the nets without a lane, found by following the edges
+/// from `start` until one repeats.
+fn cycle(above: &[Vec<usize>], start: usize, lane: &[Option<usize>]) -> Vec<usize> {
+    let mut path = vec![start];
+    loop {
+        let last = *path.last().unwrap();
+        let next = *above[last].iter().find(|j| lane[**j].is_none()).expect("a net that waits waits on another");
+        if let Some(at) = path.iter().position(|i| *i == next) {
+            return path[at..].to_vec();
+        }
+        path.push(next);
     }
 }
 
@@ -516,9 +538,10 @@ pub fn spacing(layout: &Layout, circuit: &Circuit, layer: Layer, rule: Rule) -> 
     Ok(())
 }
 
-/// Refuses met3 of another net, or another net's bottom plate, within capm.2b of a MiM
-/// capacitor's bottom plate (its capm grown by capm.3). Met3 of the plate's own net may join it
-/// anywhere, and the units of one array share their plate.
+/// Refuses two capm shapes closer than capm.2a, and met3 of another net or another bottom plate
+/// within capm.2b of a MiM capacitor's bottom plate (its capm grown by capm.3). Met3 of the
+/// plate's own net may join it anywhere, and the units of one array may stand closer where one
+/// met3 plate holds them all.
 pub fn plates(layout: &Layout, circuit: &Circuit) -> std::result::Result<(), String> {
     let met3: Vec<(Rect, Option<NetId>)> = layout.on(Layer::Met3).map(|s| (s.rect, s.net)).collect();
     let plates: Vec<(Rect, Option<NetId>)> = layout
@@ -531,9 +554,20 @@ pub fn plates(layout: &Layout, circuit: &Circuit) -> std::result::Result<(), Str
         let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
         dx * dx + dy * dy >= CAPM_2B.value * CAPM_2B.value
     };
+    let capms: Vec<Rect> = layout.on(Layer::Capm).map(|c| c.rect).collect();
+    for (i, a) in capms.iter().enumerate() {
+        for b in &capms[i + 1..] {
+            let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
+            let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
+            if dx * dx + dy * dy < CAPM_2A.value * CAPM_2A.value {
+                return Err(format!("the capm at {} and {} lie closer than the {} um of {}", place(a), place(b), um_text(CAPM_2A.value), CAPM_2A.name));
+            }
+        }
+    }
     for (i, (plate, net)) in plates.iter().enumerate() {
         for (other, other_net) in &plates[i + 1..] {
-            if other_net != net && !apart(plate, other) {
+            let shared = other_net == net && met3.iter().any(|(r, n)| n == net && r.contains(plate) && r.contains(other));
+            if !shared && !apart(plate, other) {
                 return Err(format!("the bottom plates at {} and {} lie closer than the {} um of {}", place(plate), place(other), um_text(CAPM_2B.value), CAPM_2B.name));
             }
         }

@@ -160,8 +160,12 @@ impl Design {
         Ok(size)
     }
 
-    pub fn resistor(&self, block: &str, role: &str) -> Result<Sized> {
-        self.find("resistor", block, role)
+    pub fn resistor(&self, block: &str, role: &str, count: u32) -> Result<Sized> {
+        let size = self.find("resistor", block, role)?;
+        if size.count != count {
+            return Err(Error::Input(format!("{block}: resistor '{role}' counts {}, and the block draws {count}", size.count)));
+        }
+        Ok(size)
     }
 }
 

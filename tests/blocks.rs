@@ -320,6 +320,10 @@ fn device_rows_are_checked() {
     let m = refusal(DeviceRow::new(MosKind::P, 1.0, 0.5, vec![on("a")], &["s"], "vdd", "vdd"));
     assert!(m.contains("needs 2 columns"), "{m}");
     assert!(refusal(DeviceRow::new(MosKind::N, 0.3, 0.5, vec![on("a")], &["s", "d"], "vss", "vss")).contains("0.42"));
+    let m = refusal(DeviceRow::new(MosKind::N, 2.0, 1.0, vec![on("a"), on("b")], &["s", "x", "b"], "s", "s"));
+    assert!(m.contains("column 2 is on b, and only the first gate net, a, can have a diode column"), "{m}");
+    let m = refusal(DeviceRow::new(MosKind::N, 2.0, 1.0, vec![on("a"), on("b")], &["s", "x", "a"], "s", "s"));
+    assert!(m.contains("column 2 on a stands beside none of its gates"), "{m}");
     let row = DeviceRow::new(MosKind::P, 1.0, 0.5, vec![on("a"), Slot::Break, on("a")], &["s", "x", "y", "s"], "s", "vdd").unwrap().cell("r").unwrap();
     assert_eq!(row.circuit.mosfets().count(), 2);
 }
@@ -462,8 +466,20 @@ fn a_net_that_comes_down_where_another_goes_up_takes_a_lane_two_higher() {
 fn a_channel_whose_lanes_cannot_be_stacked_is_refused() {
     for a_first in [true, false] {
         let m = refusal(channel(300, a_first, true));
-        assert!(m.contains("cannot stack the lanes of a, b"), "{m}");
+        assert!(m.contains("cannot stack the lanes of a, b:"), "{m}");
     }
+
+    // c waits on b, which is caught in the loop with a, so c is named in no message
+    let column = |x: i64, high: bool| if high { Tap::at_y(Rect::new(x, 9000, x + 260, 10_000), 9000) } else { Tap::top(Rect::new(x, 0, x + 260, 1000)) };
+    let mut block = Block::new("loop");
+    let (a, b, c) = (block.port("a"), block.port("b"), block.port("c"));
+    let nets = vec![
+        (c, vec![column(40_000, true)], vec![column(60_000, false)]),
+        (a, vec![column(0, true)], vec![column(20_000, false)]),
+        (b, vec![column(20_300, true)], vec![column(300, false), column(39_700, false)]),
+    ];
+    let m = refusal(block.channel(2000, 6, &nets));
+    assert!(m.contains("cannot stack the lanes of a, b:"), "{m}");
     let mut block = Block::new("few");
     // n1 comes down where n0 goes up, and n2 where n1 goes up, so n2 needs the fifth lane
     let column = |x: i64, high: bool| if high { Tap::at_y(Rect::new(x, 9000, x + 260, 10_000), 9000) } else { Tap::top(Rect::new(x, 0, x + 260, 1000)) };
@@ -483,4 +499,68 @@ fn a_tap_that_reaches_stands_its_riser_aside() {
     assert_eq!(Tap::top(column).reach(-670).riser_x(), 460);
     assert_eq!(Tap::top(column).reach(670).jog(100).riser_x(), 1900);
     assert_eq!(Tap::met3(Point { x: 7, y: 9 }).riser_x(), 7);
+}
+
+#[test]
+fn a_reset_gate_too_narrow_for_its_outputs_foot_is_refused() {
+    let text = design_text();
+    for (role, w, legal) in [("pulse inverter, n", "0.42", false), ("pulse inverter, n", "0.95", false), ("NAND, n", "0.42", false), ("pulse inverter, n", "1.5", true)] {
+        let old = format!("role = \"{role}\"\ntype = \"nfet\"\nw = 1\n");
+        assert!(text.contains(&old));
+        let changed = text.replace(&old, &format!("role = \"{role}\"\ntype = \"nfet\"\nw = {w}\n"));
+        let result = reset::cell(&Design::parse(&changed).unwrap());
+        if legal {
+            result.unwrap();
+        } else {
+            let m = refusal(result);
+            assert!(m.contains(&format!("nMOS is {w} um wide, which leaves its output column")), "{m}");
+        }
+    }
+}
+
+#[test]
+fn the_resistor_count_is_checked() {
+    let text = design_text();
+    let two = text.replace("role = \"degeneration\"\nw = 0.69\nl = 36\ncount = 1", "role = \"degeneration\"\nw = 0.69\nl = 36\ncount = 2");
+    assert_ne!(two, text);
+    assert!(refusal(gm::cell(&Design::parse(&two).unwrap())).contains("resistor 'degeneration' counts 2, and the block draws 1"));
+}
+
+#[test]
+fn two_capacitors_on_one_bottom_net_still_keep_apart() {
+    let cell = Mim::new(2.0, 1, 1).unwrap().bare_cell("c").unwrap();
+    let (_, height) = cell.size();
+    for (gap, says) in [(500, Some("lie closer than the 0.84 um of capm.2a")), (1000, Some("lie closer than the 1.2 um of capm.2b")), (1200, None)] {
+        let mut block = Block::new("two");
+        let (c, b) = (block.port("c"), block.port("b"));
+        let low = block.place("low", &cell, Point { x: 0, y: 0 }, &[("C", c), ("B", b)]).unwrap();
+        let high = block.place("high", &cell, Point { x: 0, y: height + gap }, &[("C", c), ("B", b)]).unwrap();
+        let (pad_low, pad_high) = (low.pin("C"), high.pin("C"));
+        block.wire(Layer::Met3, Rect::new(pad_low.x0, pad_low.y0, pad_low.x1, pad_high.y1), c);
+        let (plate_low, plate_high) = (low.pin("B"), high.pin("B"));
+        block.wire(Layer::Met3, Rect::new(plate_low.x0 - 400, plate_low.y0, plate_low.x0, plate_high.y1), b);
+        block.label(Layer::Met3, pad_low, c);
+        block.label(Layer::Met3, plate_low, b);
+        match (block.finish(), says) {
+            (Ok(_), None) => {}
+            (Err(Error::Illegal(m)), Some(says)) => assert!(m.contains(says), "gap {gap}: {m}"),
+            (other, _) => panic!("gap {gap}: {:?}", other.map(|c| c.size())),
+        }
+    }
+}
+
+#[test]
+fn a_lane_that_a_net_skips_is_left_for_the_next() {
+    // a comes down where b goes up, so a lies two lanes over b, and c takes the lane between
+    let column = |x: i64, high: bool| if high { Tap::at_y(Rect::new(x, 9000, x + 260, 10_000), 9000) } else { Tap::top(Rect::new(x, 0, x + 260, 1000)) };
+    for order in [[0, 1, 2], [1, 0, 2], [2, 1, 0]] {
+        let mut block = Block::new("gap");
+        let (a, b, c) = (block.port("a"), block.port("b"), block.port("c"));
+        let all = [(b, vec![column(-9000, true)], vec![column(300, false)]), (a, vec![column(0, true)], vec![column(9000, false)]), (c, vec![column(20_000, true)], vec![column(30_000, false)])];
+        let nets: Vec<_> = order.iter().map(|k| all[*k].clone()).collect();
+        block.channel(2000, 3, &nets).unwrap();
+        let lane = |net| block.layout.on(Layer::Met2).filter(|s| s.net == Some(net) && s.rect.width() > 5000).map(|s| s.rect.center().y).next().unwrap();
+        assert_eq!(lane(a) - lane(b), 2 * cotile::block::LANE_PITCH, "{order:?}");
+        assert!(lane(c) != lane(a) && lane(c) != lane(b), "{order:?}");
+    }
 }

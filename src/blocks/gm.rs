@@ -36,7 +36,7 @@ pub fn cell(design: &Design) -> Result<Cell> {
     let c_sense = design.capacitor(NAME, "sense to VSS", 1)?;
     let c_vs_sense = design.capacitor(NAME, "VS to sense", 1)?;
     let c_vs_lift = design.capacitor(NAME, "VS to follower source", 1)?;
-    let resistor = design.resistor(NAME, "degeneration")?;
+    let resistor = design.resistor(NAME, "degeneration", 1)?;
 
     // the sink's bias is drawn as two fingers of the follower's, a 1:2 mirror from PREF
     if (sink_bias.l, sink_bias.w) != (follower_bias.l, 2 * follower_bias.w) {
@@ -119,7 +119,7 @@ pub fn cell(design: &Design) -> Result<Cell> {
 
     // channel, then the pMOS tier
     let base = lower_top + INSTANCE_GAP.value;
-    let lanes = 12;
+    let lanes = 10;
     let y = base + lanes as Nm * LANE_PITCH - M2_2.value + INSTANCE_GAP.value;
     let mut x = 0;
     let bias = block.place("bias", &bias_cell, Point { x, y }, &[("pref", pref), ("lsw", lsw), ("ssw", ssw), ("vdd", vdd)])?;

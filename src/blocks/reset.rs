@@ -1,11 +1,12 @@
 use crate::block::{Block, Placed, Tap, INSTANCE_GAP, LANE_PITCH, RISER, RISER_PITCH, WELL_GAP};
 use crate::blocks::bridge;
 use crate::design::Design;
-use crate::error::Result;
-use crate::geom::{Nm, Point, Rect};
+use crate::error::{illegal, Result};
+use crate::geom::{um_text, Nm, Point, Rect};
 use crate::netlist::MosKind;
 use crate::primitives::device_row::Slot;
 use crate::primitives::{DeviceRow, Function, Gate};
+use crate::tech::rules::M2_2;
 use crate::tech::Layer;
 use crate::Cell;
 
@@ -50,10 +51,13 @@ pub fn cell(design: &Design) -> Result<Cell> {
     let lane = |k: Nm| top + INSTANCE_GAP.value + RISER / 2 + k * LANE_PITCH;
     let column = |p: &Placed, port: &str| p.shapes(port, Layer::Met1).into_iter().filter(|r| r.height() > r.width()).min_by_key(|r| r.x0).expect("a met1 column");
     let inverter_y = column(&inverter, "Y");
+    let nand_y = column(&nand, "Y");
+    for (name, gate, y, w) in [("pulse inverter", &inverter, inverter_y, inverter_n.w_um()), ("NAND", &nand, nand_y, nand_n.w_um())] {
+        below_own_via(name, gate, Tap::at_y(y, y.y0), w)?;
+    }
     let capacitor_gate = capacitor.pin("cmpb");
     let nand_a = upper_landing(&nand, "A");
     block.join(cmpb, lane(0), &[Tap::at_y(inverter_y, inverter_y.y0), Tap::at_x(capacitor_gate, capacitor_gate.center().x), Tap::via2(nand_a.center())]);
-    let nand_y = column(&nand, "Y");
     let switch_gate = switch.pin("vsw");
     block.join(vsw, lane(1), &[Tap::at_y(nand_y, nand_y.y0).jog(-RISER_PITCH), Tap::at_x(switch_gate, switch_gate.center().x)]);
     let ring_top = |p: &Placed| p.shapes("VDD", Layer::Met1).into_iter().max_by_key(|r| (r.y1, r.width())).expect("a ring");
@@ -75,4 +79,26 @@ pub fn cell(design: &Design) -> Result<Cell> {
 /// The met2 landing of a gate input in the pull-up half, where a via2 can stand.
 fn upper_landing(gate: &Placed, port: &str) -> Rect {
     gate.shapes(port, Layer::Met2).into_iter().filter(|r| r.height() < 2 * r.width()).max_by_key(|r| r.y0).expect("a landing")
+}
+
+/// Refuses an output column too short for a riser's foot under the gate's own via and landing
+/// at the column's top, whose met2 must keep m2.2 from the foot's pad.
+fn below_own_via(name: &str, gate: &Placed, tap: Tap, w_um: f64) -> Result<()> {
+    let pad_top = tap.foot().y + RISER / 2;
+    let column = tap.pin;
+    let landing = gate
+        .shapes("Y", Layer::Met2)
+        .into_iter()
+        .filter(|r| r.x0 < column.x1 && r.x1 > column.x0 && r.y1 > tap.foot().y)
+        .map(|r| r.y0)
+        .min()
+        .expect("the gate's output landing");
+    if landing - pad_top < M2_2.value {
+        let short = M2_2.value - (landing - pad_top);
+        return illegal(format!(
+            "{NAME}: the {name}'s nMOS is {w_um} um wide, which leaves its output column {} um short of a riser's foot below the gate's own via",
+            um_text(short)
+        ));
+    }
+    Ok(())
 }

@@ -56,6 +56,20 @@ impl DeviceRow {
                 return illegal(format!("the gates on {net} must stand side by side, breaks and dummies aside"));
             }
         }
+        // a gate net's column must be a diode that the row can draw: beside or between the
+        // gates of the row's first gate net
+        let on: Vec<usize> = slots.iter().enumerate().filter(|(_, s)| **s == Slot::On(gate_nets[0].clone())).map(|(i, _)| i).collect();
+        for (j, column) in columns.iter().enumerate() {
+            if !gate_nets.iter().any(|n| n == column) {
+                continue;
+            }
+            if *column != gate_nets[0].as_str() {
+                return illegal(format!("column {j} is on {column}, and only the first gate net, {}, can have a diode column", gate_nets[0]));
+            }
+            if j < on[0] || j > on[on.len() - 1] + 1 {
+                return illegal(format!("column {j} on {column} stands beside none of its gates"));
+            }
+        }
         Ok(DeviceRow { kind, w: unit.w, l: unit.l, slots, columns: columns.iter().map(|c| c.to_string()).collect(), source: source.into(), body: body.into() })
     }
 

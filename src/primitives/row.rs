@@ -185,13 +185,15 @@ pub fn draw_row(spec: &RowSpec, circuit: &mut Circuit) -> Row {
                 }
             }
         }
-        // a diode column at either end of its bar is taken into the bar
-        for (net, bar) in &mut gate_bars {
-            for (j, column_net) in spec.columns.iter().enumerate() {
-                let x = column_x(j);
-                if column_net == net && (x < bar.x0 || x > bar.x1) {
-                    bar.x0 = bar.x0.min(x - COLUMN_M1 / 2);
-                    bar.x1 = bar.x1.max(x + COLUMN_M1 / 2);
+        // a diode column just outside either end of the gate net's bar is taken into the bar
+        if let (Some(first), Some(last)) = (on_bar.iter().find(|i| spec.gates[**i] == Gate::Active), on_bar.iter().rev().find(|i| spec.gates[**i] == Gate::Active)) {
+            if let Some((_, bar)) = gate_bars.iter_mut().find(|(n, _)| *n == spec.gate_net) {
+                for j in [*first, last + 1] {
+                    if spec.columns[j] == spec.gate_net {
+                        let x = column_x(j);
+                        bar.x0 = bar.x0.min(x - COLUMN_M1 / 2);
+                        bar.x1 = bar.x1.max(x + COLUMN_M1 / 2);
+                    }
                 }
             }
         }

@@ -23,7 +23,7 @@ XSCHEM_PORTS := VDD VSS IREF VREF EN TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] IBI
 # xschem will not start without $HOME/.xschem, and CI may leave HOME unset
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/xschem/home)
 
-.PHONY: all views blocks cotile venv test test-rust test-python layout-check signoff crosscheck pending clean
+.PHONY: all views primitives blocks cotile venv test test-rust test-python layout-check signoff crosscheck pending clean
 
 all: views
 
@@ -34,7 +34,10 @@ cotile:
 	mkdir -p $(CARGO_TARGET_DIR) build/bin
 	flock $(CARGO_TARGET_DIR)/.cotile.lock sh -c 'touch src/lib.rs && $(CARGO) build --release --locked && cp $(CARGO_TARGET_DIR)/release/cotile $(COTILE)'
 
-views: blocks $(XSCHEM_NETLIST)
+views: primitives blocks $(XSCHEM_NETLIST)
+
+# the primitives' cells, which their own sign-off checks
+primitives: cotile
 	$(COTILE) $(PRIMITIVES) --out build
 
 # the oscillator's block cells, drawn to the sizes of the design file

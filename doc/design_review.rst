@@ -168,7 +168,8 @@ outside the repository. The benches named in the last column will measure them a
        (rings) were not enough.
      - benches/ibias.sp, whose peak is the smallest Ibias from the end of the reset pulse until
        VS reaches 0.1 V. Row 16 doubled the sink's current to cut the dip. Pending until the
-       layout: ``quench_osc:spec:ibias_supply_peak``.
+       layout: ``quench_osc:spec:ibias_supply_peak``. The capacitors were sized on the
+       schematic, and row 26 gives the runs with the extracted cell.
    * - 11
      - The replica loop loses its phase margin near the end of the ramp
      - The loop's phase margin is 40 to 52 degrees with VS at 0 V, 7.5 to 15 degrees at 0.9 V and
@@ -332,9 +333,11 @@ outside the repository. The benches named in the last column will measure them a
      - medium
      - Each of the four groups sits in a well of its own tapped to its net, and the wells'
        capacitance is counted when the compensation is resized.
-     - LVS of qo_comp in ``signoff run signoff/quench_osc.toml``, with the pair and its dummies
-       in a well tied to tail (doc/layout.rst). Not built yet: LVS of qo_gm and the ibias rows
-       after extraction (unbuilt:cell:qo_gm and unbuilt:layout:quench_osc in signoff/pending).
+     - LVS of qo_comp and qo_gm in ``signoff run signoff/quench_osc.toml``, with the pair and its
+       dummies in a well tied to tail, and the replica, the transconductor and the follower in
+       wells tied to upper, lower and lift; the layout check's wells feature (doc/layout.rst).
+       The rise row with the extracted qo_gm fails at 3 of 18 points (row 26); after the top's
+       extraction the ibias rows are still to run (unbuilt:layout:quench_osc).
    * - 23
      - The checks of committed views need sign-off output that does not exist when pytest runs
      - The Verilog and datasheet comparisons read build/signoff/quench_osc, which sign-off
@@ -376,6 +379,41 @@ outside the repository. The benches named in the last column will measure them a
      - The startup bench's first_period_pct; tests/test_noise_bench.py,
        test_startup_first_cycle_against_the_hand_analysis (a strict xfail), and the same
        comparison in ``make crosscheck``, listed as a miss.
+   * - 26
+     - The extracted replica loop overshoots into the rise window
+     - With qo_gm extracted (``signoff extract``, wiring capacitance only) in place of the
+       schematic cell, the loop's nodes carry more capacitance than the compensation was sized
+       for: sense +14%, lift +60%, upper +42% and lower +82% at tt_25, mostly the source-tied
+       wells and the drains over them (doc/layout.rst). After each reset Ibias dips and then
+       overshoots by about 1.5 uA, with the overshoot's peak about 55 ns after the reset, where
+       VS passes 0.1 V at ff and code 16, so the rise measured from VS = 0.1 V catches its tail.
+       The cell as committed (d1efa3e) meets both points that the issue names (rise 0.013 uA at
+       ss_25 and 2.8 V, 0.043 uA at ff_45 and 3.6 V), but 3 of the 18 points (six corners, 2.8
+       to 3.6 V) exceed the 0.05 uA limit, worst 0.093 uA at ff_25 and 2.8 V. The largest end
+       current is 0.491 uA (limit 0.5) and the smallest peak 5.01 uA. The same cell with its
+       channel's lanes in another order (85e9088, a few fF moved between nets) failed 7 points,
+       worst 0.101 uA at ff_25 and 3.6 V, with 0.4996 uA of end current. The schematic meets all
+       18 points in the same runs.
+     - high
+     - None yet, and the capacitors stay as the schematic sized them. Each attempt resized them
+       on the extracted cell of 85e9088 (sides in um of sense to VSS, VS to sense and VS to
+       lift; points over a limit out of 18; worst rise): as drawn, 6.92, 3.39 and 1.43, 7 points
+       and 0.101 uA; sense to VSS at 8 um, 6 and 0.080 uA; at 5, 6, 10 and 11 um, 11, 10, 10 and
+       18 points; VS to lift at 1.0, 1.2 and 1.8 um, 15, 10 and 10 points (1.8 um rings at ss,
+       0.449 uA); VS to sense at 3.0 and 3.8 um, 6 and 11 points; 27 sets of 8.5 to 9.5, 3.0 to
+       3.8 and 1.3 to 1.6 um, at best 2 points (sense to VSS at 9 um, the others as drawn); the
+       follower's bias doubled as well, 9 points. The 9 um capacitor drawn in the layout and
+       extracted again gave 6 points (worst rise 0.087 uA, end 0.511 uA), and the schematic
+       with it rang at 13 points (0.42 uA). The figure swings from one size, or one lane order,
+       to the next because the overshoot's peak sits at the window's edge, so no size holds it.
+       The loop needs more damping, for example a zero in the compensation (a resistor in
+       series with the sense capacitor) or a faster follower node. Either changes the
+       architecture, so it goes to a design review first, sized on the extracted top with its
+       wire resistance (issue 17).
+     - ``python3 studies/gm_extracted/run.py --all`` at 85e9088 and d1efa3e (the extracted qo_gm
+       in benches/ibias.sp at every corner and supply, with ``--side NAME=UM`` for the attempts
+       on the extracted netlist). Pending: ``quench_osc:spec:ibias_shape``, whose reason gives
+       these figures.
 
 Rows 20 to 24 are findings 10 to 14 of the third review of the plan (enable, layout, CI time and
 hand-over views), made by one reviewer who had no part in the revised plan and got the
@@ -461,6 +499,10 @@ degrees), EN low (at most 3 pA) and the supply current at code 31 (9.18 uA at ff
 that the trapezoidal integration puts a ripple of about 0.03 uA on Ibias from step to step,
 which gear integration removes. It did not run the trim search, extracted netlists, mismatch at
 2.8 and 3.3 V, or EN rising at ff_25.
+
+Row 26 comes from the project's own runs of the extracted transconductor cell, which issue 16
+asked for because three of its four loop nodes carry more than 20% over the schematic. It is a
+finding of those runs, not of a review.
 
 Row 15 comes from a review of the trim and reference change that the hand analysis made (N0 = 50
 and Iu = 20.8 nA in place of 56 and 17.5 nA, and the reference branch biasing the IS cascode),

@@ -331,7 +331,9 @@ LEF clean. The matrix holds each kind of ring at 42.505 x 50.755 um as well, a b
 tap strip. The MiM and strap cells keep capacitance-only extraction, because Magic's resistance
 extraction can fail on a cell with no MOS. The run also plants the fault
 tests/faults/mim_spacing_cut.patch in a copy of the project, which places the MiM units 50 nm
-closer than capm.2a, and DRC must catch it. Its
+closer than capm.2a, and DRC must catch it. That copy builds only the primitives' cells
+(``make primitives``), because the block layer refuses qo_cs, whose capacitor is a MiM array, for
+the same spacing before any DRC runs. Its
 one binding row holds every mirror to its drawn ratio after extraction at all six corners
 (benches/mirror.sp): the largest error in that run is 1.1e-9 %, because the bench holds each
 output at its own diode's voltage and the extracted wiring is capacitance only.

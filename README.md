@@ -67,8 +67,9 @@ doc/layout.rst), drawn to the sizes of design/quench_osc.toml, which the hand an
 
     build/bin/cotile --blocks design/quench_osc.toml --out build      # make blocks
 
-writes the same three views of qo_trim (the trim array with the reference diode), qo_comp and
-qo_cs, and prints each cell's size and area. A block that leaves a port unjoined or a net in
+writes the same three views of qo_trim (the trim array with the reference diode), qo_gm (the
+transconductor), qo_comp, qo_reset, qo_enable and qo_cs, and prints each cell's size and area and
+the area of each of its n-wells by the net that it is tapped to. A block that leaves a port unjoined or a net in
 pieces, shorts two nets, places two instances closer than their rings allow, or asks for a size
 that the design file lacks is refused with a message, and nothing is written.
 `$PYTHON_EXE doc/layout_png.py GDS CELL OUT.png` draws a cell for the documents.
@@ -80,10 +81,10 @@ that the design file lacks is refused with a message, and nothing is written.
 | Cargo.toml, src/ | the generator: technology, geometry, netlist, primitives, the block layer and the oscillator's block cells, the command line |
 | design/ | cell lists and sizes that the generator reads |
 | benches/ | ngspice decks |
-| checks/ | the layout check for guard rings, end dummies and the MiM shield (doc/layout_check.rst), run under `$PYTHON_EXE` |
-| quench/ | Python: bench runner, hand analysis (`python3 -m quench.hand`, doc/hand_analysis.rst), the benches' post scripts, the calibration search (`python3 -m quench.calibrate`), the comparisons made after sign-off (`python3 -m quench.crosscheck`), the documents' tables (`python3 -m quench.doc_figures`) and each bench's CPU time in a sign-off run (`python3 -m quench.bench_times`) |
+| checks/ | the layout check for guard rings, end dummies, source-tied wells and the MiM shield (doc/layout_check.rst), run under `$PYTHON_EXE` |
+| quench/ | Python: bench runner, a netlist's subcircuit swapped for an extracted one (`python3 -m quench.swap_cell`), hand analysis (`python3 -m quench.hand`, doc/hand_analysis.rst), the benches' post scripts, the calibration search (`python3 -m quench.calibrate`), the comparisons made after sign-off (`python3 -m quench.crosscheck`), the documents' tables (`python3 -m quench.doc_figures`) and each bench's CPU time in a sign-off run (`python3 -m quench.bench_times`) |
 | xschem/ | the oscillator's schematic, one sheet and symbol per block, drawn with the kit's thick-oxide symbols |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | doc/ | block description, hand analysis, design review, studies, the CI times on two cores (doc/ci.rst) and the tables generated from one sign-off run (doc/figures/, by `python3 -m quench.doc_figures`) |
-| studies/ | decks and scripts of the studies in doc/studies, and of the benches' lengths and time steps in doc/ci.rst |
+| studies/ | decks and scripts of the studies in doc/studies, of the benches' lengths and time steps in doc/ci.rst, and of the Ibias bench with the extracted qo_gm (studies/gm_extracted, doc/design_review.rst row 26) |
 | tests/ | cargo and pytest tests; tests/cases/ holds our own inputs |

@@ -3,8 +3,10 @@ Quench oscillator at code 16 with the comparator's input noise on VREF, for its 
 * density_nv is copied from the noise bench's density_nv at tt_25. tests/test_noise_bench.py holds
 * the two equal on the schematic, and `make crosscheck` holds it to sign-off's noise run. A white
 * trnoise of rms NA and sample time NT has a density of NA*sqrt(2 NT) below 1/(2 NT), so
-* NA = density/sqrt(2 NT). A 2 ns sample keeps the source flat to 250 MHz, past the first stage's
-* unity-gain frequency (139 MHz at tt_25), on a 2 ns time step as in the start-up and hand benches.
+* NA = density/sqrt(2 NT). trnoise joins its samples by straight lines, so with a 2 ns sample the
+* source is within 3 dB up to about 160 MHz, past the first stage's unity-gain frequency (139 MHz at
+* tt_25), on a 2 ns time step as in the start-up and hand benches. ngspice 45 gives trnoise no
+* fixed seed (doc/hand_analysis.rst), so the figures differ from run to run.
 .param code=16 density_nv=99.7 sample=2n
 Vsupply vdd 0 {vdd}
 Iref iref 0 0.5u

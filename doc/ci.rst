@@ -65,13 +65,27 @@ test, the layout check, the primitives' sign-off and ``make crosscheck``.
      - 712
      - 332
      - 199
-   * - f2a0b30, now
+   * - f2a0b30, the three block cells mended
      - 2
      - 1480
      - 130
      - 779
      - 342
      - 229
+   * - 85e9088, the six block cells
+     - 2
+     - 1435
+     - 131
+     - 723
+     - 338
+     - 243
+   * - c72205a, the six block cells mended
+     - 2
+     - 1514
+     - 124
+     - 810
+     - 361
+     - 219
    * - 2eb3712, after the repairs
      - 8
      - 536
@@ -95,10 +109,18 @@ test, the layout check, the primitives' sign-off and ``make crosscheck``.
      - 145
 
 The issue that asked for this work gives 43 minutes on two cores and 18 minutes on eight for a
-commit before a4ef11e. Every run above ended with exit 0 and SIGNOFF OPEN. ``make crosscheck``,
+commit before a4ef11e. Every run above ended with exit 0 and SIGNOFF OPEN, except the pinned run
+at c72205a: its sign-off ended SIGNOFF OPEN as the others did, and ``make crosscheck`` then failed
+on the jitter comparison, which the next paragraph takes up. The pinned run at d1efa3e is not in
+the table: it stopped after 276 s, when the primitives' MiM spacing fault could no longer be built
+(the block layer refused qo_cs for it), which c72205a mended. ``make crosscheck``,
 which a4ef11e did not have yet, held 18 of its 19 comparisons in each run on the schematic alone,
 with one listed miss. From 2b7d933 on, the noise bench runs on the extracted comparator, and
-crosscheck holds 17 of 19 with two listed misses (doc/layout.rst).
+crosscheck holds 17 of 19 with two listed misses (doc/layout.rst). From c72205a on it holds 16 of
+19 with three: the jitter comparison now scales the hand's figure to the jitter deck's noise
+density and misses by about a factor of 2 (doc/hand_analysis.rst), where before it held at the
+hand's own density in every other run in the table and failed in the pinned run at c72205a,
+which read 0.70 times the estimate, past sqrt(2).
 
 CPU time of each bench
 ----------------------
@@ -230,6 +252,13 @@ against 107 s at e9ed79a, almost all of it in the two trim MSB faults, whose run
 trim runs took 29 to 65 s, about as long as the spec check's own, but the runs overlapped only
 two or three at a time. We have not found why signoff did not start them together. The pinned
 runs grew by only 31 to 41 s, where every run waits for one of two cores anyway.
+
+With all six block cells, the cells' DRC, extraction and LVS take 14, 15 and 15 s in the pinned run
+at 85e9088 and 19, 13 and 13 s at c72205a. Between the two no bench changed, and the spec check
+took 87 s longer at c72205a, which we take as scatter again. The oscillator's simulations take
+1061 of the 1435 s at 85e9088 and 1171 of the 1514 s at c72205a, and everything else 374 and
+343 s. With the slower of the two, c72205a, the extracted netlist's slowdown r may reach 2.78 for
+60 minutes and 2.27 for 50, less 0.085 for every further 100 s of layout checks.
 
 How the benches were shortened
 ------------------------------

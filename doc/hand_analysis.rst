@@ -226,7 +226,7 @@ its running value, and measures the period between the second and third resets.
 The input pair and its load give 74 nV/sqrt(Hz) of thermal noise referred to the input, 0.97 mV
 rms over the first stage's small-signal noise bandwidth (gm / 4C, about 170 MHz). The crossing,
 though, is decided while the first stage is still pulling its output down from the tail node,
-which takes about 45 ns at tt_25, so the noise that moves it is the noise averaged over that time,
+which takes about 52 ns at tt_25, so the noise that moves it is the noise averaged over that time,
 a bandwidth of 1/(2 t) or 9.6 MHz. That leaves 0.23 mV rms, which the ramp turns into 0.19 ns of
 crossing jitter, and the period, which holds two independent crossings, jitters by 0.030% rms
 against the 0.5% stretch row. The first version of the script took the small-signal bandwidth for
@@ -249,9 +249,22 @@ The comparator alone, held at its trip point, has 99.7 nV/sqrt(Hz) at 1 MHz and 
 the noise bandwidth of one pole there (noise bench, tt_25). With that density as a white trnoise
 source on VREF (2 ns samples), the period jitters by 0.018 to 0.037% over 20 periods at the six
 corners, 0.025% on their mean. trnoise differs from run to run, and one run's 20 periods scatter
-by about 16%, so ``make crosscheck`` holds the mean of the six corners' figures to the estimate
-within a factor of sqrt(2) (0.84 times it in that run), and the density, bandwidth and rms each
-within the same factor.
+by about 16%. ngspice 45 gives no way to fix its sequence: ``.option seed``, ``setseed`` and
+``set rndseed`` each left a trnoise source different from one run to the next in runs of a
+three-line deck, while they did fix a trrandom source. ``make crosscheck`` holds the density,
+bandwidth and rms each to the estimate within a factor of sqrt(2), and the mean of the six
+corners' jitter to the estimate scaled to the density on the jitter deck's source, within the
+same factor.
+
+That jitter comparison is a listed miss. Until c72205a it held the bench's mean to the estimate
+at the hand's own density (73.7 nV/sqrt(Hz)), where the bench drives VREF with the noise bench's
+99.7 nV/sqrt(Hz): it read 0.84 times the estimate at 56bf112 and 0.70 times in the clean-clone CI
+run at c72205a, past sqrt(2), with the two errors cancelling in part. At the deck's density the
+estimate is 0.0400%, and that run's mean of 0.0208% (0.0134 to 0.0276% over the corners) is 0.52
+times it. So for the same input noise the estimate gives about twice the bench's jitter: the
+crossing behaves as if the noise were averaged over about four times the first stage's recovery
+time that the estimate takes (0.52 squared is 0.27). The estimate does not model why, so the
+comparison stays in as a miss.
 
 What the hand analysis leaves out
 ---------------------------------

@@ -23,8 +23,8 @@ qo_enable 3.08 by 6.205 um      19 um2       the EN inverter
 ========= ===================== ============ ==================================================
 
 The sizes are those that ``cotile --blocks`` prints and the areas those of signoff's LVS figures
-(``CELL.area_um2``) in the clean-clone CI run at d1efa3e (doc/ci.rst). The six cells add up to
-23,413 um2, which passes the 20,000 um2 of the area row (a stretch row) before the top's wiring is
+(``CELL.area_um2``) in the clean-clone CI run at c72205a (doc/ci.rst). The six cells add up to
+23,413 um2, which exceeds the 20,000 um2 of the area row (a stretch row) before the top's wiring is
 added. Nearly all of it is the trim array, whose 102 units of 1.4/20 um hold only 2,860 um2 of
 gate.
 
@@ -251,9 +251,9 @@ instantiates.
 Checks
 ------
 
-In the clean-clone CI run at d1efa3e, each of the six cells is clean in the kit's KLayout deck
-and in Magic's, and LVS matches it with its xschem subcircuit, no property errors and no black
-box: qo_trim with 136 devices and 11 ports, qo_gm with 17 devices and 8 ports, qo_comp with 12
+In the pinned clean-clone CI run at c72205a, each of the six cells is clean in the kit's KLayout
+deck and in Magic's, and LVS matches it with its xschem subcircuit, no property errors and no
+black box: qo_trim with 136 devices and 11 ports, qo_gm with 17 devices and 8 ports, qo_comp with 12
 devices and 7 ports, qo_reset with 8 devices and 6 ports, qo_cs with 4 devices and 2 ports, and
 qo_enable with 2 devices and 4 ports. The layout check (``checks/layout_features.py --cells
 checks/blocks.toml``, doc/layout_check.rst) confirms the rings of every cell but qo_cs, the end

@@ -224,13 +224,19 @@ def check_running_period(figure, estimate=None):
                     "us")
 
 
-def check_jitter(figure, estimate=None):
-    # trnoise does not repeat, and the RMS of one run's 20 periods scatters by about 16%, so a single
-    # run has read 0.65 times the estimate. The mean of the six corners' runs scatters by about 7%.
+def check_jitter(figure, estimate=None, deck=JITTER_DECK):
+    # The bench drives VREF with the deck's density_nv, the noise bench's figure, not the hand's
+    # density, so the hand's jitter is scaled by the ratio of the two (jitter grows as the noise
+    # voltage) and the comparison judges the hand's step from input noise to period jitter alone.
+    # trnoise does not repeat, and the RMS of one run's 20 periods scatters by about 16%, so the
+    # mean of the six corners' runs is judged, which scatters by about 7%.
     estimate = estimate or hand_estimate()
+    density, _ = deck_params(deck)
+    expected = estimate["period_jitter_pct"] * density / estimate["density_nv"]
     values = [figure("jitter", run, "period_jitter_pct") for run in JITTER_RUNS]
-    return twofold(sum(values) / len(values), estimate["period_jitter_pct"],
-                   "jitter period_jitter_pct, mean of the six corners", "%")
+    return twofold(sum(values) / len(values), expected,
+                   f"jitter period_jitter_pct, mean of the six corners, against the hand analysis at the "
+                   f"deck's {density:.4g} nV/rtHz", "%")
 
 
 def check_density(figure, estimate=None):
@@ -267,7 +273,12 @@ def check_noise_source(figure, deck=JITTER_DECK):
 # The hand analysis takes the first cycle as two settled periods at code 0 and leaves out the
 # step that EN rising puts on PREF, deeper since the dump path opens with EN too. Nor does it
 # count the comparator's wiring, which the noise bench sees since it runs on the extracted cell.
-CROSSCHECK_MISSES = {"check_first_cycle": "the hand analysis leaves out the EN step on PREF, which shortens the "
+# Its step from input noise to period jitter is about twice the bench's.
+CROSSCHECK_MISSES = {"check_jitter": "the hand analysis takes the noise that moves the crossing as the noise "
+                                     "averaged over the first stage's recovery (about 52 ns, 9.6 MHz at tt_25), "
+                                     "which gives about twice the jitter that the bench finds for the same "
+                                     "input noise (doc/hand_analysis.rst)",
+                     "check_first_cycle": "the hand analysis leaves out the EN step on PREF, which shortens the "
                                           "first cycle by about 27% at tt_25 (doc/design_review.rst, row 25)",
                      "check_rms": "the noise bench runs on the extracted qo_comp, whose wiring puts about 7 fF on "
                                   "the first stage's output o1, which the hand analysis leaves out; the noise "

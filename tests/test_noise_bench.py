@@ -322,7 +322,6 @@ RELATIVE = [
     (noise.check_running_period, "startup__running_period_us", 1.2, 0.10),
 ]
 TWOFOLD = [
-    (noise.check_jitter, "jitter__period_jitter_pct", 0.03),
     (noise.check_density, "noise__density_nv", 80.0),
     (noise.check_rms, "noise__rms_uv", 1000.0),
     (noise.check_rms, "noise__bandwidth_mhz", 170.0),
@@ -352,16 +351,55 @@ def test_twofold_checks_just_either_side_of_sqrt_2(check, key, expected, factor,
             check(figure, ESTIMATE)
 
 
+def jitter_check(tmp_path, values, density):
+    deck = jitter_deck(tmp_path, density=density)
+    return noise.check_jitter(lambda bench_name, run, name: values[run], ESTIMATE, deck)
+
+
+@pytest.mark.parametrize("density", ["80", "160", "40"])
+@pytest.mark.parametrize("factor, holds", [(1.41, True), (1.415, False), (1 / 1.41, True), (1 / 1.415, False)])
+def test_jitter_just_either_side_of_sqrt_2_at_the_decks_density(tmp_path, density, factor, holds):
+    # the hand's 0.03% at 80 nV/rtHz is scaled to the deck's density: 0.06% at 160 and 0.015% at 40
+    expected = 0.03 * float(density) / 80.0
+    values = dict.fromkeys(noise.JITTER_RUNS, expected * factor)
+    if holds:
+        assert "hand analysis" in jitter_check(tmp_path, values, density)
+    else:
+        with pytest.raises(crosscheck.CrossError, match="sqrt"):
+            jitter_check(tmp_path, values, density)
+
+
+@pytest.mark.parametrize("density, unscaled", [("160", 0.03), ("40", 0.03), ("160", 0.015), ("40", 0.06)])
+def test_jitter_scaled_the_wrong_way_fails(tmp_path, density, unscaled):
+    # at twice or half the hand's density, the hand's own figure and the inverse scaling are each a
+    # factor of 2 or 4 off
+    with pytest.raises(crosscheck.CrossError, match="sqrt"):
+        jitter_check(tmp_path, dict.fromkeys(noise.JITTER_RUNS, unscaled), density)
+
+
 @pytest.mark.parametrize("low_first", [True, False])
-def test_jitter_is_judged_on_the_mean_of_the_corners(low_first):
+def test_jitter_is_judged_on_the_mean_of_the_corners(tmp_path, low_first):
     # one corner at 0.6 times the estimate would fail alone; with the others it is averaged out,
     # in either order
     spread = [0.018, 0.042, 0.03, 0.03, 0.03, 0.03]
     values = dict(zip(noise.JITTER_RUNS, spread if low_first else spread[::-1]))
-    assert "mean of the six corners" in noise.check_jitter(lambda bench_name, run, name: values[run], ESTIMATE)
+    assert "mean of the six corners" in jitter_check(tmp_path, values, "80")
     values = dict(zip(noise.JITTER_RUNS, [0.02] * 6))
     with pytest.raises(crosscheck.CrossError, match="sqrt"):
-        noise.check_jitter(lambda bench_name, run, name: values[run], ESTIMATE)
+        jitter_check(tmp_path, values, "80")
+
+
+@pytest.mark.parametrize("text", ["Made-up jitter deck\n.end\n", ""])
+def test_jitter_with_a_garbled_deck_fails(tmp_path, text):
+    deck = tmp_path / "jitter.sp"
+    deck.write_text(text)
+    with pytest.raises(crosscheck.CrossError, match="no .param line"):
+        noise.check_jitter(lambda bench_name, run, name: 0.03, ESTIMATE, deck)
+
+
+def test_jitter_with_no_deck_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        noise.check_jitter(lambda bench_name, run, name: 0.03, ESTIMATE, tmp_path / "none.sp")
 
 
 HAND_CHECKS = [noise.check_first_cycle, noise.check_running_period, noise.check_jitter, noise.check_density,

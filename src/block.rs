@@ -58,6 +58,21 @@ impl Placed {
     pub fn shapes(&self, port: &str, layer: Layer) -> Vec<Rect> {
         self.shapes.iter().filter(|(name, l, _)| name == port && *l == layer).map(|(_, _, r)| *r).collect()
     }
+
+    /// The leftmost upright met1 shape of a port: a device row's source or drain column.
+    pub fn column(&self, port: &str) -> Rect {
+        self.shapes(port, Layer::Met1).into_iter().filter(|r| r.height() > r.width()).min_by_key(|r| r.x0).unwrap_or_else(|| panic!("{} has no met1 column of {port}", self.name))
+    }
+
+    /// The top side of a port's met1 ring: of the highest shapes, the widest.
+    pub fn ring_top(&self, port: &str) -> Rect {
+        self.shapes(port, Layer::Met1).into_iter().max_by_key(|r| (r.y1, r.width())).unwrap_or_else(|| panic!("{} has no met1 ring on {port}", self.name))
+    }
+
+    /// The bottom side of a port's met1 ring: of the lowest shapes, the widest.
+    pub fn ring_bottom(&self, port: &str) -> Rect {
+        self.shapes(port, Layer::Met1).into_iter().min_by_key(|r| (r.y0, -r.width())).unwrap_or_else(|| panic!("{} has no met1 ring on {port}", self.name))
+    }
 }
 
 /// A pin that a riser starts from: the foot goes as near `near` as the pin allows, and the riser

@@ -1,4 +1,4 @@
-use crate::block::{Block, Placed, Tap, INSTANCE_GAP, LANE_PITCH, RISER, WELL_GAP};
+use crate::block::{Block, Tap, INSTANCE_GAP, LANE_PITCH, RISER, WELL_GAP};
 use crate::blocks::{bridge, same_size};
 use crate::design::Design;
 use crate::error::Result;
@@ -75,18 +75,17 @@ pub fn cell(design: &Design) -> Result<Cell> {
     let pair = block.place("pair", &pair_cell, Point { x: pair_x, y: p_y }, &[("DA", dia), ("GA", vref), ("DB", o1), ("GB", vs), ("S", tail_net)])?;
 
     // nets between the rows, each on a lane of its own
-    let column = |p: &Placed, port: &str| p.shapes(port, Layer::Met1).into_iter().filter(|r| r.height() > r.width()).min_by_key(|r| r.x0).expect("a met1 column");
     let load_bar = load.pin("dia");
-    block.join(dia, lane(1), &[Tap::top(column(&pair, "DA")), Tap::at_x(load_bar, load_bar.x0)]);
+    block.join(dia, lane(1), &[Tap::top(pair.column("DA")), Tap::at_x(load_bar, load_bar.x0)]);
     let gain_bar = gain.pin("o1");
-    block.join(o1, lane(0), &[Tap::top(column(&pair, "DB")), Tap::top(load.pin("o1")), Tap::at_x(gain_bar, gain_bar.x1)]);
+    block.join(o1, lane(0), &[Tap::top(pair.column("DB")), Tap::top(load.pin("o1")), Tap::at_x(gain_bar, gain_bar.x1)]);
     block.join(out, lane(2), &[Tap::top(bias.pin("out")), Tap::top(gain.pin("out"))]);
 
     // tail and tsw over the pMOS row
     let p_top = switch.bbox.y1.max(bias.bbox.y1).max(pair.bbox.y1);
     let top_lane = |k: Nm| p_top + INSTANCE_GAP.value + RISER / 2 + k * LANE_PITCH;
     block.join(tsw, top_lane(0), &[Tap::top(switch.pin("tsw")), Tap::top(bias.pin("tsw"))]);
-    let ring_top = pair.shapes("S", Layer::Met1).into_iter().max_by_key(|r| (r.y1, r.width())).expect("the pair's ring");
+    let ring_top = pair.ring_top("S");
     block.join(tail_net, top_lane(1), &[Tap::top(switch.pin("tail")), Tap::at_x(ring_top, ring_top.x0)]);
 
     // the supplies' rings joined along their bottom sides

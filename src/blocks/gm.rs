@@ -137,11 +137,6 @@ pub fn cell(design: &Design) -> Result<Cell> {
     let gm = block.place("gm", &gm_cell, Point { x, y }, &[("vs", vs), ("lower", lower), ("ibias", ibias)])?;
 
     // pins
-    let column = |p: &Placed, port: &str| p.shapes(port, Layer::Met1).into_iter().filter(|r| r.height() > r.width()).min_by_key(|r| r.x0).expect("a met1 column");
-    let ring_side = |p: &Placed, port: &str, top: bool| {
-        let sides = p.shapes(port, Layer::Met1).into_iter().filter(|r| r.width() > r.height());
-        if top { sides.max_by_key(|r| (r.y1, r.width())) } else { sides.min_by_key(|r| (r.y0, -r.width())) }.expect("a ring")
-    };
     let bar = |p: &Placed, port: &str| p.pin(port);
     let bar_at = |p: &Placed, port: &str, x: Nm| Tap::at_x(p.pin(port), x);
     let plate = |p: &Placed| {
@@ -149,38 +144,38 @@ pub fn cell(design: &Design) -> Result<Cell> {
         Tap::met3(Point { x: b.x0 + RISER / 2, y: b.y1 - RISER / 2 })
     };
     let pad = |p: &Placed| Tap::met3(p.pin("C").center());
-    let gm_ring = ring_side(&gm, "lower", false);
-    let replica_ring = ring_side(&replica, "upper", false);
+    let gm_ring = gm.ring_bottom("lower");
+    let replica_ring = replica.ring_bottom("upper");
     let replica_track = replica.shapes("sense", Layer::Met2).into_iter().max_by_key(|r| r.width()).expect("a track");
     let (head_a, head_b) = (resistor.pin("A"), resistor.pin("B"));
-    let sink_top = ring_side(&sink, "vss", true);
+    let sink_top = sink.ring_top("vss");
 
     // the channel, each net with its taps from above and from below
     let nets = [
         (vss, vec![], vec![Tap::at_x(sink_top, sink_top.center().x), plate(&c_sense)]),
         (lower, vec![Tap::at_x(gm_ring, gm_ring.x0)], vec![Tap::at_x(head_b, head_b.center().x)]),
-        (upper, vec![Tap::at_x(replica_ring, replica_ring.x0), Tap::at_y(column(&shunt, "upper"), 0)], vec![Tap::at_x(head_a, head_a.center().x)]),
+        (upper, vec![Tap::at_x(replica_ring, replica_ring.x0), Tap::at_y(shunt.column("upper"), 0)], vec![Tap::at_x(head_a, head_a.center().x)]),
         (
             sense,
             vec![Tap::via2(Point { x: replica_track.x1 - RISER, y: replica_track.center().y }), bar_at(&follower, "sense", bar(&follower, "sense").center().x)],
-            vec![plate(&c_vs_sense), pad(&c_sense), Tap::top(column(&sink, "sense"))],
+            vec![plate(&c_vs_sense), pad(&c_sense), Tap::top(sink.column("sense"))],
         ),
         (
             lift,
             vec![
-                Tap::at_x(ring_side(&follower, "lift", false), follower.bbox.x1),
+                Tap::at_x(follower.ring_bottom("lift"), follower.bbox.x1),
                 bar_at(&shunt, "lift", bar(&shunt, "lift").x1),
-                Tap::at_y(column(&off_p, "lift"), 0).reach(-RISER_PITCH),
-                Tap::at_y(column(&switches, "lift"), 0),
+                Tap::at_y(off_p.column("lift"), 0).reach(-RISER_PITCH),
+                Tap::at_y(switches.column("lift"), 0),
             ],
             vec![plate(&c_vs_lift)],
         ),
         (vs, vec![bar_at(&gm, "vs", bar(&gm, "vs").center().x)], vec![pad(&c_vs_sense), pad(&c_vs_lift)]),
-        (ldrn, vec![Tap::at_y(column(&follower, "ldrn"), 0)], vec![Tap::top(column(&off_n, "ldrn")).reach(RISER_PITCH)]),
+        (ldrn, vec![Tap::at_y(follower.column("ldrn"), 0)], vec![Tap::top(off_n.column("ldrn")).reach(RISER_PITCH)]),
         (
             nbias,
-            vec![Tap::at_y(column(&switches, "nbias"), 0)],
-            vec![bar_at(&sink, "nbias", bar(&sink, "nbias").x0), Tap::top(column(&off_n, "nbias")).reach(-RISER_PITCH)],
+            vec![Tap::at_y(switches.column("nbias"), 0)],
+            vec![bar_at(&sink, "nbias", bar(&sink, "nbias").x0), Tap::top(off_n.column("nbias")).reach(-RISER_PITCH)],
         ),
         (enb, vec![bar_at(&switches, "enb", bar(&switches, "enb").center().x)], vec![bar_at(&off_n, "enb", bar(&off_n, "enb").center().x)]),
         (en, vec![bar_at(&off_p, "en", bar(&off_p, "en").center().x)], vec![bar_at(&off_n, "en", bar(&off_n, "en").center().x)]),
@@ -190,9 +185,9 @@ pub fn cell(design: &Design) -> Result<Cell> {
     // over the pMOS tier
     let top = [&bias, &switches, &off_p, &follower, &shunt, &replica, &gm].iter().map(|p| p.bbox.y1).max().unwrap();
     let over = |k: Nm| top + INSTANCE_GAP.value + RISER / 2 + k * LANE_PITCH;
-    block.join(lsw, over(0), &[Tap::top(column(&bias, "lsw")), Tap::top(column(&switches, "lsw"))]);
-    block.join(ssw, over(1), &[Tap::top(column(&bias, "ssw")), Tap::top(column(&switches, "ssw"))]);
-    let (off_top, shunt_top) = (ring_side(&off_p, "vdd", true), ring_side(&shunt, "vdd", true));
+    block.join(lsw, over(0), &[Tap::top(bias.column("lsw")), Tap::top(switches.column("lsw"))]);
+    block.join(ssw, over(1), &[Tap::top(bias.column("ssw")), Tap::top(switches.column("ssw"))]);
+    let (off_top, shunt_top) = (off_p.ring_top("vdd"), shunt.ring_top("vdd"));
     block.join(vdd, over(2), &[Tap::at_x(off_top, off_top.x1), Tap::at_x(shunt_top, shunt_top.x0)]);
 
     // supplies along the bottom sides of the rings
@@ -204,10 +199,10 @@ pub fn cell(design: &Design) -> Result<Cell> {
     block.label(Layer::Met1, bar(&bias, "pref"), pref);
     block.label(Layer::Met1, bar(&off_p, "en"), en);
     block.label(Layer::Met1, bar(&switches, "enb"), enb);
-    block.label(Layer::Met1, column(&gm, "ibias"), ibias);
+    block.label(Layer::Met1, gm.column("ibias"), ibias);
     block.label(Layer::Met1, bias.pin("vdd"), vdd);
     block.label(Layer::Met1, off_n.pin("vss"), vss);
-    for (net, at) in [(sense, column(&sink, "sense")), (lift, ring_side(&follower, "lift", false)), (upper, replica_ring), (lower, gm_ring)] {
+    for (net, at) in [(sense, sink.column("sense")), (lift, follower.ring_bottom("lift")), (upper, replica_ring), (lower, gm_ring)] {
         block.label(Layer::Met1, at, net);
     }
     block.finish()

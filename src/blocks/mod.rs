@@ -31,8 +31,7 @@ pub fn build(design: &Design) -> Result<Vec<Cell>> {
 /// A met1 strap between the bottom sides of two rings on one net, side by side at one height.
 /// It runs through the bottom sides of any ring between them.
 fn bridge(block: &mut Block, left: (&Placed, &str), right: (&Placed, &str), net: NetId) {
-    let bottom = |(p, port): (&Placed, &str)| p.shapes(port, Layer::Met1).into_iter().min_by_key(|r| (r.y0, -r.width())).expect("a ring");
-    let (a, b) = (bottom(left), bottom(right));
+    let (a, b) = (left.0.ring_bottom(left.1), right.0.ring_bottom(right.1));
     assert_eq!((a.y0, a.y1), (b.y0, b.y1), "the rings' bottom sides are level");
     block.wire(Layer::Met1, Rect::new(a.x0, a.y0, b.x1, a.y1), net);
 }

@@ -49,9 +49,8 @@ pub fn cell(design: &Design) -> Result<Cell> {
     // lanes over the row
     let top = [&inverter, &capacitor, &nand, &switch].iter().map(|p| p.bbox.y1).max().unwrap();
     let lane = |k: Nm| top + INSTANCE_GAP.value + RISER / 2 + k * LANE_PITCH;
-    let column = |p: &Placed, port: &str| p.shapes(port, Layer::Met1).into_iter().filter(|r| r.height() > r.width()).min_by_key(|r| r.x0).expect("a met1 column");
-    let inverter_y = column(&inverter, "Y");
-    let nand_y = column(&nand, "Y");
+    let inverter_y = inverter.column("Y");
+    let nand_y = nand.column("Y");
     for (name, gate, y, w) in [("pulse inverter", &inverter, inverter_y, inverter_n.w_um()), ("NAND", &nand, nand_y, nand_n.w_um())] {
         below_own_via(name, gate, Tap::at_y(y, y.y0), w)?;
     }
@@ -60,8 +59,7 @@ pub fn cell(design: &Design) -> Result<Cell> {
     block.join(cmpb, lane(0), &[Tap::at_y(inverter_y, inverter_y.y0), Tap::at_x(capacitor_gate, capacitor_gate.center().x), Tap::via2(nand_a.center())]);
     let switch_gate = switch.pin("vsw");
     block.join(vsw, lane(1), &[Tap::at_y(nand_y, nand_y.y0).jog(-RISER_PITCH), Tap::at_x(switch_gate, switch_gate.center().x)]);
-    let ring_top = |p: &Placed| p.shapes("VDD", Layer::Met1).into_iter().max_by_key(|r| (r.y1, r.width())).expect("a ring");
-    let (a, b) = (ring_top(&inverter), ring_top(&nand));
+    let (a, b) = (inverter.ring_top("VDD"), nand.ring_top("VDD"));
     block.join(vdd, lane(2), &[Tap::at_x(a, a.x1), Tap::at_x(b, b.x1)]);
 
     // VSS along the bottom sides of every ring

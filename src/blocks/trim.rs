@@ -2,7 +2,7 @@ use crate::block::{Block, Placed, Tap, INSTANCE_GAP, LANE_PITCH, RISER, RISER_PI
 use crate::blocks::same_size;
 use crate::design::Design;
 use crate::error::{illegal, Result};
-use crate::geom::{Nm, Point, Rect};
+use crate::geom::{Nm, Point};
 use crate::netlist::{MosKind, NetId};
 use crate::primitives::device_row::Slot;
 use crate::primitives::{DeviceRow, Function, Gate, Mos, TrimArray};
@@ -132,20 +132,17 @@ pub fn cell(design: &Design) -> Result<Cell> {
     };
     let switch_feet = above_tracks(&switches, &["sum", "dump"]);
     let low = |pin| Tap::at_y(pin, switch_feet);
-    let column = |p: &Placed, port: &str| -> Rect {
-        p.shapes(port, Layer::Met1).into_iter().filter(|r| r.height() > r.width()).min_by_key(|r| r.x0).expect("a met1 column")
-    };
     for k in 0..5 {
         let strap = array.pin(&format!("D{k}"));
         block.join(d[k], lane2(k as Nm), &[Tap::at_y(strap, strap.y0), low(switches.pin(&format!("d{k}")))]);
     }
     let strap = array.pin("SUM");
-    block.join(sum, lane2(5), &[Tap::at_y(strap, strap.y0), low(column(&switches, "sum"))]);
-    let cascode_out = column(&array, "OUT");
+    block.join(sum, lane2(5), &[Tap::at_y(strap, strap.y0), low(switches.column("sum"))]);
+    let cascode_out = array.column("OUT");
     block.join(out, lane2(6), &[Tap::at_y(cascode_out, cascode_out.y0), low(switches.pin("out"))]);
     let cascode_low = above_tracks(&cascodes, &["dump", "dumpd", "pref"]);
-    block.join(dump, lane2(7), &[low(column(&switches, "dump")), Tap::at_y(column(&cascodes, "dump"), cascode_low)]);
-    block.join(dumpd, lane2(8), &[low(switches.pin("dumpd")), Tap::at_y(column(&cascodes, "dumpd"), cascode_low)]);
+    block.join(dump, lane2(7), &[low(switches.column("dump")), Tap::at_y(cascodes.column("dump"), cascode_low)]);
+    block.join(dumpd, lane2(8), &[low(switches.pin("dumpd")), Tap::at_y(cascodes.column("dumpd"), cascode_low)]);
     let mut vss_taps = vec![low(switches.pin("vss"))];
     for inverter in &inverters {
         let ring = inverter.pin("VSS");
@@ -178,16 +175,15 @@ pub fn cell(design: &Design) -> Result<Cell> {
     let pcas = array.pin("PCAS");
     let cascode_gate = cascodes.pin("iref");
     block.join(iref, lane1(11), &[Tap::at_x(pcas, pcas.x1), Tap::at_x(cascode_gate, cascode_gate.x0)]);
-    let top_ring = |p: &Placed, port: &str| p.shapes(port, Layer::Met1).into_iter().max_by_key(|r| (r.y1, r.width())).expect("a ring");
-    let array_ring = array.shapes("VDD", Layer::Met1).into_iter().min_by_key(|r| (r.y0, -r.width())).expect("the array's ring");
+    let array_ring = array.ring_bottom("VDD");
     let mut vdd_taps = vec![Tap::at_x(array_ring, pref_foot.x - 1000)];
     for inverter in &inverters {
-        let ring = top_ring(inverter, "VDD");
+        let ring = inverter.ring_top("VDD");
         vdd_taps.push(Tap::at_x(ring, ring.x1));
     }
-    let ring = top_ring(&switches, "vdd");
+    let ring = switches.ring_top("vdd");
     vdd_taps.push(Tap::at_x(ring, ring.x1));
-    let ring = top_ring(&cascodes, "vdd");
+    let ring = cascodes.ring_top("vdd");
     vdd_taps.push(Tap::at_x(ring, ring.x0));
     block.join(vdd, lane1(12), &vdd_taps);
 

@@ -1,7 +1,7 @@
 use crate::error::{illegal, Result};
 use crate::geom::{bbox, cut_positions, nm_from_um, snap_down, um_text, Nm, Rect};
 use crate::layout::Layout;
-use crate::netlist::Circuit;
+use crate::netlist::{Circuit, NetId};
 use crate::tech::rules::*;
 use crate::tech::Layer;
 use crate::Cell;
@@ -94,18 +94,10 @@ impl Mim {
         let shield = shield(array, exit);
 
         // units, their contacts and the top plate
+        self.draw_units(&units, &mut circuit, &mut layout, c, vss);
+        layout.wire(Layer::Met4, array, c);
         let cut = VIA3_1.value;
         let cut_pitch = VIA3_1.value + VIA3_2.value;
-        for u in &units {
-            circuit.add_mim(c, vss, self.unit, self.unit);
-            layout.add(Layer::Capm, *u, None);
-            for x in cut_positions(u.x0 + CAPM_4.value, u.x1 - CAPM_4.value, cut, cut_pitch) {
-                for y in cut_positions(u.y0 + CAPM_4.value, u.y1 - CAPM_4.value, cut, cut_pitch) {
-                    layout.add(Layer::Via3, Rect::new(x, y, x + cut, y + cut), None);
-                }
-            }
-        }
-        layout.wire(Layer::Met4, array, c);
 
         // exit through the ring's gap
         let out = Rect::new(exit.0, shield.plane.y0, exit.1, array.y0);
@@ -161,6 +153,22 @@ impl Mim {
 }
 
 impl Mim {
+    /// Each unit's capm with its via3 cuts onto the top plate, and a MiM device from `top` to
+    /// `bottom` for each.
+    fn draw_units(&self, units: &[Rect], circuit: &mut Circuit, layout: &mut Layout, top: NetId, bottom: NetId) {
+        let cut = VIA3_1.value;
+        let cut_pitch = VIA3_1.value + VIA3_2.value;
+        for u in units {
+            circuit.add_mim(top, bottom, self.unit, self.unit);
+            layout.add(Layer::Capm, *u, None);
+            for x in cut_positions(u.x0 + CAPM_4.value, u.x1 - CAPM_4.value, cut, cut_pitch) {
+                for y in cut_positions(u.y0 + CAPM_4.value, u.y1 - CAPM_4.value, cut, cut_pitch) {
+                    layout.add(Layer::Via3, Rect::new(x, y, x + cut, y + cut), None);
+                }
+            }
+        }
+    }
+
     /// The array without its shield, for a capacitor whose bottom plate is not at VSS: the top
     /// plates (C) on a met4 sheet that leaves to the right, down a via3 onto a met3 pad, and the
     /// bottom plate (B) on met3. No metal of another net may pass over it, and met3 of any other
@@ -172,17 +180,8 @@ impl Mim {
         let mut layout = Layout::default();
         let units = self.units();
         let array = bbox(units.iter()).expect("an array has a unit");
+        self.draw_units(&units, &mut circuit, &mut layout, c, b);
         let cut = VIA3_1.value;
-        let cut_pitch = VIA3_1.value + VIA3_2.value;
-        for u in &units {
-            circuit.add_mim(c, b, self.unit, self.unit);
-            layout.add(Layer::Capm, *u, None);
-            for x in cut_positions(u.x0 + CAPM_4.value, u.x1 - CAPM_4.value, cut, cut_pitch) {
-                for y in cut_positions(u.y0 + CAPM_4.value, u.y1 - CAPM_4.value, cut, cut_pitch) {
-                    layout.add(Layer::Via3, Rect::new(x, y, x + cut, y + cut), None);
-                }
-            }
-        }
         let plate = array.grow(CAPM_3.value);
         layout.wire(Layer::Met3, plate, b);
         layout.label(Layer::Met3, plate, b);

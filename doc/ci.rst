@@ -116,11 +116,14 @@ the table: it stopped after 276 s, when the primitives' MiM spacing fault could 
 (the block layer refused qo_cs for it), which c72205a mended. ``make crosscheck``,
 which a4ef11e did not have yet, held 18 of its 19 comparisons in each run on the schematic alone,
 with one listed miss. From 2b7d933 on, the noise bench runs on the extracted comparator, and
-crosscheck holds 17 of 19 with two listed misses (doc/layout.rst). From c72205a on it holds 16 of
-19 with three: the jitter comparison now scales the hand's figure to the jitter deck's noise
-density and misses by about a factor of 2 (doc/hand_analysis.rst), where before it held at the
-hand's own density in every other run in the table and failed in the pinned run at c72205a,
-which read 0.70 times the estimate, past sqrt(2).
+crosscheck holds 17 of 19 with two listed misses (doc/layout.rst). From 6308b92 on it holds 17 of
+20 with three: the jitter comparison now runs the jitter deck once more at tt_25 with a seeded
+trrandom source in place of the trnoise, which ngspice cannot seed, and scales the hand's figure
+to the deck's noise density; it misses by a factor of about 1.5 (doc/hand_analysis.rst), and the
+new twentieth comparison holds that run's source to its amplitude. Before, the mean of sign-off's
+six trnoise runs against the hand's figure at its own density held in every other run in the
+table and failed in the pinned run at c72205a, which read 0.70 times the estimate, past sqrt(2).
+The seeded run adds about a minute to ``make crosscheck`` on one core.
 
 CPU time of each bench
 ----------------------

@@ -251,20 +251,25 @@ source on VREF (2 ns samples), the period jitters by 0.018 to 0.037% over 20 per
 corners, 0.025% on their mean. trnoise differs from run to run, and one run's 20 periods scatter
 by about 16%. ngspice 45 gives no way to fix its sequence: ``.option seed``, ``setseed`` and
 ``set rndseed`` each left a trnoise source different from one run to the next in runs of a
-three-line deck, while they did fix a trrandom source. ``make crosscheck`` holds the density,
-bandwidth and rms each to the estimate within a factor of sqrt(2), and the mean of the six
-corners' jitter to the estimate scaled to the density on the jitter deck's source, within the
-same factor.
+three-line deck, while ``.option seed`` did fix a trrandom source (held Gaussian samples).
+``make crosscheck`` holds the density, bandwidth and rms each to the estimate within a factor of
+sqrt(2). For the jitter it runs the jitter deck once more at tt_25, on the cells of sign-off's run,
+with the trnoise source swapped for a trrandom source of the same density and sample time under
+the runner's ``.option seed=1``, so that its figure is the same from one run to the next
+(tests/test_noise_bench.py holds a trrandom source to repeat under that seed). It holds that
+run's source to its amplitude, whose rms a held sample keeps whole (1576.1 against 1576.4 uV), and
+its jitter to the estimate scaled to the deck's density, within a factor of sqrt(2).
 
-That jitter comparison is a listed miss. Until c72205a it held the bench's mean to the estimate
-at the hand's own density (73.7 nV/sqrt(Hz)), where the bench drives VREF with the noise bench's
-99.7 nV/sqrt(Hz): it read 0.84 times the estimate at 56bf112 and 0.70 times in the clean-clone CI
-run at c72205a, past sqrt(2), with the two errors cancelling in part. At the deck's density the
-estimate is 0.0400%, and that run's mean of 0.0208% (0.0134 to 0.0276% over the corners) is 0.52
-times it. So for the same input noise the estimate gives about twice the bench's jitter: the
-crossing behaves as if the noise were averaged over about four times the first stage's recovery
-time that the estimate takes (0.52 squared is 0.27). The estimate does not model why, so the
-comparison stays in as a miss.
+That jitter comparison is a listed miss. Until c72205a it held the mean of sign-off's six trnoise
+runs to the estimate at the hand's own density (73.7 nV/sqrt(Hz)), where the bench drives VREF
+with the noise bench's 99.7 nV/sqrt(Hz), so two errors cancelled in part, and the verdict moved
+with the noise: 0.84 times the estimate at 56bf112 and 0.70 times, past sqrt(2), in the pinned
+clean-clone CI run at c72205a. At the deck's density the estimate is 0.0400%, and the seeded run
+gives 0.0272% at 6308b92 (0.68 times; sign-off's trnoise run at tt_25 gave 0.0271% in the same CI
+run). So for the same input noise the estimate gives about 1.5 times the bench's jitter: the
+crossing behaves as if the noise were averaged over about twice the first stage's recovery time
+that the estimate takes (0.68 squared is 0.46). The estimate does not model why, so the comparison
+stays in as a miss.
 
 What the hand analysis leaves out
 ---------------------------------

@@ -129,10 +129,12 @@ def between(what, value, low, high):
     return f"{what}: {value:.6g}, inside {low:.6g} to {high:.6g}"
 
 
-def second_run(deck, corner, name, netlist, out=OUT, **params):
-    """A short deck of tests/cases at a corner on sign-off's cells, in its own folder; its figures."""
+def second_run(deck, corner, name, netlist, out=OUT, post_command=None, **params):
+    """A short deck at a corner on sign-off's cells, in its own folder; its figures, and its post
+    script's where one is given."""
     try:
-        return bench.run(deck, corner, Path(out, name), includes=[netlist], limits=LIMITS, params=params)
+        return bench.run(deck, corner, Path(out, name), includes=[netlist], limits=LIMITS, params=params,
+                         post_command=post_command)
     except bench.BenchError as error:
         raise CrossError(f"second run {name}: {error}") from None
 

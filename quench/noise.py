@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from quench import waves
+from quench import crosscheck
 from quench.crosscheck import CrossError, within
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -168,7 +169,8 @@ DENSITY_PARAM_TOLERANCE = 0.005
 NOISE_SOURCE_TOLERANCE = 0.10
 # a factor of sqrt(2) either way, so that a doubled or halved figure fails
 TWOFOLD = math.sqrt(2)
-JITTER_RUNS = ("tt_25", "tt_45", "ss_25", "ss_45", "ff_25", "ff_45")
+# the corner of the hand analysis, where the jitter comparison runs its seeded deck
+SEEDED_CORNER = "tt_25"
 
 
 @functools.lru_cache(maxsize=1)
@@ -224,19 +226,55 @@ def check_running_period(figure, estimate=None):
                     "us")
 
 
-def check_jitter(figure, estimate=None, deck=JITTER_DECK):
-    # The bench drives VREF with the deck's density_nv, the noise bench's figure, not the hand's
-    # density, so the hand's jitter is scaled by the ratio of the two (jitter grows as the noise
-    # voltage) and the comparison judges the hand's step from input noise to period jitter alone.
-    # trnoise does not repeat, and the RMS of one run's 20 periods scatters by about 16%, so the
-    # mean of the six corners' runs is judged, which scatters by about 7%.
+def seeded_deck(text):
+    """The jitter deck with its trnoise source swapped for a trrandom source of the same density:
+    Gaussian samples held for the same sample time, which the runner's `.option seed` fixes where
+    ngspice 45 gives trnoise no seed."""
+    pattern = re.compile(r"trnoise\((\{[^}]*\})\s+(\{sample\})\s+0\s+0\)")
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise CrossError(f"the jitter deck has {len(found)} trnoise sources of the form trnoise({{NA}} {{sample}} 0 0), not one")
+    return pattern.sub(lambda match: f"trrandom(2 {match[2]} 0 {match[1]} 0)", text)
+
+
+def seeded_jitter(figure, deck=JITTER_DECK, out=crosscheck.OUT):
+    """The jitter deck at SEEDED_CORNER with a seeded trrandom source, on the cells of sign-off's
+    jitter run there; its figures. Two comparisons read them, so the run is made once."""
+    return seeded_run(str(figure.netlist("jitter", SEEDED_CORNER)), str(deck), str(out))
+
+
+@functools.lru_cache(maxsize=4)
+def seeded_run(netlist, deck, out):
+    folder = Path(out, "jitter_seeded")
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / "jitter_seeded.sp"
+    copy.write_text(seeded_deck(Path(deck).read_text()))
+    return crosscheck.second_run(copy, SEEDED_CORNER, "jitter_seeded/run", netlist, out,
+                                 post_command=f"{sys.executable} -m quench.noise jitter")
+
+
+def check_jitter(figure, estimate=None, deck=JITTER_DECK, seeded=seeded_jitter):
+    # Sign-off's trnoise differs from run to run, and the RMS of one run's 20 periods scatters by
+    # about 16%, so the comparison runs the deck again with a seeded trrandom source of the same
+    # density. The source is the deck's density_nv, the noise bench's figure, not the hand's, so
+    # the hand's jitter is scaled by the ratio of the two (jitter grows as the noise voltage) and
+    # the comparison judges the hand's step from input noise to period jitter alone.
     estimate = estimate or hand_estimate()
+    signed_off = figure("jitter", SEEDED_CORNER, "period_jitter_pct")
     density, _ = deck_params(deck)
     expected = estimate["period_jitter_pct"] * density / estimate["density_nv"]
-    values = [figure("jitter", run, "period_jitter_pct") for run in JITTER_RUNS]
-    return twofold(sum(values) / len(values), expected,
-                   f"jitter period_jitter_pct, mean of the six corners, against the hand analysis at the "
-                   f"deck's {density:.4g} nV/rtHz", "%")
+    return twofold(seeded(figure, deck)["period_jitter_pct"], expected,
+                   f"jitter period_jitter_pct at {SEEDED_CORNER} with a seeded trrandom source (sign-off's trnoise "
+                   f"run {signed_off:.5g} %), against the hand analysis at the deck's {density:.4g} nV/rtHz", "%")
+
+
+def check_seeded_source(figure, deck=JITTER_DECK, seeded=seeded_jitter):
+    # a held Gaussian sample has the source's whole variance as its power, where trnoise has 2/3
+    figure("jitter", SEEDED_CORNER, "noise_rms")
+    density, sample = deck_params(deck)
+    amplitude = density * 1e-9 / math.sqrt(2 * sample * 1e-9)
+    return relative(seeded(figure, deck)["noise_rms"] * 1e6, amplitude * 1e6, NOISE_SOURCE_TOLERANCE,
+                    f"the seeded jitter run's noise_rms at {SEEDED_CORNER} against its trrandom source", "uV")
 
 
 def check_density(figure, estimate=None):
@@ -273,11 +311,11 @@ def check_noise_source(figure, deck=JITTER_DECK):
 # The hand analysis takes the first cycle as two settled periods at code 0 and leaves out the
 # step that EN rising puts on PREF, deeper since the dump path opens with EN too. Nor does it
 # count the comparator's wiring, which the noise bench sees since it runs on the extracted cell.
-# Its step from input noise to period jitter is about twice the bench's.
+# Its step from input noise to period jitter gives about 1.5 times the seeded run's jitter.
 CROSSCHECK_MISSES = {"check_jitter": "the hand analysis takes the noise that moves the crossing as the noise "
                                      "averaged over the first stage's recovery (about 52 ns, 9.6 MHz at tt_25), "
-                                     "which gives about twice the jitter that the bench finds for the same "
-                                     "input noise (doc/hand_analysis.rst)",
+                                     "which gives about 1.5 times the jitter that the seeded run finds for the "
+                                     "same input noise (doc/hand_analysis.rst)",
                      "check_first_cycle": "the hand analysis leaves out the EN step on PREF, which shortens the "
                                           "first cycle by about 27% at tt_25 (doc/design_review.rst, row 25)",
                      "check_rms": "the noise bench runs on the extracted qo_comp, whose wiring puts about 7 fF on "
@@ -285,7 +323,7 @@ CROSSCHECK_MISSES = {"check_jitter": "the hand analysis takes the noise that mov
                                   "bandwidth falls from 218 MHz on the schematic to about 92 MHz (doc/layout.rst)"}
 
 CROSSCHECKS = [check_first_cycle, check_running_period, check_jitter, check_density, check_rms,
-               check_density_param, check_noise_source]
+               check_density_param, check_noise_source, check_seeded_source]
 
 
 def main(argv=None):

@@ -309,7 +309,7 @@ def made_up(**changes):
         values[bench_name, name] = value
 
     def figure(bench_name, run, name):
-        assert run == "tt_25" or bench_name == "jitter" and run in noise.JITTER_RUNS
+        assert run == "tt_25"
         if (bench_name, name) not in values:
             raise crosscheck.CrossError(f"{bench_name} at {run} printed no {name}")
         return values[bench_name, name]
@@ -351,9 +351,18 @@ def test_twofold_checks_just_either_side_of_sqrt_2(check, key, expected, factor,
             check(figure, ESTIMATE)
 
 
-def jitter_check(tmp_path, values, density):
+def seeded(period_jitter_pct, noise_rms=None):
+    """A stand-in for the seeded run, with the source's full rms unless told otherwise."""
+    def run(figure, deck):
+        density, sample = noise.deck_params(deck)
+        rms = density * 1e-9 / math.sqrt(2 * sample * 1e-9) if noise_rms is None else noise_rms
+        return {"period_jitter_pct": period_jitter_pct, "noise_rms": rms}
+    return run
+
+
+def jitter_check(tmp_path, value, density):
     deck = jitter_deck(tmp_path, density=density)
-    return noise.check_jitter(lambda bench_name, run, name: values[run], ESTIMATE, deck)
+    return noise.check_jitter(made_up(), ESTIMATE, deck, seeded(value))
 
 
 @pytest.mark.parametrize("density", ["80", "160", "40"])
@@ -361,12 +370,11 @@ def jitter_check(tmp_path, values, density):
 def test_jitter_just_either_side_of_sqrt_2_at_the_decks_density(tmp_path, density, factor, holds):
     # the hand's 0.03% at 80 nV/rtHz is scaled to the deck's density: 0.06% at 160 and 0.015% at 40
     expected = 0.03 * float(density) / 80.0
-    values = dict.fromkeys(noise.JITTER_RUNS, expected * factor)
     if holds:
-        assert "hand analysis" in jitter_check(tmp_path, values, density)
+        assert "hand analysis" in jitter_check(tmp_path, expected * factor, density)
     else:
         with pytest.raises(crosscheck.CrossError, match="sqrt"):
-            jitter_check(tmp_path, values, density)
+            jitter_check(tmp_path, expected * factor, density)
 
 
 @pytest.mark.parametrize("density, unscaled", [("160", 0.03), ("40", 0.03), ("160", 0.015), ("40", 0.06)])
@@ -374,19 +382,45 @@ def test_jitter_scaled_the_wrong_way_fails(tmp_path, density, unscaled):
     # at twice or half the hand's density, the hand's own figure and the inverse scaling are each a
     # factor of 2 or 4 off
     with pytest.raises(crosscheck.CrossError, match="sqrt"):
-        jitter_check(tmp_path, dict.fromkeys(noise.JITTER_RUNS, unscaled), density)
+        jitter_check(tmp_path, unscaled, density)
 
 
-@pytest.mark.parametrize("low_first", [True, False])
-def test_jitter_is_judged_on_the_mean_of_the_corners(tmp_path, low_first):
-    # one corner at 0.6 times the estimate would fail alone; with the others it is averaged out,
-    # in either order
-    spread = [0.018, 0.042, 0.03, 0.03, 0.03, 0.03]
-    values = dict(zip(noise.JITTER_RUNS, spread if low_first else spread[::-1]))
-    assert "mean of the six corners" in jitter_check(tmp_path, values, "80")
-    values = dict(zip(noise.JITTER_RUNS, [0.02] * 6))
-    with pytest.raises(crosscheck.CrossError, match="sqrt"):
-        jitter_check(tmp_path, values, "80")
+@pytest.mark.parametrize("ratio, holds", [(1.099, True), (1.101, False), (0.901, True), (0.899, False),
+                                          (math.sqrt(2 / 3), False)])
+def test_seeded_source_just_either_side_of_its_tolerance(tmp_path, ratio, holds):
+    # at 99.7 nV/rtHz and 2 ns a held sample has 1.5763 mV rms; a trnoise's 2/3 of the power fails
+    deck = jitter_deck(tmp_path, density="99.7")
+    run = seeded(0.03, 99.7e-9 / math.sqrt(4e-9) * ratio)
+    figure = made_up(jitter__noise_rms=1.0)
+    if holds:
+        assert "trrandom source" in noise.check_seeded_source(figure, deck, run)
+    else:
+        with pytest.raises(crosscheck.CrossError, match="outside 10%"):
+            noise.check_seeded_source(figure, deck, run)
+
+
+def test_seeded_deck_swaps_the_trnoise_source():
+    text = noise.seeded_deck(noise.JITTER_DECK.read_text())
+    assert "trnoise(" not in text
+    assert "Vnoise vref quiet dc 0 trrandom(2 {sample} 0 {density_nv*1e-9/sqrt(2*sample)} 0)" in text
+    assert text.replace("trrandom(2 {sample} 0 {density_nv*1e-9/sqrt(2*sample)} 0)", "") == \
+        noise.JITTER_DECK.read_text().replace("trnoise({density_nv*1e-9/sqrt(2*sample)} {sample} 0 0)", "")
+
+
+@pytest.mark.parametrize("line", ["Vnoise vref quiet dc 0", "Vnoise vref quiet dc 0 trnoise({na} 2n 0 0)",
+                                  "Vnoise vref quiet trnoise({na} {sample} 0 0)\nV2 a 0 trnoise({na} {sample} 0 0)"])
+def test_seeded_deck_without_one_trnoise_source_fails(line):
+    with pytest.raises(crosscheck.CrossError, match="not one"):
+        noise.seeded_deck(f"Made-up deck\n{line}\n.end\n")
+
+
+def test_trrandom_repeats_under_the_runners_seed(tmp_path):
+    # ngspice 45 repeats a trrandom source from run to run under the runner's .option seed
+    deck = tmp_path / "random.sp"
+    deck.write_text("Held Gaussian samples\nV1 a 0 dc 0 trrandom(2 1n 0 1 0)\nR1 a 0 1k\n.control\ntran 1n 50n\n"
+                    "meas tran level find v(a) at=37.5n\n.endc\n.end\n")
+    first, second = (bench.run(deck, "tt_25", tmp_path / name)["level"] for name in ("one", "two"))
+    assert first == second != 0
 
 
 @pytest.mark.parametrize("text", ["Made-up jitter deck\n.end\n", ""])
@@ -394,17 +428,24 @@ def test_jitter_with_a_garbled_deck_fails(tmp_path, text):
     deck = tmp_path / "jitter.sp"
     deck.write_text(text)
     with pytest.raises(crosscheck.CrossError, match="no .param line"):
-        noise.check_jitter(lambda bench_name, run, name: 0.03, ESTIMATE, deck)
+        noise.check_jitter(made_up(), ESTIMATE, deck, seeded(0.03))
 
 
 def test_jitter_with_no_deck_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        noise.check_jitter(lambda bench_name, run, name: 0.03, ESTIMATE, tmp_path / "none.sp")
+        noise.check_jitter(made_up(), ESTIMATE, tmp_path / "none.sp", seeded(0.03))
+
+
+def test_jitter_with_a_seeded_run_that_fails_fails(tmp_path):
+    def broken(figure, deck):
+        raise crosscheck.CrossError("second run jitter_seeded/run: ngspice error")
+    with pytest.raises(crosscheck.CrossError, match="ngspice error"):
+        noise.check_jitter(made_up(), ESTIMATE, jitter_deck(tmp_path, density="80"), broken)
 
 
 HAND_CHECKS = [noise.check_first_cycle, noise.check_running_period, noise.check_jitter, noise.check_density,
                noise.check_rms]
-DECK_CHECKS = [noise.check_density_param, noise.check_noise_source]
+DECK_CHECKS = [noise.check_density_param, noise.check_noise_source, noise.check_seeded_source]
 
 
 def test_every_check_is_listed():

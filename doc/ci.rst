@@ -86,6 +86,20 @@ test, the layout check, the primitives' sign-off and ``make crosscheck``.
      - 810
      - 361
      - 219
+   * - 6308b92, the block cells' lookups shared
+     - 2
+     - 1510
+     - 123
+     - 775
+     - 390
+     - 222
+   * - 829fe5a, the seeded jitter run in crosscheck
+     - 2
+     - 1750
+     - 149
+     - 897
+     - 367
+     - 337
    * - 2eb3712, after the repairs
      - 8
      - 536
@@ -262,6 +276,13 @@ took 87 s longer at c72205a, which we take as scatter again. The oscillator's si
 1061 of the 1435 s at 85e9088 and 1171 of the 1514 s at c72205a, and everything else 374 and
 343 s. With the slower of the two, c72205a, the extracted netlist's slowdown r may reach 2.78 for
 60 minutes and 2.27 for 50, less 0.085 for every further 100 s of layout checks.
+
+6308b92 changed no cell's geometry and no bench, and 829fe5a added the seeded jitter run to
+``make crosscheck`` (about 65 s on one core, counted in the rest). The pinned run at 829fe5a took
+240 s longer than 6308b92's, 122 s of it in the spec check, whose benches did not change, and 26 s
+in pytest; for the first 74 s of it a pytest run of the same tests shared the machine on the other
+six cores. With its figures the simulations take 1264 of the 1750 s and everything else 486 s, so
+r may reach 2.46 for 60 minutes and 1.99 for 50, the tightest of these estimates.
 
 How the benches were shortened
 ------------------------------

@@ -74,11 +74,14 @@ At tt_25 and code 16 this gives:
    * - frequency
      - 1.127 MHz
 
-The hand bench (benches/hand.sp, the running schematic at tt_25 and code 16, one whole period
-after the first reset out of the operating point) measures 1.0902 MHz, so the hand figure is 3.4%
-high (row hand_prediction, 3.352%, in ``signoff run signoff/quench_osc.toml`` at commit 56bf112).
-The row fails at 10%. ``tests/test_hand_sim.py`` runs the deck once more at tt_25 and fails if its
-frequency is 10% or more from the design file's prediction.
+The hand bench (benches/hand.sp, the running schematic at tt_25 and code 16, one whole period after
+the first reset out of the operating point) measures 1.0902 MHz, so the hand figure is 3.4% high
+(row hand_prediction, 3.352%, in ``signoff run signoff/quench_osc.toml`` at commit 56bf112). The row
+fails at 10%. On the extracted block cells the same deck runs slower and the prediction is more than
+10% high (failing). The script counts neither the extracted capacitance on VS, mostly the met5
+shield over CS's top-plate wiring, nor the extracted capacitance of the comparator's nodes in t_cmp.
+``tests/test_hand_sim.py`` runs the deck once more at tt_25 and fails if its frequency is 10% or
+more from the design file's prediction.
 
 Choosing N0 and Iu
 ------------------
@@ -146,9 +149,11 @@ The code that lands nearest 1.00 MHz at each corner, from the same run:
      - 15
      - 0.913 to 1.495
 
-The extracted typical corner therefore trims near code 11 without a load and near 22 with the full
-0.2 pF, so code 16 sits at about half the allowed load. The largest step is 2.1% in frequency at
-every corner, smaller than the IS step because the delays do not scale with the code.
+The code-31 margin at ss does not hold with the extracted block cells: with 0.2 pF on VS, code 31
+runs under 0.97 MHz at ss_25 and ss_45. By the script, the typical corner with the layout's 50 fF
+trims near code 11 without a load and near 22 with the full 0.2 pF; the extracted block cells trim
+at higher codes. The largest step is 2.1% in frequency at every corner, smaller than the IS step
+because the delays do not scale with the code.
 
 Supply current
 --------------
